@@ -1,0 +1,59 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who worked concrete cases through it by calculation. Each finding below held for the plan and changed it. The last column names the test or run that covers the finding in this repository, or says plainly that none does yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A plain three-step binary band search keeps the last band whose count at vt_mid is at or above the target. With 20% overlap a target 79 to 126 MHz below that band's centre needs vtune above 2.6 V, so the loop rails although the next band would lock near 1.4 V. About 40% of words fail.
+     - serious
+     - BAND also counts the neighbouring band and keeps the nearer one. The bands are planned with 40% overlap. The vtune window comparators move the band if the loop still rails.
+     - Window comparators are in cpf (unit bench ``benches/cpf.sp``). The sequencer and the logic bench case with a word in the failing window are not built yet (pending ``cell/sfs_ctrl``), and no test covers the search yet.
+   * - DR-2
+     - A 64-cycle frequency count resolves 15600 ppm, so a loop railed 1.2% off reads as locked, and a new word written while locked is never recalibrated.
+     - serious
+     - Lock is judged by phase (``wide`` from the pfd) over 256 cycles and dropped on 4 in 64. The window comparators drop lock. Every word write recalibrates from BAND.
+     - ``wide`` is in the pfd (unit bench ``benches/pfd.sp``, leads and lags). The lock detector and its logic bench cases are not built yet (pending ``cell/sfs_ctrl``).
+   * - DR-3
+     - The reference stops while locked. Logic on ref_clk freezes with lock high, the pump rails vtune within about 1 us, and a register read over a ref_clk bus stalls.
+     - serious
+     - A watchdog on div_clk clears lock after 16 cycles without a reference edge, sets ref_lost and holds vtune at vt_mid. Registers run on pclk.
+     - Not built yet (pending ``cell/sfs_ctrl``). No test covers it yet.
+   * - DR-4
+     - The trim measures only Kvco, but loop gain also follows Icp Rsc, which the kit's corners move by 1.235 at ff and 0.826 at ss when Icp is resistor-defined.
+     - serious
+     - The pump's unit current comes from a switched-capacitor reference clocked at fref, so Icp Rsc is a capacitor ratio. The icp table is indexed by N_int as well.
+     - ``benches/cpf.sp`` prints Icp and Icp Rsc at each corner. The bandwidth rows of the model bench are pending.
+   * - DR-5
+     - A single MOS varactor gives a local Kvco from 0.36 to 1.45 times the two-point slope, so bandwidth spans 0.55 to 1.48 MHz, and a two-point vco bench cannot see it.
+     - serious
+     - The varactor is split into segments at staggered gate biases. The vco bench prints f(vtune) in 0.1 V steps for every band. TRIM counts between vt_lo and vt_hi.
+     - Bench ``vco`` (``benches/vco_bench.py``), its table and per-band Kvco. The model bench rows are pending.
+   * - DR-6
+     - At ss the inverter-chain reset path is 1.65 times slower than at ff, and the worst of ten mismatch samples gives 17 to 19 ps of static phase error against 15 ps.
+     - serious
+     - The reset delay is a stage starved from a bias current (200 to 260 ps over corners). Pump sources are sized for 1% sigma. The schematic budget is 12 ps at ss.
+     - Bench ``pump`` (row static_phase_error, 10 mismatch samples a corner) and ``benches/pfd.sp`` (reset width at each corner).
+   * - DR-7
+     - A settling run with a behavioural oscillator driving a behavioural divider at 3.3 GHz needs 1.3 M time points, and a corner takes 34 minutes.
+     - minor
+     - The oscillator and divider of the settling run are one phase-domain element that emits only div_clk edges.
+     - Bench ``loop``, settling run. Its wall time is recorded in the README.
+   * - DR-8
+     - TRACK from a lock point 0.84 V away needs 6.5 us to hold 10 ppm, and TRIM counts that start before vtune settles read Kvco low.
+     - minor
+     - The preset drives vtune through the opamp as a follower, and every count waits 0.3 us. TRACK is given 7 us.
+     - Follower settling in ``benches/cpf.sp``. The lock_time row of the model bench is pending.
+   * - DR-9
+     - round(26.24 x 2^16) is 1719665, one above the accepted range, so a request for 3.28 GHz is refused.
+     - minor
+     - The register block accepts 1635778 to 1719665.
+     - Not built yet (pending ``cell/sfs_ctrl``). No test covers it yet.
