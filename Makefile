@@ -3,10 +3,24 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bgr pfd cpf vco div obuf
 CORNER ?= tt
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+VENV := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+export TMPDIR := /tmp
 
-.PHONY: all netlist test pytest signoff vco pump loop
+.PHONY: all setup netlist test pytest signoff vco pump loop main
 
 all: netlist
+
+# SET-UP ON A FRESH MACHINE
+setup: $(VENV)/.done
+
+$(VENV)/.done:
+	DEBIAN_FRONTEND=noninteractive apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make python3-venv python3-pip >/dev/null
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q numpy scipy matplotlib pytest
+	touch $@
 
 netlist: $(NETLISTS)
 
