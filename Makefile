@@ -8,7 +8,7 @@ export PATH := $(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
-.PHONY: all setup netlist test pytest signoff vco pump loop main
+.PHONY: all setup netlist test pytest signoff main $(BENCHES)
 
 all: netlist
 
@@ -24,14 +24,20 @@ $(VENV)/.done:
 
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*_*.sch xschem/*.sym)
 	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@test -s $@
 
 # ONE BENCH AT ONE CORNER
-vco pump loop: netlist
+BENCHES := vco pump loop bgr pfd pfd_slip cpf div obuf
+
+$(BENCHES): netlist
 	signoff sim signoff/subfracsyn.toml $@ --corner $(CORNER)
+
+# THE LOOP AT TYPICAL ON THE DEFAULT WORD
+main: netlist
+	signoff sim signoff/subfracsyn.toml loop --corner tt
 
 # TESTS AND SIGN-OFF
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -44,3 +50,13 @@ signoff: netlist
 
 test: netlist pytest signoff
 	@echo "signoff/pending:"; cat signoff/pending
+
+# LOOP TARGETS
+# loop-behav closes the reference loop on behavioural blocks and needs no PDK.
+.PHONY: loop-behav loop-dev
+loop-behav:
+	python3 benches/loop_bench.py --behavioural --dir build/loop_behav
+
+# loop-dev runs the loop bench outside signoff at one corner, from build/netlist.
+loop-dev: netlist
+	python3 benches/loop_bench.py --corner $(CORNER) --dir build/loop_dev
