@@ -1,0 +1,384 @@
+import csv
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from scripts.measure import MeasureError, frequency, load_wrdata, worst  # noqa: E402
+
+BANDS = 8
+VTUNE = np.round(np.arange(0.5, 2.61, 0.1), 2)
+T_START = 8e-9         # amplitude settles from the kick within 4 ns
+# Each varactor gate bias (8 kOhm, 0.4 pF) lags a step by a few mV. The lag is alike at every
+# point, so it shifts the curve by about 1 MHz and leaves the slopes alone.
+T_STEP = 2.5e-9        # each vtune step: settle 1 ns, then measure
+T_EDGE = 0.5e-9
+T_MEASURE = 1.5e-9     # five cycles
+TIME_STEP = 8e-12      # about 40 points a cycle at 3.2 GHz
+R_TUNE = 1e3           # loop filter output at the step's time scale
+KVCO_LOW, KVCO_HIGH = 0.9, 2.2   # the trim's two points
+FLAT_LOW, FLAT_HIGH = 0.7, 2.4
+PARALLEL = 4
+OUTPUTS = ["divp", "divn", "outp", "outn"]
+VCO_NETS = ["vtune", "band0", "band1", "band2", "en", "ib_vco", "ib_var", "lp", "ln", "lc",
+            "divp", "divn", "outp", "outn", "vdda_vco", "vddd_vco", "0"]
+
+
+class BenchError(Exception):
+    pass
+
+
+# DECK
+def netlist_text(path, depth=0):
+    """A netlist with its .include files written out."""
+    path = Path(path)
+    if depth > 8:
+        raise BenchError(f"{path}: includes nest too deep")
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".include" and len(words) > 1:
+            included = Path(words[1].strip("\"'"))
+            lines.append(netlist_text(included if included.is_absolute() else path.parent / included, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def vco_hbts(netlist_text):
+    """Collector, base and emitter nets of every npn13G2 in the vco subcircuit, as seen from the bench."""
+    match = re.search(r"^\.subckt\s+vco\s+(.*?)$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not match:
+        raise BenchError("no .subckt vco in the netlist")
+    ports = match.group(1).split()
+    if len(ports) != len(VCO_NETS):
+        raise BenchError(f"vco has {len(ports)} ports, the bench connects {len(VCO_NETS)}")
+    outside = dict(zip(ports, VCO_NETS))
+    hbts = {}
+    for line in match.group(2).replace("\n+", " ").splitlines():
+        fields = line.split()
+        if len(fields) > 4 and fields[0][0] in "xX" and "npn13g2" in (field.lower() for field in fields[4:6]):
+            hbts[fields[0].lower()] = [outside.get(node, f"xvco.{node}") for node in fields[1:4]]
+    if not hbts:
+        raise BenchError("no npn13G2 in the vco subcircuit")
+    return hbts
+
+
+def vco_varactors(netlist_text):
+    """Gate nets of every varactor segment in the vco subcircuit, as seen from the bench."""
+    match = re.search(r"^\.subckt\s+vco\s.*?$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not match:
+        raise BenchError("no .subckt vco in the netlist")
+    gates = []
+    for line in match.group(1).replace("\n+", " ").splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0][0] in "xX" and fields[-1].lower() == "vco_var":
+            gates += [f"xvco.{fields[0].lower()}.gp", f"xvco.{fields[0].lower()}.gn"]
+    if not gates:
+        raise BenchError("no vco_var segment in the vco subcircuit")
+    return gates
+
+
+def stimulus():
+    """Tuning voltage as a sum of tanh steps, with its stop time."""
+    terms = []
+    for index in range(1, len(VTUNE)):
+        centre = T_START + index * T_STEP + T_EDGE / 2
+        half = (VTUNE[index] - VTUNE[index - 1]) / 2
+        terms.append(f"{half:.4f}*(1+tanh((time-{centre:.4g})/{T_EDGE / 4:.4g}))")
+    stop = T_START + len(VTUNE) * T_STEP
+    return f"{VTUNE[0]:.3f}+" + "+".join(terms), stop
+
+
+def windows():
+    return [(T_START + (index + 1) * T_STEP - T_MEASURE, T_START + (index + 1) * T_STEP)
+            for index in range(len(VTUNE))]
+
+
+def deck(band, header, netlist, hbts, gates, wave):
+    tuning, stop = stimulus()
+    bits = [(band >> bit) & 1 for bit in range(3)]
+    nodes = {node for terminals in hbts.values() for node in terminals} | set(gates)
+    nodes |= {"vtune", "divp", "divn", "outp", "outn"}
+    nodes.discard("0")
+    saves = " ".join(f"v({node})" for node in sorted(nodes)) + " vdda_vco#branch vddd_vco#branch"
+    stress = []
+    for name, (collector, base, emitter) in hbts.items():
+        stress.append(f"let vce_{name} = v({collector}) - v({emitter})")
+        stress.append(f"let vbr_{name} = v({emitter}) - v({base})")
+        stress.append(f"let vce_max = vecmax(vce_{name})")
+        stress.append(f"let vbr_max = vecmax(vbr_{name})")
+        stress.append(f'echo "STRESS {name} $&vce_max $&vbr_max"')
+    for gate in gates:
+        stress.append(f"let gb = vecmax(abs(v({gate})))")
+        stress.append(f"let gs = vecmax(abs(v({gate}) - v(vtune)))")
+        stress.append(f'echo "OXIDE {gate} $&gb $&gs"')
+    stress_lines = "\n".join(stress)
+    code_lines = "\n".join(f"Vb{bit} b{bit}_src 0 {{vddd * {value}}}\nRb{bit} b{bit}_src band{bit} 1k"
+                           for bit, value in enumerate(bits))
+    return f"""vco band {band}
+.include {header}
+.include {netlist}
+
+* SUPPLIES
+Vdda vdda 0 {{vdd}}
+Vddd vddd 0 {{vddd}}
+Vdda_vco vdda_vco 0 {{vdd}}
+Vddd_vco vddd_vco 0 {{vddd}}
+
+* ENABLE AND CODES
+Ven en_src 0 {{vddd}}
+Ren en_src en 1k
+Ikick 0 lp pwl(0 0 0.1n 0 0.15n 50u 0.35n 50u 0.4n 0)
+{code_lines}
+* smooth steps: the breakpoints of a PWL stop the cold core with "Timestep too small"
+Bvtune vt_src 0 V={tuning}
+Rtune vt_src vtune {R_TUNE:g}
+
+* BIAS
+xbgr en vbg vcm vt_lo vt_mid vt_hi ib_pfd ib_opa ib_vco ib_var ib_div ib_buf vdda 0 bgr
+XMload_pfd ib_pfd ib_pfd 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+XMload_opa ib_opa ib_opa 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+
+* OSCILLATOR, COIL AND LOADS
+xvco {' '.join(VCO_NETS)} vco
+xcoil lp ln lc coil
+xdiv divp divn 0 0 0 0 ib_div div_clk vdda vddd 0 div
+Cdiv div_clk 0 30f
+xobuf outp outn ib_buf clk_out vdda vddd 0 obuf
+Cobuf clk_out 0 100f
+
+.options method=trap
+.control
+set num_threads=1
+save {saves}
+tran {TIME_STEP:g} {stop:.6g} 0 {TIME_STEP:g}
+{stress_lines}
+let supply_vdda = -i(vdda_vco)
+let supply_vddd = -i(vddd_vco)
+meas tran idda avg supply_vdda from={T_START:.6g} to={stop:.6g}
+meas tran iddd avg supply_vddd from={T_START:.6g} to={stop:.6g}
+echo "SUPPLY $&idda $&iddd"
+set wr_singlescale
+set wr_vecnames
+wrdata {wave} v(divp) v(divn) v(outp) v(outn)
+quit 0
+.endc
+.end
+"""
+
+
+# REDUCTION
+def band_frequencies(data, level_of, spans):
+    """Frequency of the differential output in each window, in Hz."""
+    t = data["time"]
+    signal = data["v(divp)"] - data["v(divn)"]
+    return [frequency(t, signal, level_of, start, stop) for start, stop in spans]
+
+
+def output_levels(data, spans):
+    """Least peak amplitude and the common-mode range of the four outputs over the windows."""
+    t = data["time"]
+    peaks, modes = [], []
+    for name in OUTPUTS:
+        wave = data[f"v({name})"]
+        for start, stop in spans:
+            inside = wave[(t >= start) & (t <= stop)]
+            if inside.size < 10:
+                raise MeasureError(f"too few points of {name} in {start:.4g} to {stop:.4g} s")
+            peaks.append((inside.max() - inside.min()) / 2)
+            modes.append(inside.mean())
+    return min(peaks), min(modes), max(modes)
+
+
+def span(freqs):
+    values = np.asarray(freqs, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError("a band needs at least two finite frequencies")
+    return float(values.min()), float(values.max())
+
+
+def overlap_pct(bands):
+    """Least overlap of two adjacent bands in frequency order, as a share of the narrower span."""
+    if len(bands) < 2:
+        raise MeasureError("overlap needs two bands")
+    ranges = sorted((span(freqs) for freqs in bands.values()), key=lambda r: r[0] + r[1])
+    shares = []
+    for (low_a, high_a), (low_b, high_b) in zip(ranges[:-1], ranges[1:]):
+        common = min(high_a, high_b) - max(low_a, low_b)
+        narrower = min(high_a - low_a, high_b - low_b)
+        if narrower <= 0:
+            raise MeasureError("a band does not tune")
+        shares.append(100.0 * common / narrower)
+    return min(shares)
+
+
+def kvco(volts, freqs, low=KVCO_LOW, high=KVCO_HIGH):
+    """Slope between two tuning voltages, in the frequency unit per volt."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.shape != freqs.shape or not (volts.min() <= low < high <= volts.max()):
+        raise MeasureError("tuning voltages do not cover the slope's points")
+    return float((np.interp(high, volts, freqs) - np.interp(low, volts, freqs)) / (high - low))
+
+
+def kvco_spread_pct(volts, freqs, low=FLAT_LOW, high=FLAT_HIGH):
+    """Largest departure of the step-to-step slope from its mean between low and high."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    keep = (volts >= low - 1e-9) & (volts <= high + 1e-9)
+    if keep.sum() < 3:
+        raise MeasureError("too few points for the slope spread")
+    slopes = np.diff(freqs[keep]) / np.diff(volts[keep])
+    mean = (freqs[keep][-1] - freqs[keep][0]) / (volts[keep][-1] - volts[keep][0])
+    if mean == 0:
+        raise MeasureError("no tuning between the spread's points")
+    return float(100.0 * np.max(np.abs(slopes - mean)) / abs(mean))
+
+
+def parse_log(text):
+    """Per-device stress maxima and the supply currents from a band's log."""
+    vce, vbr, supply = {}, {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == ["STRESS"]:
+            if len(fields) != 4:
+                raise MeasureError(f"garbled stress line {line!r}")
+            vce[fields[1]] = float(fields[2])
+            vbr[fields[1]] = float(fields[3])
+        elif fields[:1] == ["SUPPLY"]:
+            if len(fields) != 3:
+                raise MeasureError(f"garbled supply line {line!r}")
+            supply = (float(fields[1]), float(fields[2]))
+    if not vce or supply is None:
+        raise MeasureError("stress or supply lines missing from the log")
+    return vce, vbr, supply
+
+
+def parse_oxide(text):
+    """Worst gate-to-bulk and gate-to-channel voltage of each varactor gate, from a band's log."""
+    bulk, channel = {}, {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == ["OXIDE"]:
+            if len(fields) != 4:
+                raise MeasureError(f"garbled oxide line {line!r}")
+            bulk[fields[1]] = float(fields[2])
+            channel[fields[1]] = float(fields[3])
+    if not bulk:
+        raise MeasureError("oxide lines missing from the log")
+    return bulk, channel
+
+
+# RUN
+def run_bands(folder, header, netlist, hbts, gates):
+    jobs = []
+    for band in range(BANDS):
+        path = folder / f"vco_band{band}.sp"
+        wave = folder / f"vco_band{band}.txt"
+        if wave.exists():
+            wave.unlink()
+        path.write_text(deck(band, header, netlist, hbts, gates, wave.name))
+        jobs.append((band, path))
+    logs, running = {}, []
+    try:
+        while jobs or running:
+            while jobs and len(running) < PARALLEL:
+                band, path = jobs.pop(0)
+                log = open(folder / f"vco_band{band}.log", "w")
+                process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+                running.append((band, process, log))
+            band, process, log = running.pop(0)
+            process.wait()
+            log.close()
+            text = (folder / f"vco_band{band}.log").read_text(errors="replace")
+            if process.returncode != 0 or re.search(r"^\s*error|timestep too small", text, re.M | re.I):
+                raise BenchError(f"band {band}: ngspice failed, see vco_band{band}.log")
+            logs[band] = text
+    finally:
+        for _, process, log in running:
+            process.kill()
+            process.wait()
+            log.close()
+    return logs
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    folder.mkdir(parents=True, exist_ok=True)
+    text = netlist_text(netlist)
+    logs = run_bands(folder, header, netlist, vco_hbts(text), vco_varactors(text))
+    report(folder, logs, vdd, vddd)
+
+
+def report(folder, logs, vdd, vddd):
+    spans = windows()
+    bands, vce, vbr, bulk, channel = {}, {}, {}, {}, {}
+    peaks, modes, power_vdda, power_vddd = [], [], [], []
+    for band in sorted(logs):
+        data = load_wrdata(folder / f"vco_band{band}.txt")
+        bands[band] = band_frequencies(data, 0.0, spans)
+        peak, mode_low, mode_high = output_levels(data, spans)
+        peaks.append(peak)
+        modes += [mode_low, mode_high]
+        device_vce, device_vbr, (idda, iddd) = parse_log(logs[band])
+        vce.update({f"band{band}.{name}": value for name, value in device_vce.items()})
+        vbr.update({f"band{band}.{name}": value for name, value in device_vbr.items()})
+        device_bulk, device_channel = parse_oxide(logs[band])
+        bulk.update({f"band{band}.{name}": value for name, value in device_bulk.items()})
+        channel.update({f"band{band}.{name}": value for name, value in device_channel.items()})
+        power_vdda.append(idda * vdd)
+        power_vddd.append(iddd * vddd)
+
+    with open(folder / "vco_table.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vtune_v", "f_ghz"])
+        for band, freqs in bands.items():
+            for volts, hertz in zip(VTUNE, freqs):
+                writer.writerow([band, f"{volts:.2f}", f"{hertz / 1e9:.6f}"])
+
+    every = [f for freqs in bands.values() for f in freqs]
+    vce_name, vce_max = worst(vce)
+    vbr_name, vbr_max = worst(vbr)
+    bulk_name, bulk_max = worst(bulk)
+    channel_name, channel_max = worst(channel)
+    print(f"f_low_ghz = {min(every) / 1e9:.4f}")
+    print(f"f_high_ghz = {max(every) / 1e9:.4f}")
+    print(f"overlap_pct = {overlap_pct(bands):.1f}")
+    print(f"vce_max_v = {vce_max:.3f}")
+    print(f"vbe_rev_max_v = {vbr_max:.3f}")
+    print(f"var_gate_bulk_max_v = {bulk_max:.3f}")
+    print(f"var_gate_channel_max_v = {channel_max:.3f}")
+    for band, freqs in bands.items():
+        low, high = span(freqs)
+        print(f"kvco_mhz_per_v_band{band} = {kvco(VTUNE, freqs) / 1e6:.1f}")
+        print(f"span_mhz_band{band} = {(high - low) / 1e6:.1f}")
+        print(f"f_min_ghz_band{band} = {low / 1e9:.4f}")
+        print(f"f_max_ghz_band{band} = {high / 1e9:.4f}")
+        print(f"kvco_spread_pct_band{band} = {kvco_spread_pct(VTUNE, freqs):.1f}")
+    print(f"out_peak_min_v = {min(peaks):.3f}")
+    print(f"out_cm_min_v = {min(modes):.3f}")
+    print(f"out_cm_max_v = {max(modes):.3f}")
+    power = [analog + logic for analog, logic in zip(power_vdda, power_vddd)]
+    print(f"power_mw = {max(power) * 1e3:.2f}")
+    print(f"power_vdda_mw = {max(power_vdda) * 1e3:.2f}")
+    print(f"power_vddd_mw = {max(power_vddd) * 1e3:.3f}")
+    print(f"# worst Vce {vce_name}, worst reverse Vbe {vbr_name}")
+    print(f"# worst gate to bulk {bulk_name}, worst gate to channel {channel_name}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, KeyError, OSError) as error:
+        print(f"vco bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,224 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import vco_bench as bench  # noqa: E402
+from scripts.measure import MeasureError, load_wrdata, worst  # noqa: E402
+
+VOLTS = np.round(np.arange(0.5, 2.61, 0.1), 2)
+
+
+# SLOPE
+def test_kvco_of_a_line():
+    freqs = 3.2e9 + 45e6 * (VOLTS - 1.5)
+    assert bench.kvco(VOLTS, freqs) == pytest.approx(45e6, rel=1e-9)
+
+
+def test_kvco_keeps_its_sign():
+    freqs = 3.2e9 - 30e6 * (VOLTS - 1.5)
+    assert bench.kvco(VOLTS, freqs) == pytest.approx(-30e6, rel=1e-9)
+
+
+def test_kvco_uses_the_trim_points():
+    freqs = np.where(VOLTS <= 0.9, 3.1e9, 3.1e9 + 100e6 * (VOLTS - 0.9))
+    assert bench.kvco(VOLTS, freqs) == pytest.approx(100e6, rel=1e-9)
+
+
+def test_kvco_outside_the_table_raises():
+    with pytest.raises(MeasureError):
+        bench.kvco(VOLTS[5:], 3.2e9 + 45e6 * VOLTS[5:])
+
+
+def test_spread_of_a_kink():
+    slope = np.where(VOLTS < 1.5, 40e6, 60e6)
+    freqs = 3.2e9 + np.concatenate(([0.0], np.cumsum(slope[:-1] * 0.1)))
+    spread = bench.kvco_spread_pct(VOLTS, freqs)
+    mean = (freqs[VOLTS == 2.4][0] - freqs[VOLTS == 0.7][0]) / 1.7
+    assert spread == pytest.approx(100 * max(mean - 40e6, 60e6 - mean) / mean, rel=1e-6)
+    assert spread == pytest.approx(20.93, abs=0.01)
+
+
+# BANDS
+def test_overlap_known_answer():
+    bands = {0: [3.06e9, 3.16e9], 1: [3.00e9, 3.10e9]}
+    assert bench.overlap_pct(bands) == pytest.approx(40.0)
+
+
+def test_overlap_uses_the_narrower_band():
+    bands = {0: [3.05e9, 3.25e9], 1: [3.00e9, 3.10e9]}
+    assert bench.overlap_pct(bands) == pytest.approx(50.0)
+
+
+def test_overlap_picks_the_least_in_either_order():
+    first = {0: [3.16e9, 3.26e9], 1: [3.08e9, 3.18e9], 2: [3.00e9, 3.10e9]}
+    second = dict(reversed(list(first.items())))
+    assert bench.overlap_pct(first) == pytest.approx(20.0)
+    assert bench.overlap_pct(second) == pytest.approx(20.0)
+
+
+def test_overlap_of_a_gap_is_negative():
+    bands = {0: [3.20e9, 3.30e9], 1: [3.00e9, 3.10e9]}
+    assert bench.overlap_pct(bands) == pytest.approx(-100.0)
+
+
+def test_span_refuses_missing_points():
+    with pytest.raises(MeasureError):
+        bench.span([3.2e9])
+    with pytest.raises(MeasureError):
+        bench.span([3.2e9, float("nan")])
+
+
+# WAVEFORMS
+def sine_data(f_hz=3.2e9, peak=0.3, mode=2.25, stop=60e-9):
+    t = np.arange(0, stop, 6e-12)
+    wave = peak * np.sin(2 * np.pi * f_hz * t)
+    data = {"time": t}
+    for name, sign in (("divp", 1), ("divn", -1), ("outp", 1), ("outn", -1)):
+        data[f"v({name})"] = mode + sign * wave
+    return data
+
+
+def test_band_frequencies_known_answer():
+    data = sine_data(3.2e9)
+    freqs = bench.band_frequencies(data, 0.0, [(10e-9, 30e-9), (30e-9, 50e-9)])
+    assert freqs == pytest.approx([3.2e9, 3.2e9], rel=1e-4)
+
+
+def test_band_frequencies_without_oscillation_raises():
+    data = sine_data(3.2e9)
+    data["v(divn)"] = data["v(divp)"] + 0.5
+    with pytest.raises(MeasureError):
+        bench.band_frequencies(data, 0.0, [(10e-9, 30e-9)])
+
+
+def test_output_levels_known_answer():
+    data = sine_data(peak=0.3, mode=2.25)
+    data["v(outn)"] = 2.1 + 0.2 * np.sin(2 * np.pi * 3.2e9 * data["time"])
+    peak, low, high = bench.output_levels(data, [(10e-9, 50e-9)])
+    assert peak == pytest.approx(0.2, abs=2e-3)
+    assert low == pytest.approx(2.1, abs=2e-3)
+    assert high == pytest.approx(2.25, abs=2e-3)
+
+
+def test_wave_file_missing_or_garbled_raises(tmp_path):
+    with pytest.raises(MeasureError):
+        load_wrdata(tmp_path / "none.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(divp) v(divn)\n0 1 2\n1e-12 1\n")
+    with pytest.raises(MeasureError):
+        load_wrdata(garbled)
+
+
+# LOG
+LOG = """
+STRESS xq1 0.99 -0.05
+STRESS xq3 1.21 0.31
+SUPPLY 0.0082 2.9e-10
+"""
+
+
+def test_parse_log_known_answer():
+    vce, vbr, supply = bench.parse_log(LOG)
+    assert vce == {"xq1": 0.99, "xq3": 1.21}
+    assert vbr == {"xq1": -0.05, "xq3": 0.31}
+    assert supply == (0.0082, 2.9e-10)
+
+
+def test_parse_log_garbled_or_missing_raises():
+    with pytest.raises(MeasureError):
+        bench.parse_log("STRESS xq1 0.99\nSUPPLY 1 2\n")
+    with pytest.raises(MeasureError):
+        bench.parse_log("STRESS xq1 0.99 0.1\n")
+    with pytest.raises(MeasureError):
+        bench.parse_log("")
+
+
+def test_worst_stress_in_either_order():
+    assert worst({"band0.xq1": 0.99, "band7.xq3": 1.21}) == ("band7.xq3", 1.21)
+    assert worst({"band7.xq3": 1.21, "band0.xq1": 0.99}) == ("band7.xq3", 1.21)
+
+
+# NETLIST
+NETLIST = """
+.subckt vco vtune band0 band1 band2 en ib_vco ib_var lp ln lc divp divn outp outn VDDA VDDD VSS
+XQ1 lp ln tail VSS npn13G2 Nx=4
+XQ3 vcf lp divp VSS npn13G2 Nx=2
+XM1 tail nb VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=175
+x30 lp ln vtune vk1 VSS vco_var
+x34 lp ln vtune vk5 VSS vco_var
+.ends
+"""
+
+
+def test_hbts_map_ports_and_inner_nets():
+    hbts = bench.vco_hbts(NETLIST)
+    assert hbts == {"xq1": ["lp", "ln", "xvco.tail"], "xq3": ["xvco.vcf", "lp", "divp"]}
+
+
+def test_hbts_without_the_cell_raises():
+    with pytest.raises(bench.BenchError):
+        bench.vco_hbts(NETLIST.replace(".subckt vco", ".subckt other"))
+
+
+def test_stimulus_settles_on_every_point():
+    expression, stop = bench.stimulus()
+    assert stop == pytest.approx(bench.T_START + len(bench.VTUNE) * bench.T_STEP)
+    levels = [eval(expression.replace("tanh", "np.tanh"), {"np": np, "time": start}) for start, _ in bench.windows()]
+    assert levels == pytest.approx(list(bench.VTUNE), abs=1e-3)
+    assert eval(expression.replace("tanh", "np.tanh"), {"np": np, "time": 0.0}) == pytest.approx(bench.VTUNE[0], abs=1e-6)
+
+
+def test_varactor_gates_of_every_segment():
+    gates = bench.vco_varactors(NETLIST)
+    assert gates == ["xvco.x30.gp", "xvco.x30.gn", "xvco.x34.gp", "xvco.x34.gn"]
+
+
+def test_varactors_missing_raise():
+    with pytest.raises(bench.BenchError):
+        bench.vco_varactors(NETLIST.replace("vco_var", "vco_bit"))
+
+
+def test_windows_end_each_step_and_last_one_measure_long():
+    spans = bench.windows()
+    assert len(spans) == len(bench.VTUNE)
+    for index, (start, stop) in enumerate(spans):
+        assert stop == pytest.approx(bench.T_START + (index + 1) * bench.T_STEP)
+        assert stop - start == pytest.approx(bench.T_MEASURE)
+        assert start > bench.T_START + index * bench.T_STEP + bench.T_EDGE
+
+
+# OXIDE
+OXIDE_LOG = """
+OXIDE xvco.x34.gp 3.12 2.55
+OXIDE xvco.x30.gn 2.01 2.71
+"""
+
+
+def test_parse_oxide_known_answer():
+    bulk, channel = bench.parse_oxide(OXIDE_LOG)
+    assert bulk == {"xvco.x34.gp": 3.12, "xvco.x30.gn": 2.01}
+    assert channel == {"xvco.x34.gp": 2.55, "xvco.x30.gn": 2.71}
+    assert worst(bulk) == ("xvco.x34.gp", 3.12)
+    assert worst(channel) == ("xvco.x30.gn", 2.71)
+
+
+def test_parse_oxide_garbled_or_missing_raises():
+    with pytest.raises(MeasureError):
+        bench.parse_oxide("OXIDE xvco.x34.gp 3.12\n")
+    with pytest.raises(MeasureError):
+        bench.parse_oxide(LOG)
+
+
+def test_deck_saves_and_checks_every_gate():
+    hbts = bench.vco_hbts(NETLIST)
+    gates = bench.vco_varactors(NETLIST)
+    text = bench.deck(3, "header.sp", "net.sp", hbts, gates, "wave.txt")
+    for gate in gates:
+        assert f"v({gate})" in text.split("save", 1)[1].splitlines()[0]
+        assert f'echo "OXIDE {gate} ' in text
+    assert "Vb0 b0_src 0 {vddd * 1}" in text and "Vb2 b2_src 0 {vddd * 0}" in text

@@ -19,6 +19,9 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Logic delay in the width.** Gate delay in the reset loop set the width and spread it by 76 ps against a 60 ps window. Two matching inverters in the set path cancel the logic delay and cut the spread to about 35 ps.
 - **Lost wide pulse.** The set pulse of wide, made from a slow ramp edge, was a 0.44 V runt that the clear pulse raced and beat for a 1.8 ns lead. The trip edge is squared, set wins over clear in the latch, and the clear is a 200 ps pulse.
 - **Odd clear chain.** An odd-length inverter chain held the clear of wide for the whole half cycle while ref was high. The chain has four stages.
+- **Gain step near zero phase.** The lagging side's NAND3 and splitter were still settling (time constant about 80 ps) when the reset arrived, so its pulse ended about 3 ps early at tt and 17 ps at ss, a gain step between 10 and 100 ps of phase. Coupling through the input inverters was suspected, but the rise delays were flat within 1 ps and separate inverters changed the error by 0.07 ps. The set path was shortened, the NAND3 pull-down widened, and the reset now acts on the output drivers first.
+- **Upsizing alone.** Wider output gates kept the reset-to-output delay near 147 ps at tt because their loads grew with them, so a settled output and a 200 to 260 ps reset could not both be had. Moving the reset onto the drivers did it.
+- **Reset width against linearity.** A faster ramp gave a 180 ps reset but left only about 100 ps for the outputs to settle, and the error at 470 ps rose to 4 ps. At least about 170 ps must pass at tt between an output rising and the reset.
 - **Bench control language.** In ngspice's control language `let x = a > b` redirects output, so comparisons use `gt` and `lt`. A test of `length(v) = 0` on a missing vector is false, so a failed measure passed silently until every check was written as `length(v) > 0` with an explicit failure otherwise.
 
 ## vco
@@ -30,6 +33,11 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Sub-cell symbols not found.** xschem did not find a bare `vco_bit.sym`, and the kit's xschemrc fails without PDK set. The symbols are referenced as `xschem/vco_*.sym`, and the netlist rule runs xschem from the repository root with PDK=ihp-sg13g2.
 - **Slow bench.** The first vco bench started the bias in a 250 ns transient and stepped vtune every 40 ns, about 50 minutes a corner. en is now high from the operating point and a 10 fC kick starts the oscillator.
 
+- **Varactor oxide at ff.** The current-fed bias ladder's top tap came out 13% high at ff (2.78 V), and with about 0.6 V of gate swing the varactor saw 3.40 V from gate to bulk. A divider from VDDA with a 2.45 V top tap gives 3.15 V at ff, at the cost of moving the Kvco knee down to 1.4 to 1.7 V.
+- **Time step too small at cold.** The fast-cold run stopped exactly at a breakpoint of the piecewise-linear vtune steps, in a core npn13G2's self-heating node. Gear integration ran but read 2.3% low in frequency. The bench drives vtune with smooth steps that have no breakpoints.
+- **Tail current and temperature.** The tail mirrored from bgr rose only 9% from cold to hot, because the bgr current falls with temperature and the mirror's gate voltage takes part of the change. A lower tail raised the frequency by up to 7% and put the low end of the range at ff at risk, so the tail stays near 4.8 mA.
+- **Band overlap at ss.** The lower varactor taps shrank Kvco at ss and the overlap fell to 16.8%. A 100 fF bank unit in place of 115 fF gives 30% at ss.
+
 ## div and obuf
 
 - **2/3 cell logic.** The first latch arrangement of the 2/3 cell did not divide correctly. A search over four-latch structures in a small Python model of the chain found one that gives P = 16 + p from any start state.
@@ -37,6 +45,10 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Register race.** A modulus register clocked on the div_clk edge raced the cells' sampling windows, which span from 2 input cycles before to 5.5 after that edge, so p1 was lost at tt and p3 came a period late at ss. The register is clocked from the modulus output of cell 4, six input cycles before div_clk.
 - **Clock-pair breakdown.** The idle side of the CML clock pair floated up and saw 1.53 to 1.58 V from collector to emitter. 47 kOhm bleeds and a 0.1 V higher clock bias hold it at 1.30 V at ff.
 - **Output buffer duty.** A duty loop that averaged internal nodes read 44% at tt because the internal edges differ from the output's. Feeding back from clk_out reached 42% at ss, but the LV chain runs out of speed at 3.28 GHz.
+- **Output buffer limit cycle at ss.** A 2/4.5 um input inverter driving two loads from a 0.6 Vpp input could not swing fully at ss, and the duty loop flipped clk_out between stuck high and stuck low. An HV differential input stage with 1 kOhm loads, a 4/9 um input inverter into an equal stage and a slower loop (2.5 uA amplifier, 4 pF) hold 49 to 52% at every corner.
+- **Converter offset broke the count.** The CML-to-CMOS converter inputs were biased 29 mV apart to give the CMOS half a defined DC state. That made the clock 41/59 and moved the modulus input of cell 3 into cell 2 by about 100 ps, so cell 1 missed it and P = 28 counted as 29. The converter is biased at its replica's trip point with no offset.
+- **Slow converter bias.** A 100 kOhm bias feed took about 40 ns to settle after a cold start, and P = 17 to 19 counted wrong. A 20 kOhm feed from the replica settles in about 2 ns.
+- **Figure names with a dot.** The sign-off command did not read figure names such as `duty_pct_3.12`. Names carry the frequency in MHz (`duty_pct_3120`).
 - **Vectors lost between runs.** Vectors defined in ngspice's control section disappear after each tran, so the first fmax loop lost its results. The bench keeps results in `set` variables.
 
 ## cpf
@@ -46,6 +58,13 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Pump current 10% low.** The DAC and tail mirrors worked at different drain voltages. A vbg-biased cascode at matched density and 2 um length brought Icp within 2.6% of its design value at tt.
 - **Pump reversal under a long imbalance.** With up on for 19% of every cycle and dn off, as in acquisition, the dump node could not be balanced and rose to about 2.2 V, where the gated-off PMOS to the output began to conduct and the integral path weakened or reversed. The loop slipped instead of locking in the first pump bench.
 - **Wrong early/late read-out.** Reading vtune 3.5 ns after the pump pulse saw the opamp's lag and gave 9.5 and 1.6 mV/pC for early and late charge. The gains are read on the pump node at 3.5 ns and on vtune after 100 ns (ratio 1.004 at ss).
+
+- **Dump node under imbalance, second look.** Each dump had its own replica loop, which cannot balance a non-zero average duty. Both pumps now dump into a two-stage follower of vcm, and a separate replica branch with both switches on is servoed onto it, trimming both pumps' tails in a 4:1 ratio.
+- **NMOS steering starved its tail.** With complementary 1.2 V gates crossing near mid-rail and an HV threshold near 0.7 V, the tail left saturation at every edge, worth -195 ps on the integral path and +259 ps on the proportional path with 160 um switches. 40 um switches and drivers whose NMOS gates rise about ten times faster than they fall brought it within 16 ps at tt and ss with ideal pulses.
+- **Complement lag as pulse-width error.** A lag of upb and dnb behind up and dn widened the NMOS pair's pulse and narrowed the PMOS pair's. The PMOS gates are driven from the opposite input through one more inversion (-4.9 ps with a 50 ps skew). With the real pfd the integral pump still gives a net charge worth -77 ps a cycle at zero phase, cause not found yet.
+- **Feedback edges stepped over.** The behavioural feedback edge of the pump bench fell between large time steps and moved by up to 100 ps. Breakpoint pulses every 50 ps around each reference edge hold it.
+- **Measures run twice.** `.meas param` lines failed when the deck also had a control block with `run`, because the measures ran twice. The decks have no control block.
+- **No operating point at ff.** The unit-current servo has no DC path until Cref switches, so the operating point at ff gave NaN. `.nodeset` values from the tt operating point start it. The ff transients still stop with a time step too small at vbg.
 
 ## Loop bench and modulator
 

@@ -1,0 +1,82 @@
+# subfracsyn datasheet
+
+subfracsyn is a fractional-N synthesizer for the sampling clock of a data converter on IHP SG13G2. It multiplies a 125 MHz reference to 3.12 to 3.28 GHz in steps of 125 MHz / 2^16 (1907.35 Hz). The frequency word is fcw[20:0] = N x 2^16 with N from 24.96 to 26.24.
+
+Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout. Nothing is drawn yet, so no figure comes from an extracted layout. Jitter and phase noise have not been estimated yet.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA | 3.135 | 3.3 | 3.465 | V |
+| VDDD | 1.14 | 1.2 | 1.26 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Reference frequency | | 125 | | MHz |
+| Output frequency | 3.12 | | 3.28 | GHz |
+
+The corners are tt (27 C, 3.3 V, 1.2 V), ss (125 C, 3.135 V, 1.14 V, resistors, capacitors and bipolars at their worst) and ff (-40 C, 3.465 V, 1.26 V, at their best).
+
+## Top-level ports
+
+| Port | Direction | Description |
+|---|---|---|
+| ref_in | in | 125 MHz reference, 1.2 V CMOS |
+| clk_out | out | output clock, 1.2 V CMOS into 100 fF |
+| div_clk | out | divided clock to the logic |
+| wide | out | pump pulse longer than 1.5 ns, held to the next reference edge |
+| vt_low, vt_high | out | vtune below 0.6 V or above 2.5 V |
+| en | in | enables bias and oscillator |
+| band[2:0] | in | capacitor bank code, band 0 the highest |
+| icp[5:0] | in | pump current Icp = Iu (16 + icp), reset value 24 |
+| vt_sel[1:0] | in | 0 closes the loop, 1, 2, 3 preset vtune to vt_mid, vt_lo, vt_hi |
+| p[3:0] | in | divider modulus less 16, from the modulator |
+| VDDA, VDDD, VSS | supply | 3.3 V analog, 1.2 V digital, ground |
+
+The port order of the SPICE top level is that of `spice/subfracsyn.sp`. Block ports are in `doc/blocks.md`.
+
+## Loop
+
+The pump drives both inputs of the filter opamp, which holds them at the same voltage. A quarter of the pump current charges C1 in the opamp's feedback, and the full current flows into the switched-capacitor resistor Rsc = 1 / (fref Cs) in parallel with C2. The pump's unit current is Iu = vbg fref Cu / 8 from a switched-capacitor reference, so Icp Rsc = (16 + icp) vbg Cu / (8 Cs) is a ratio of capacitors and holds over process.
+
+| Quantity | Value | Source |
+|---|---|---|
+| C1, C2, Cs | 22 pF, 5.7 pF, 0.71 pF | schematic values |
+| Rsc | 11.27 kOhm | 1 / (fref Cs) |
+| Zero, pole | 0.160 MHz, 2.48 MHz | model/loop.py with the schematic values |
+| Bandwidth, phase margin at Kvco 45 MHz/V | 1.03 MHz, 62 deg | model/loop.py |
+
+## Block figures
+
+Each block's own testbench, on the schematic. Runs named `signoff sim BENCH` were made with `signoff sim signoff/subfracsyn.toml BENCH --corner X`; the vco figures come from the vco bench script run outside signoff with a stand-in for the divider's input network, because the divider has no DC operating point yet.
+
+| Block | Figure | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| bgr | vbg | 1.2014 V | 1.1954 V | 1.2053 V | signoff sim bgr |
+| bgr | each bias current | 20.03 uA | 17.82 uA | 22.46 uA | signoff sim bgr |
+| bgr | settling from en to 1% | 0.55 us | 0.68 us | 0.50 us | signoff sim bgr |
+| bgr | power with its loads | 1.51 mW | 1.27 mW | 1.78 mW | signoff sim bgr |
+| pfd | reset width | 242.9 ps | 270.2 ps | 226.9 ps | signoff sim pfd |
+| pfd | worst gain error, 3 to 470 ps | 6.5% | 13.0% | 6.1% | signoff sim pfd |
+| pfd | power | 0.29 mW | 0.26 mW | 0.33 mW | signoff sim pfd |
+| cpf | Icp at code 24 | 194.4 uA | 212.9 uA | stops | signoff sim cpf |
+| cpf | Icp Rsc | 2.093 V | 2.100 V | stops | signoff sim cpf |
+| cpf | vtune range | 0.15 to 2.99 V | 0.17 to 2.92 V | stops | signoff sim cpf |
+| cpf | power | 4.07 mW | 4.09 mW | stops | signoff sim cpf |
+| vco | range over all bands | 2.964 to 3.470 GHz | 2.879 to 3.318 GHz | 3.017 to 3.465 GHz | vco bench script, divider stand-in |
+| vco | Kvco, band 0 to band 7 | 57.9 to 42.1 MHz/V | 42.8 to 32.8 MHz/V | 65.3 to 51.0 MHz/V | vco bench script, divider stand-in |
+| vco | least band overlap | 32.5% | 30.0% | 53.6% | vco bench script, divider stand-in |
+| vco | worst npn13G2 Vce | 1.057 V | 0.954 V | 1.166 V | vco bench script, divider stand-in |
+| vco | power | 27.2 mW | 27.5 mW | 27.3 mW | vco bench script, divider stand-in |
+| div | moduli 16 to 31 and alternating 23/28 | all right | all right | all right | signoff sim div |
+| div | worst npn13G2 Vce | 1.260 V | 1.270 V | 1.303 V | signoff sim div |
+| div | power | 12.9 mW | 11.8 mW | 14.2 mW | signoff sim div |
+| obuf | duty at 3.0 to 3.45 GHz into 100 fF | 50.5 to 51.2% | 51.7 to 51.8% | 50.7 to 50.8% | signoff sim obuf |
+| obuf | power at 3.45 GHz | 5.48 mW | 4.75 mW | 6.16 mW | signoff sim obuf |
+
+The vco tt and ff figures were taken with a 115 fF bank unit; the schematic now has 100 fF, which was run at ss only. cpf's unit bench stops at ff with a time step too small at vbg.
+
+The blocks' power at tt adds up to 51.5 mW against the 90 mW limit. This sum is of separate block runs, not the loop's own.
+
+## Not yet met
+
+`signoff/pending` lists every row of the specification that is not met yet and every part not built yet: the calibration and control logic, the real-number models, the noise budget, the drawn pump and filter, and the four planted faults.
