@@ -57,3 +57,40 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - minor
      - The register block accepts 1635778 to 1719665.
      - Not built yet (pending ``cell/sfs_ctrl``). No test covers it yet.
+
+A second review of the plan found the cases below by reading the plan and the specification, with no simulation. Each held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - wide was timed from the reference edge, so div_clk leading by up to 6.5 ns ended both pulses before the 1.5 ns check. An oscillator 1600 ppm fast would read as locked.
+     - serious
+     - wide is timed from each pulse's own rising edge and held to the next reference edge.
+     - Rows wide_lead, wide_lag and wide_quiet of bench ``pfd`` at every corner. The lock detector is not built yet (pending ``case/lock_on_lead``).
+   * - R2-2
+     - No bench switched en on with bgr on transistors, so the 2 us START budget was assumed. A slow or stuck bandgap would let BAND and TRIM count on moving presets.
+     - serious
+     - bgr's settling from en is measured at each corner (0.50 to 0.68 us, with a start-up circuit that releases near 60% of its current). A start-up deck with vco and the cpf follower is still to come.
+     - Bench ``bgr`` (settle_us). The whole start-up deck is pending (``case/startup_time``).
+   * - R2-3
+     - Had Cs left C2 at ref's rising edge, early and late pump charge would see gains 1.125 apart, an in-band beat of up to 2.7 ps rms at N = 25 + 1/256.
+     - serious
+     - Cs is connected to C2 while ref is high and reset while ref is low, away from the pulses.
+     - Bench ``cpf`` prints both gains, but its read-out is not trusted yet (pending ``case/cs_phase``).
+   * - R2-4
+     - A reference gap during TRIM adds about 400 edges to a count whose Kvco difference is about 30, so cal_fail is set for good although the reference returns.
+     - serious
+     - A returning reference discards any count in progress and restarts from BAND in every state.
+     - Not built yet (pending ``case/ref_gap_in_cal``). No test covers it yet.
+   * - R2-5
+     - A 64-cycle band count resolves 15.6 MHz, so a band up to 44 MHz away can be kept and vtune lands near 0.57 or 2.53 V, outside the varactor's linear range.
+     - serious
+     - The two final candidate bands are recounted over 256 reference cycles each (about 4 us more).
+     - Not built yet (pending ``case/band_recount``). No test covers it yet.

@@ -72,4 +72,10 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Modulator stuck at X.** rst_n rose before the first div_clk edge in co-simulation, so no reset edge was ever seen. The d_cosim shell loads the reset state at time zero and holds rst_n high.
 - **Operating point per band.** Sweeping the bands with alter and tran redid the operating point for each band, and one did not converge. The band survey is one transient through all eight codes from a single operating point.
 - **Parameter expressions split as nodes.** The bench's netlist parser split brace expressions such as `{ ( 2u + 5u ) * 2 }` into node names, so the end-of-run state measures failed. Brace and quote expressions are removed before splitting.
+- **Oscillator decks stopped at the operating point.** With the divider's netlist every oscillator deck failed its operating point (NaN in the temperature limiting, then a time step too small), because the divider's latches have no converging DC state. A divider-alone run from ramped supplies gives a start state that `.ic` holds through the operating point.
+- **Cold start left bgr off.** uic with 1 ns supply ramps on the oscillator deck left the bandgap in its zero state and the oscillator died within 5 ns. The deck keeps the operating point and holds only the divider.
+- **No joint operating point.** bgr, pfd and cpf found no operating point together, although bgr with either alone did. bgr and pfd are held at their own operating points and cpf gets the pump bench's start values and `.nodeset` lines.
+- **Band nearest the target could not reach it.** Band 5's f(vtune) flattens at 3.185 GHz above 1.9 V, so the band with the nearest centre never reached 3.2 GHz. The bench measures the tables of the bands on both sides and keeps the one that reaches the target nearest mid-range.
+- **Table read during the oscillator's start.** Split table runs read the first 3 ns of the oscillator's start in their first hold and gave a non-monotonic table. Each run has a 3.5 ns lead-in.
+- **Runaway after closing.** Closing the loop at 0.2 us moved vtune by 0.29 V in 80 ns, because the pump reference's gate starts at 3.27 V (the reference is static in the operating point) and settles at about 1 V/us to 2.34 V. The loop closes at 1.2 us, which costs about 12 minutes of every settling run.
 - **Slow settling run.** The cpf's HV MOS internal nodes force steps of about 30 ps everywhere, about 176 points a reference cycle. Gear integration made it worse (1152 against 882 points in a 40 ns window), and reltol of 3e-3 saved 35%.
