@@ -1,24 +1,7 @@
 import os
 import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from sheet import Sch
-
-
-def um(x):
-    return f"{x:.3g}u"
-
-
-def rppd_len(r, w=1.0):
-    return (r - 70e-6 / (w * 1e-6)) * (w + 0.006) / 260
-
-
-def rhigh_len(r, w=0.5):
-    return (r - 1.6e-4 / (w * 1e-6)) * (w - 0.04) / 1360
-
-
-def cmim_side(c):
-    return (c / 1.5e-15) ** 0.5
-
+from sheet import Sch, cmim_side, rhigh_len, rppd_len, um
 
 S = Sch()
 for kind, net in (("ipin", "inp"), ("ipin", "inn"), ("ipin", "ib_buf"), ("opin", "clk_out"),

@@ -77,3 +77,20 @@ class Sch:
                 out.append(f"C {{lab_pin.sym}} {x + px} {y + py} 0 {flip} {{name=l{label} sig_type=std_logic lab={net}}}")
             out.append(f"T {{{note}}} {x - 60} {y + 50} 0 0 0.2 0.2 {{}}")
         return "\n".join(out) + "\n"
+
+
+# KIT SIZES
+def um(x):
+    return f"{x:.3g}u"
+
+
+def rppd_len(r, w=1.0):
+    return (r - 70e-6 / (w * 1e-6)) * (w + 0.006) / 260
+
+
+def rhigh_len(r, w=0.5):
+    return (r - 1.6e-4 / (w * 1e-6)) * (w - 0.04) / 1360
+
+
+def cmim_side(c):
+    return (c / 1.5e-15) ** 0.5
