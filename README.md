@@ -45,6 +45,8 @@ make setup main     # the whole loop at typical on the default word (fcw 1677722
 make setup test     # unit tests, then signoff run on each configuration in signoff/
 ```
 
+The last whole run of `.ci/run` on a clean clone with an empty HOME took 46 minutes on 8 cores and ended SIGNOFF OPEN: the rows wide_lead, wide_lag and wide_quiet passed at every corner, and every other row is on `signoff/pending`. In that run the loop bench stopped at its preset operating point at every corner and the vco bench at its operating point, because the divider has none.
+
 `make setup` installs make, python3-venv and pip from Debian, and numpy, scipy, matplotlib and pytest from PyPI into `build/venv`. `.ci/run` calls `make setup test`.
 
 The project needs these tools on the machine: ngspice 45 with its XSPICE d_cosim and Icarus bridge, xschem, Icarus Verilog, the IHP SG13G2 kit, and `signoff`, the sign-off command. `signoff run signoff/subfracsyn.toml` runs every bench at the corners of the limits file and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`, which lists every figure not yet met and every part of the specification not built yet. `make test` prints that file at the end.
