@@ -355,7 +355,7 @@ SETTLED = 1.2e-9    # switching left out of each count
 
 
 def band_waves(codes, vddd):
-    """Band code sources holding each of codes in turn after the lead-in; a single code is a DC level."""
+    """Band code sources holding each of codes in turn after the start-up hold; a single code is a DC level."""
     level = lambda code, bit: vddd if code >> bit & 1 else 0
     if len(codes) == 1:
         return {f"BAND{bit}": f"dc {level(codes[0], bit)}" for bit in range(3)}
