@@ -60,14 +60,3 @@ loop-behav:
 # loop-dev runs the loop bench outside signoff at one corner, from build/netlist.
 loop-dev: netlist
 	python3 benches/loop_bench.py --corner $(CORNER) --dir build/loop_dev
-
-# SCHEMATICS
-# The .sch files are drawn by the scripts in xschem/draw, which hold each block's device list.
-schematics:
-	cd xschem && for block in bgr pfd cpf vco; do python3 draw/$$block.py >/dev/null || exit 1; done
-	cd xschem && python3 draw/div.py div.sch && python3 draw/obuf.py obuf.sch
-
-# GENERATED BENCHES
-benches: build/netlist/div.spice
-	python3 benches/gen/pfd_benches.py
-	python3 benches/gen/div_bench.py build/netlist/div.spice benches/gen/div_template.sp benches/div.sp

@@ -1,5 +1,4 @@
 * div unit testbench
-* Written by benches/gen/div_bench.py from benches/gen/div_template.sp
 
 .param fin=3.45g release=12n
 .option method=trap

@@ -1,5 +1,4 @@
 * pfd frequency slip testbench
-* Written by benches/gen/pfd_benches.py
 
 .param period=8n edge=80p start=5n
 .option method=trap

@@ -322,4 +322,3 @@ C {capa.sym} 520 1400 0 0 {name=C3 m=1 value=20f}
 C {lab_pin.sym} 520 1370 0 0 {name=l185 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 520 1430 0 0 {name=l186 sig_type=std_logic lab=VSS}
 T {wire estimate: vbg tap} 460 1445 0 0 0.2 0.2 {}
-T {Drawn by xschem/draw/bgr.py from its device list. Edit the script and run make schematics, not this file.} -400 -300 0 0 0.4 0.4 {}

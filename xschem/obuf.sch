@@ -179,4 +179,3 @@ C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=C7 model=cap_cmim w=51.6u l=51.6u m
 C {lab_pin.sym} 800 870 0 0 {name=l101 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 800 930 0 0 {name=l102 sig_type=std_logic lab=VSS}
 T {dominant pole: loop crosses below 10 MHz} 740 950 0 0 0.2 0.2 {}
-T {Drawn by xschem/draw/obuf.py from its device list. Edit the script and run make schematics, not this file.} -400 -300 0 0 0.4 0.4 {}

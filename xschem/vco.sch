@@ -363,4 +363,3 @@ C {sg13g2_pr/rppd.sym} 2800 2100 0 0 {name=R15 model=rppd w=1.00u l=81.95u m=1 b
 C {lab_pin.sym} 2800 2070 0 0 {name=l213 sig_type=std_logic lab=vtop}
 C {lab_pin.sym} 2800 2130 0 0 {name=l214 sig_type=std_logic lab=vk5}
 T {ladder top 21.25 kOhm} 2840 2140 0 0 0.2 0.2 {}
-T {Drawn by xschem/draw/vco.py from its device list. Edit the script and run make schematics, not this file.} -400 -300 0 0 0.4 0.4 {}

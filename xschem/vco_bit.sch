@@ -31,4 +31,3 @@ C {sg13g2_pr/rhigh.sym} 1600 0 0 0 {name=R2 model=rhigh w=0.50u l=16.80u m=1 b=0
 C {lab_pin.sym} 1600 -30 0 0 {name=l11 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1600 30 0 0 {name=l12 sig_type=std_logic lab=vb}
 T {switch end bias} 1640 40 0 0 0.2 0.2 {}
-T {Drawn by xschem/draw/vco.py from its device list. Edit the script and run make schematics, not this file.} -400 -300 0 0 0.4 0.4 {}

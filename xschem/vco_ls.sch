@@ -70,4 +70,3 @@ C {lab_pin.sym} 380 300 0 0 {name=l38 sig_type=std_logic lab=x}
 C {lab_pin.sym} 420 330 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 300 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {complement output inverter} 440 340 0 0 0.2 0.2 {}
-T {Drawn by xschem/draw/vco.py from its device list. Edit the script and run make schematics, not this file.} -400 -300 0 0 0.4 0.4 {}

@@ -37,4 +37,3 @@ C {sg13g2_pr/rhigh.sym} 2000 0 0 0 {name=R2 model=rhigh w=0.50u l=2.60u m=1 b=0 
 C {lab_pin.sym} 2000 -30 0 0 {name=l15 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 2000 30 0 0 {name=l16 sig_type=std_logic lab=vb}
 T {gate bias} 2040 40 0 0 0.2 0.2 {}
-T {Drawn by xschem/draw/vco.py from its device list. Edit the script and run make schematics, not this file.} -400 -300 0 0 0.4 0.4 {}

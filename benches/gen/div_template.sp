@@ -1,200 +1,0 @@
-* div unit testbench
-
-.param fin=3.45g release=12n
-.option method=trap
-
-* SUPPLIES AND BIAS
-* The supplies ramp in 1 ns. The bias source then gives a 0.5 ns kick of
-* 0.6 mA so that the gates of the tails charge within a few ns.
-vdda VDDA 0 pwl(0 0 1n {vdd})
-vddd VDDD 0 pwl(0 0 1n {vddd})
-iib VDDA ib_div pwl(0 0 1n 0 1.1n 0.6m 1.6n 0.6m 1.7n 20u)
-
-* OSCILLATOR
-* Emitter-follower outputs of the oscillator: 2.2 V common mode, 0.3 V peak
-* each side, 100 Ohm source. The 30 fF wire estimate is inside div.
-vip sp 0 sin(2.2 0.3 {fin} 0 0 0)
-vin sn 0 sin(2.2 0.3 {fin} 0 0 180)
-rsp sp inp 100
-rsn sn inn 100
-
-* MODULUS LOGIC
-* A 5-bit counter on div_clk stands in for the modulator. Counts 0 to 15 give
-* p = count, counts 16 to 23 alternate p between 7 and 12 (P = 23 and 28).
-* p changes 1.7 ns after the div_clk edge with 80 ps edges through 200 Ohm.
-vrst rst_a 0 pwl(0 1.2 {release} 1.2 {release+0.1n} 0)
-aadc [div_clk rst_a] [clk_d rst_d] adc_fast
-azero zero pulldown
-ac0 c0n clk_d zero rst_d c0 c0n dff_slow
-ax1 [c1 c0] c1d xor_fast
-ac1 c1d clk_d zero rst_d c1 c1n dff_slow
-aa1 [c0 c1] a01 and_fast
-ax2 [c2 a01] c2d xor_fast
-ac2 c2d clk_d zero rst_d c2 c2n dff_slow
-aa2 [a01 c2] a012 and_fast
-ax3 [c3 a012] c3d xor_fast
-ac3 c3d clk_d zero rst_d c3 c3n dff_slow
-aa3 [a012 c3] a0123 and_fast
-ax4 [c4 a0123] c4d xor_fast
-ac4 c4d clk_d zero rst_d c4 c4n dff_slow
-ap0 [c0 c4] p0d xor_fast
-aq1 [c1 c4n] q1a and_fast
-aq2 [c0n c4] q1b and_fast
-ap1 [q1a q1b] p1d or_fast
-ap2 [c2 c4] p2d or_fast
-aq3 [c3 c4n] q3a and_fast
-aq4 [c0 c4] q3b and_fast
-ap3 [q3a q3b] p3d or_fast
-adac [p0d p1d p2d p3d] [p0a p1a p2a p3a] dac_edge
-rb0 p0a p0 200
-rb1 p1a p1 200
-rb2 p2a p2 200
-rb3 p3a p3 200
-.model adc_fast adc_bridge(in_low=0.5 in_high=0.7 rise_delay=1p fall_delay=1p)
-.model dac_edge dac_bridge(out_low=0 out_high={vddd} t_rise=80p t_fall=80p input_load=1f)
-.model pulldown d_pulldown(load=1f)
-.model dff_slow d_dff(clk_delay=1.6n set_delay=1p reset_delay=1p)
-.model xor_fast d_xor(rise_delay=1p fall_delay=1p)
-.model and_fast d_and(rise_delay=1p fall_delay=1p)
-.model or_fast d_or(rise_delay=1p fall_delay=1p)
-
-* DEVICE UNDER TEST
-xdut inp inn p0 p1 p2 p3 ib_div div_clk VDDA VDDD 0 div
-cload div_clk 0 30f   $ pfd input, counter and watchdog flops, wire
-
-.control
-set num_threads=1
-
-* MODULUS SWEEP AND ALTERNATION
-tran 8p 172n 12n 8p uic
-let points = 0
-let points = length(time)
-if points < 1000
-  echo "div bench: transient failed"
-  quit 2
-end
-let fin = 3.45e9
-let nedge = 21
-let edges = vector(nedge + 1)
-let k = 1
-while k <= nedge
-  let t_edge = -1
-  meas tran t_edge when v(div_clk)=0.6 rise=$&k td=12.1n
-  if t_edge < 0
-    echo "div bench: div_clk edge $&k missing"
-    quit 3
-  end
-  let edges[k] = t_edge
-  let k = k + 1
-end
-
-* Period from edge j+1 to j+2 carries the count written after edge j.
-let count_errors = 0
-let change_errors = 0
-let j = 0
-while j < 20
-  let a = j + 1
-  let b = j + 2
-  let counted = floor((edges[b] - edges[a]) * fin + 0.5)
-  if j < 16
-    let expected = 16 + j
-    echo "modulus_p$&j = $&counted"
-    if counted ne expected
-      let count_errors = count_errors + 1
-    end
-  else
-    let expected = 23 + 5 * (j % 2)
-    if counted ne expected
-      let change_errors = change_errors + 1
-    end
-  end
-  let j = j + 1
-end
-echo "count_errors = $&count_errors"
-echo "change_errors = $&change_errors"
-
-* SAMPLING POINT
-* The modulus register inside div is clocked by modout of the last cell, a
-* fixed number of input cycles after div_clk. The time from a div_clk edge to
-* that clock is printed for a P = 16 period and for a P = 23 period.
-let k = 1
-while k <= 17
-  let t_rck = -1
-  let t_from = edges[k]
-  meas tran t_rck when v(xdut.rck)=0.6 rise=1 td=$&t_from
-  if t_rck < 0
-    echo "div bench: register clock edge missing"
-    quit 3
-  end
-  let after_ns = (t_rck - t_from) * 1e9
-  if k = 1
-    echo "sample_after_edge_p16_ns = $&after_ns"
-  else
-    echo "sample_after_edge_p23_ns = $&after_ns"
-  end
-  let k = k + 16
-end
-set count_errors = "$&count_errors"
-set change_errors = "$&change_errors"
-
-* POWER
-let i_vdda = 1
-let i_vddd = 1
-meas tran i_vdda avg i(vdda) from=20n to=165n
-meas tran i_vddd avg i(vddd) from=20n to=165n
-if i_vdda > 0
-  echo "div bench: no supply current"
-  quit 3
-end
-let p_vdda_mw = -i_vdda * 1000 * v(vdda)[length(time) - 1]
-let p_vddd_mw = -i_vddd * 1000 * v(vddd)[length(time) - 1]
-let power_mw = p_vdda_mw + p_vddd_mw
-echo "p_vdda_mw = $&p_vdda_mw"
-echo "p_vddd_mw = $&p_vddd_mw"
-echo "power_mw = $&power_mw"
-
-* NPN STRESS
-let vce_max = 0
-let vbe_rev_max = -10
-@NPN_STRESS@
-echo "vce_max_v = $&vce_max"
-echo "vbe_rev_max_v = $&vbe_rev_max"
-set vce_max = "$&vce_max"
-
-* MARGIN IN INPUT FREQUENCY
-* P = 16 held by the counter reset at 4.0 GHz. Two periods after 21 ns must
-* each be 16 input cycles.
-alter @vrst[pwl] = [ 0 1.2 1 1.2 ]
-alter @vip[sin] = [ 2.2 0.3 4e9 0 0 0 ]
-alter @vin[sin] = [ 2.2 0.3 4e9 0 0 180 ]
-tran 3p 32n 18n 3p uic
-let t1 = -1
-let t2 = -1
-let t3 = -1
-meas tran t1 when v(div_clk)=0.6 rise=1 td=21n
-meas tran t2 when v(div_clk)=0.6 rise=2 td=21n
-meas tran t3 when v(div_clk)=0.6 rise=3 td=21n
-if t3 < 0
-  echo "div bench: no division at 4 GHz"
-  quit 1
-end
-let cycles_a = (t2 - t1) * 4e9
-let cycles_b = (t3 - t2) * 4e9
-echo "p16_cycles_4ghz = $&cycles_a"
-echo "p16_cycles_4ghz_next = $&cycles_b"
-if abs(cycles_a - 16) > 0.3
-  quit 1
-end
-if abs(cycles_b - 16) > 0.3
-  quit 1
-end
-
-if $count_errors > 0
-  quit 1
-end
-if $change_errors > 0
-  quit 1
-end
-quit 0
-.endc
-.end
