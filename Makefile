@@ -30,7 +30,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*_*.sch xschem/*.sym)
 	@test -s $@
 
 # ONE BENCH AT ONE CORNER
-BENCHES := vco pump loop bgr pfd pfd_slip cpf div obuf
+BENCHES := vco pump loop op bgr pfd pfd_slip cpf div obuf
 
 $(BENCHES): netlist
 	signoff sim signoff/subfracsyn.toml $@ --corner $(CORNER)
@@ -53,10 +53,6 @@ test: netlist pytest signoff
 
 # LOOP TARGETS
 # loop-behav closes the reference loop on behavioural blocks and needs no PDK.
-.PHONY: loop-behav loop-dev
+.PHONY: loop-behav
 loop-behav:
 	python3 benches/loop_bench.py --behavioural --dir build/loop_behav
-
-# loop-dev runs the loop bench outside signoff at one corner, from build/netlist.
-loop-dev: netlist
-	python3 benches/loop_bench.py --corner $(CORNER) --dir build/loop_dev

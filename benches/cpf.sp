@@ -47,14 +47,15 @@ rupb upbs upb 100
 rdn dns dn 100
 rdnb dnbs dnb 100
 
-* CODES: icp 24, then 0 and 63; vt_sel steps through the presets
+* CODES: icp 24, then 0 and 63; vt_sel starts at its reset value 1 (preset to
+* vt_mid), closes the loop at 0.5 us and later steps through the presets
 vc0 icp0 0 pwl(0 0 1.6u 0 1.61u {vddd} 2.2u {vddd} 2.21u 0)
 vc1 icp1 0 pwl(0 0 1.6u 0 1.61u {vddd} 2.2u {vddd} 2.21u 0)
 vc2 icp2 0 pwl(0 0 1.6u 0 1.61u {vddd} 2.2u {vddd} 2.21u 0)
 vc3 icp3 0 pwl(0 {vddd} 1u {vddd} 1.01u 0 1.6u 0 1.61u {vddd})
 vc4 icp4 0 pwl(0 {vddd} 1u {vddd} 1.01u 0 1.6u 0 1.61u {vddd})
 vc5 icp5 0 pwl(0 0 1.6u 0 1.61u {vddd} 2.2u {vddd} 2.21u 0)
-vs0 s0 0 pwl(0 0 4.25u 0 4.26u {vddd} 5.0u {vddd} 5.01u 0 5.3u 0 5.31u {vddd} 5.6u {vddd} 5.61u 0)
+vs0 s0 0 pwl(0 {vddd} 0.5u {vddd} 0.51u 0 4.25u 0 4.26u {vddd} 5.0u {vddd} 5.01u 0 5.3u 0 5.31u {vddd} 5.6u {vddd} 5.61u 0)
 vs1 s1 0 pwl(0 0 3.85u 0 3.86u {vddd} 4.65u {vddd} 4.66u 0 5.3u 0 5.31u {vddd} 5.6u {vddd} 5.61u 0
 + 6.7u 0 6.71u {vddd} 7.0u {vddd} 7.01u 0)
 rs0 s0 vt_sel0 1k
@@ -68,16 +69,7 @@ xdut up upb dn dnb ref icp0 icp1 icp2 icp3 icp4 icp5 vt_sel0 vt_sel1 vt_lo vt_mi
 cvar vtune 0 2.2p
 cfl1 vt_low 0 5f
 cfl2 vt_high 0 5f
-.ic v(xdut.vgp)=2.34 v(xdut.sc_z)=2.34 v(xdut.scx)=1.2 v(xdut.cm)=1.5 v(xdut.cp)=1.5 v(vtune)=1.55
-* The unit-current servo has no DC path until Cref switches, so the operating
-* point needs these starting values at the fast corner.
-.nodeset v(xdut.pb)=2.449 v(xdut.sc_t)=0.315 v(xdut.sc_sa)=0.379 v(xdut.sc_sb)=0.379 v(xdut.sc_a)=2.292
-+ v(xdut.dref)=0.827 v(xdut.dr_c)=0.371 v(xdut.dsum)=0.383 v(xdut.idac)=2.236 v(xdut.ntref)=0.674
-+ v(xdut.sp_p)=1.664 v(xdut.ptrim)=2.278 v(xdut.vcmb)=1.501 v(xdut.sn_p)=0.405 v(xdut.sp_i)=1.662
-+ v(xdut.sn_i)=0.418 v(xdut.sp_r)=1.662 v(xdut.rep)=1.500 v(xdut.sn_r)=0.418 v(xdut.rf_t)=0.643
-+ v(xdut.rf_a)=2.387 v(xdut.rf_z)=2.278 v(xdut.bt)=2.311 v(xdut.b1)=0.848 v(xdut.ba)=0.797
-+ v(xdut.bz)=0.848 v(xdut.ot)=2.311 v(xdut.o1)=0.881 v(xdut.oa)=0.881 v(xdut.oz)=0.881
-.options method=trap reltol=2e-3 trtol=15
+.options method=trap
 .tran 0.5n 8.3u
 
 * UNIT CURRENT AND PUMP CURRENT PER CODE
@@ -95,6 +87,131 @@ cfl2 vt_high 0 5f
 .meas tran icp_ratio_code0 param='icp16/icp24*40/16'
 .meas tran icp_ratio_code63 param='icp79/icp24*40/79'
 .meas tran icp_over_iu_code24 param='icp24/(iref/8)'
+
+* REFERENCE START
+* The reference clock starts at 1 ns from the operating point. Each window is one
+* reference cycle; the figure is the end of the last window more than 1% off iref.
+.meas tran iw0 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=1n to=9n
+.meas tran iw1 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=17n to=25n
+.meas tran iw2 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=33n to=41n
+.meas tran iw3 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=49n to=57n
+.meas tran iw4 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=65n to=73n
+.meas tran iw5 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=81n to=89n
+.meas tran iw6 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=97n to=105n
+.meas tran iw7 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=113n to=121n
+.meas tran iw8 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=129n to=137n
+.meas tran iw9 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=145n to=153n
+.meas tran iw10 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=161n to=169n
+.meas tran iw11 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=177n to=185n
+.meas tran iw12 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=193n to=201n
+.meas tran iw13 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=209n to=217n
+.meas tran iw14 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=225n to=233n
+.meas tran iw15 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=241n to=249n
+.meas tran iw16 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=257n to=265n
+.meas tran iw17 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=273n to=281n
+.meas tran iw18 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=289n to=297n
+.meas tran iw19 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=305n to=313n
+.meas tran iw20 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=321n to=329n
+.meas tran iw21 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=337n to=345n
+.meas tran iw22 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=353n to=361n
+.meas tran iw23 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=369n to=377n
+.meas tran iw24 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=385n to=393n
+.meas tran iw25 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=401n to=409n
+.meas tran iw26 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=417n to=425n
+.meas tran iw27 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=433n to=441n
+.meas tran iw28 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=449n to=457n
+.meas tran iw29 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=465n to=473n
+.meas tran iw30 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=481n to=489n
+.meas tran iw31 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=497n to=505n
+.meas tran iw32 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=513n to=521n
+.meas tran iw33 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=529n to=537n
+.meas tran iw34 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=545n to=553n
+.meas tran iw35 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=561n to=569n
+.meas tran iw36 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=577n to=585n
+.meas tran iw37 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=593n to=601n
+.meas tran iw38 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=609n to=617n
+.meas tran iw39 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=625n to=633n
+.meas tran iw40 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=641n to=649n
+.meas tran iw41 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=657n to=665n
+.meas tran iw42 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=673n to=681n
+.meas tran iw43 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=689n to=697n
+.meas tran iw44 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=705n to=713n
+.meas tran iw45 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=721n to=729n
+.meas tran iw46 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=737n to=745n
+.meas tran iw47 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=753n to=761n
+.meas tran iw48 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=769n to=777n
+.meas tran iw49 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=785n to=793n
+.meas tran iw50 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=801n to=809n
+.meas tran iw51 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=817n to=825n
+.meas tran iw52 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=833n to=841n
+.meas tran iw53 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=849n to=857n
+.meas tran iw54 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=865n to=873n
+.meas tran iw55 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=881n to=889n
+.meas tran iw56 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=897n to=905n
+.meas tran iw57 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=913n to=921n
+.meas tran iw58 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=929n to=937n
+.meas tran iw59 avg @n.xdut.xmpref.nsg13_hv_pmos[ids] from=945n to=953n
+.meas tran st0 param='max(0, (abs(iw0/iref-1) > 0.01) * 0.009)'
+.meas tran st1 param='max(st0, (abs(iw1/iref-1) > 0.01) * 0.025)'
+.meas tran st2 param='max(st1, (abs(iw2/iref-1) > 0.01) * 0.041)'
+.meas tran st3 param='max(st2, (abs(iw3/iref-1) > 0.01) * 0.057)'
+.meas tran st4 param='max(st3, (abs(iw4/iref-1) > 0.01) * 0.073)'
+.meas tran st5 param='max(st4, (abs(iw5/iref-1) > 0.01) * 0.089)'
+.meas tran st6 param='max(st5, (abs(iw6/iref-1) > 0.01) * 0.105)'
+.meas tran st7 param='max(st6, (abs(iw7/iref-1) > 0.01) * 0.121)'
+.meas tran st8 param='max(st7, (abs(iw8/iref-1) > 0.01) * 0.137)'
+.meas tran st9 param='max(st8, (abs(iw9/iref-1) > 0.01) * 0.153)'
+.meas tran st10 param='max(st9, (abs(iw10/iref-1) > 0.01) * 0.169)'
+.meas tran st11 param='max(st10, (abs(iw11/iref-1) > 0.01) * 0.185)'
+.meas tran st12 param='max(st11, (abs(iw12/iref-1) > 0.01) * 0.201)'
+.meas tran st13 param='max(st12, (abs(iw13/iref-1) > 0.01) * 0.217)'
+.meas tran st14 param='max(st13, (abs(iw14/iref-1) > 0.01) * 0.233)'
+.meas tran st15 param='max(st14, (abs(iw15/iref-1) > 0.01) * 0.249)'
+.meas tran st16 param='max(st15, (abs(iw16/iref-1) > 0.01) * 0.265)'
+.meas tran st17 param='max(st16, (abs(iw17/iref-1) > 0.01) * 0.281)'
+.meas tran st18 param='max(st17, (abs(iw18/iref-1) > 0.01) * 0.297)'
+.meas tran st19 param='max(st18, (abs(iw19/iref-1) > 0.01) * 0.313)'
+.meas tran st20 param='max(st19, (abs(iw20/iref-1) > 0.01) * 0.329)'
+.meas tran st21 param='max(st20, (abs(iw21/iref-1) > 0.01) * 0.345)'
+.meas tran st22 param='max(st21, (abs(iw22/iref-1) > 0.01) * 0.361)'
+.meas tran st23 param='max(st22, (abs(iw23/iref-1) > 0.01) * 0.377)'
+.meas tran st24 param='max(st23, (abs(iw24/iref-1) > 0.01) * 0.393)'
+.meas tran st25 param='max(st24, (abs(iw25/iref-1) > 0.01) * 0.409)'
+.meas tran st26 param='max(st25, (abs(iw26/iref-1) > 0.01) * 0.425)'
+.meas tran st27 param='max(st26, (abs(iw27/iref-1) > 0.01) * 0.441)'
+.meas tran st28 param='max(st27, (abs(iw28/iref-1) > 0.01) * 0.457)'
+.meas tran st29 param='max(st28, (abs(iw29/iref-1) > 0.01) * 0.473)'
+.meas tran st30 param='max(st29, (abs(iw30/iref-1) > 0.01) * 0.489)'
+.meas tran st31 param='max(st30, (abs(iw31/iref-1) > 0.01) * 0.505)'
+.meas tran st32 param='max(st31, (abs(iw32/iref-1) > 0.01) * 0.521)'
+.meas tran st33 param='max(st32, (abs(iw33/iref-1) > 0.01) * 0.537)'
+.meas tran st34 param='max(st33, (abs(iw34/iref-1) > 0.01) * 0.553)'
+.meas tran st35 param='max(st34, (abs(iw35/iref-1) > 0.01) * 0.569)'
+.meas tran st36 param='max(st35, (abs(iw36/iref-1) > 0.01) * 0.585)'
+.meas tran st37 param='max(st36, (abs(iw37/iref-1) > 0.01) * 0.601)'
+.meas tran st38 param='max(st37, (abs(iw38/iref-1) > 0.01) * 0.617)'
+.meas tran st39 param='max(st38, (abs(iw39/iref-1) > 0.01) * 0.633)'
+.meas tran st40 param='max(st39, (abs(iw40/iref-1) > 0.01) * 0.649)'
+.meas tran st41 param='max(st40, (abs(iw41/iref-1) > 0.01) * 0.665)'
+.meas tran st42 param='max(st41, (abs(iw42/iref-1) > 0.01) * 0.681)'
+.meas tran st43 param='max(st42, (abs(iw43/iref-1) > 0.01) * 0.697)'
+.meas tran st44 param='max(st43, (abs(iw44/iref-1) > 0.01) * 0.713)'
+.meas tran st45 param='max(st44, (abs(iw45/iref-1) > 0.01) * 0.729)'
+.meas tran st46 param='max(st45, (abs(iw46/iref-1) > 0.01) * 0.745)'
+.meas tran st47 param='max(st46, (abs(iw47/iref-1) > 0.01) * 0.761)'
+.meas tran st48 param='max(st47, (abs(iw48/iref-1) > 0.01) * 0.777)'
+.meas tran st49 param='max(st48, (abs(iw49/iref-1) > 0.01) * 0.793)'
+.meas tran st50 param='max(st49, (abs(iw50/iref-1) > 0.01) * 0.809)'
+.meas tran st51 param='max(st50, (abs(iw51/iref-1) > 0.01) * 0.825)'
+.meas tran st52 param='max(st51, (abs(iw52/iref-1) > 0.01) * 0.841)'
+.meas tran st53 param='max(st52, (abs(iw53/iref-1) > 0.01) * 0.857)'
+.meas tran st54 param='max(st53, (abs(iw54/iref-1) > 0.01) * 0.873)'
+.meas tran st55 param='max(st54, (abs(iw55/iref-1) > 0.01) * 0.889)'
+.meas tran st56 param='max(st55, (abs(iw56/iref-1) > 0.01) * 0.905)'
+.meas tran st57 param='max(st56, (abs(iw57/iref-1) > 0.01) * 0.921)'
+.meas tran st58 param='max(st57, (abs(iw58/iref-1) > 0.01) * 0.937)'
+.meas tran st59 param='max(st58, (abs(iw59/iref-1) > 0.01) * 0.953)'
+.meas tran iref_settle_us param='st59'
 
 * POWER WITH THE PUMP IDLE
 .meas tran ivdda avg i(VDDA) from=0.5u to=1u

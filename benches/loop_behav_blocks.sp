@@ -16,13 +16,13 @@ aout [up_d dn_d] [up dn] pulse_dac
 .ends loop_behav_pfd
 
 * Z(s) = 1/(k s C1) + Rsc/(1 + s Rsc C2), driven by Icp (up - dn)
-* The pump is held off until close rises, as the preset holds vtune in the cell.
-.subckt loop_behav_cpf up dn close vtune icp=200u k=4 c1=22p rsc=11.3k c2=5.7p vstart=1.55
-Bintegral 0 integral I = {icp/k} * (v(up) - v(dn)) * v(close) / {vddd}
+* The pump is held off while vt_sel0 is high, as the preset holds vtune in the cell.
+.subckt loop_behav_cpf up dn vt_sel0 vtune vt_mid icp=200u k=4 c1=22p rsc=11.3k c2=5.7p
+Bclose close 0 V = 1 - v(vt_sel0) / {vddd}
+Bintegral 0 integral I = {icp/k} * (v(up) - v(dn)) * v(close)
 Cintegral integral 0 {c1}
-Vstart start 0 {vstart}
-Rstart integral start 1e15
-Bproportional 0 proportional I = {icp} * (v(up) - v(dn)) * v(close) / {vddd}
+Rstart integral vt_mid 1e15
+Bproportional 0 proportional I = {icp} * (v(up) - v(dn)) * v(close)
 Rproportional proportional 0 {rsc}
 Cproportional proportional 0 {c2}
 Etune vtune 0 vol = 'v(integral) + v(proportional)'

@@ -1,30 +1,40 @@
 * subfracsyn loop settling run with the phase-domain oscillator and divider
-@HEADER@
-.include "@PHASE_DIVIDER@"
+.include "@HEADER@"
+.include "loop_phase_divider.sp"
 
 * SUPPLIES AND REFERENCE
 Vvddd vddd 0 {vddd}
 Vvdda vdda 0 {vdd}
-Vref_source ref_source 0 pulse(0 {vddd} @TREF@ 50p 50p 3.95n 8n)
+Vref_source ref_source 0 pulse(0 {vddd} @REF_DELAY@ @REF_EDGE@ @REF_EDGE@ @REF_HIGH@ 8n)
 Rref ref_source ref 50
-Vrst rst_n 0 {vddd}
-Vclose close_source 0 pwl(0 0 @TCLOSE@ 0 '@TCLOSE@+100p' {vddd})
-Rclose close_source close 1k
+Cw_ref ref 0 40f
+
+* PRESET
+* vt_sel is 1 (follow vt_mid) from the operating point and 0 from the closing edge on.
+Vsel0_source sel0_source 0 pwl(0 {vddd} @RELEASE@ {vddd} @RELEASED@ 0)
+Rsel0 sel0_source vt_sel0 1k
+Rsel1 0 vt_sel1 1k
 
 * OSCILLATOR AND DIVIDER
-xdivider vtune div_clk rst_n vddd p0 p1 p2 p3 loop_phase_divider
-Cdiv_clk div_clk 0 10f
+xdivider vtune div_clk vddd loop_phase_divider
+Cw_div_clk div_clk 0 40f
 
 * PFD, PUMP AND FILTER
 @BLOCKS@
 
-.option method=trap reltol=3e-3
-.tran @TSTEP@ @TSTOP@
+.option method=trap
+.save v(vtune) v(xdivider.dphase) v(div_clk) v(ref)@PROBES@
+.tran @TSTEP@ @TSTOP@ 0 @TMAX@
 .control
+* The modulator's A devices make ngspice cut trtol to 1 for the whole circuit,
+* which triples the time points. With the transistor pfd no bridge lies in the
+* loop, and xtrtol keeps the default 7 of every other bench; the behavioural
+* pfd's bridges jitter by a time step and keep 1.
+set xtrtol=@XTRTOL@
+run
+rusage all
 set wr_singlescale
 set wr_vecnames
-run
-wrdata settle.txt v(vtune) v(xdivider.phase) v(div_clk) v(ref)@PROBES@
-@EXTRA@
+wrdata settle.txt v(vtune) v(xdivider.dphase) v(div_clk) v(ref)@PROBES@
 .endc
 .end

@@ -1,17 +1,24 @@
 * subfracsyn whole loop on transistors, ten reference cycles from lock
 .include "@HEADER@"
-.include "@NETLIST@"
-.include "@TOP@"
+@TOP@
 
 * SUPPLIES
 Vvdda vdda 0 {vdd}
 Vvddd vddd 0 {vddd}
 Vlogic logic 0 {vddd}
 
-* REFERENCE AND CODES
+* REFERENCE
 Vref_source ref_source 0 @REF_WAVE@
 Rref ref_source ref_in 50
+
+* CODES
+* vt_sel is 1 (vtune follows vt_mid) from the operating point and 0 from the release on.
+Vhigh high 0 {vddd}
+Ren high en 1k
 @CODES@
+Vsel0_source sel0_source 0 @SEL0_WAVE@
+Rsel0 sel0_source vt_sel0 1k
+Rsel1 0 vt_sel1 1k
 
 * MODULATOR
 * p leaves the co-simulation through a bridge and a kit inverter pair, so the
@@ -35,21 +42,29 @@ XMn2 out mid 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMp2 out mid supply supply sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 .ends loop_inverter_pair
 
-* LOOP
+* LOOP AND LOADS
 xtop ref_in clk_out div_clk wide vt_low vt_high en band0 band1 band2
 + icp0 icp1 icp2 icp3 icp4 icp5 vt_sel0 vt_sel1 p0 p1 p2 p3 vdda vddd 0 subfracsyn
 Cclk_out clk_out 0 100f
 Cdiv_logic div_clk 0 5f
+Cwide wide 0 5f
 
-* OSCILLATOR RESTART
-* The operating point holds the tank at rest, so a 0.5 mA, 100 ps pulse into one
-* coil end starts it, as on the oscillator bench.
-Ikick 0 xtop.lp pulse(0 0.5m 10p 20p 20p 100p 1)
-
-@IC@
+* OSCILLATOR START
+* The operating point leaves the tank at rest; a 50 uA, 0.25 ns kick into one coil
+* end starts it, as on the oscillator bench.
+Ikick 0 xtop.lp pwl(0 0 0.1n 0 0.15n 50u 0.35n 50u 0.4n 0)
 
 .option method=trap
+.save @SAVES@
+.tran @TSTEP@ @TSTOP@ 0 @TSTEP@
 .control
-@ANALYSIS@
+* The modulator's A devices make ngspice cut trtol to 1 for the whole circuit,
+* which triples the time points; xtrtol keeps the default 7 of every other bench.
+set xtrtol=7
+run
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata @WAVE@ @SAVES@
 .endc
 .end

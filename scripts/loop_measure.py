@@ -1,6 +1,7 @@
-"""Loop measurements: cycle counts, lock error, phase offsets and the correction ratio."""
+"""Loop measurements: oscillator table, lock error, cycle counts, correction and stress."""
 
 import math
+import re
 
 import numpy as np
 
@@ -14,20 +15,67 @@ def _finite(values, what):
     return values
 
 
+# OSCILLATOR TABLE
+def lock_voltage(volts, hertz, f_hz):
+    """Lowest tuning voltage at which a table reaches f_hz on a rising segment."""
+    volts = _finite(volts, "table voltages")
+    hertz = _finite(hertz, "table frequencies")
+    if volts.shape != hertz.shape or volts.size < 2:
+        raise MeasureError("the table needs two or more points of equal length")
+    for index in range(volts.size - 1):
+        low, high = hertz[index], hertz[index + 1]
+        if high > low and low <= f_hz <= high:
+            return float(volts[index] + (f_hz - low) / (high - low) * (volts[index + 1] - volts[index]))
+    raise MeasureError(f"the table does not reach {f_hz / 1e9:.6f} GHz")
+
+
+def local_gain(volts, hertz, v_at):
+    """Slope of the table segment that holds v_at."""
+    volts = _finite(volts, "table voltages")
+    hertz = _finite(hertz, "table frequencies")
+    if not volts[0] <= v_at <= volts[-1]:
+        raise MeasureError(f"{v_at:.3f} V is outside the table")
+    index = int(np.clip(np.searchsorted(volts, v_at) - 1, 0, volts.size - 2))
+    return float((hertz[index + 1] - hertz[index]) / (volts[index + 1] - volts[index]))
+
+
+def neighbour_bands(centres, f_hz):
+    """The band just above f_hz and the band just below it, from their centre frequencies."""
+    if not centres:
+        raise MeasureError("no band centres")
+    above = [band for band, f in centres.items() if f >= f_hz]
+    below = [band for band, f in centres.items() if f < f_hz]
+    chosen = ([min(above, key=centres.get)] if above else []) + ([max(below, key=centres.get)] if below else [])
+    return sorted(chosen)
+
+
+def best_band(tables, f_hz, middle):
+    """Band whose table reaches f_hz nearest the middle voltage, with that voltage."""
+    reach = {}
+    for band, (volts, hertz) in tables.items():
+        try:
+            reach[band] = lock_voltage(volts, hertz, f_hz)
+        except MeasureError:
+            continue
+    if not reach:
+        raise MeasureError(f"no band reaches {f_hz / 1e9:.6f} GHz")
+    band = min(sorted(reach), key=lambda code: abs(reach[code] - middle))
+    return band, reach[band]
+
+
 # LOCK
-def lock_ppm(t, phase_cycles, f_target, t_start, t_stop):
-    """Frequency error over a window, in ppm of the target, from the oscillator phase in cycles."""
+def lock_ppm(t, deviation_cycles, f_target, t_start, t_stop):
+    """Mean frequency error over a window in ppm, from the phase ahead of the target in cycles."""
     t = _finite(t, "time")
-    phase_cycles = _finite(phase_cycles, "phase")
-    if t.shape != phase_cycles.shape:
+    deviation_cycles = _finite(deviation_cycles, "phase")
+    if t.shape != deviation_cycles.shape:
         raise MeasureError("time and phase arrays differ")
     if f_target <= 0:
         raise MeasureError("target frequency must be positive")
     if not (t[0] <= t_start < t_stop <= t[-1]):
         raise MeasureError(f"window {t_start:.4g} to {t_stop:.4g} s is not inside the run")
-    start, stop = np.interp([t_start, t_stop], t, phase_cycles)
-    mean_hz = (stop - start) / (t_stop - t_start)
-    return abs(mean_hz / f_target - 1) * 1e6
+    start, stop = np.interp([t_start, t_stop], t, deviation_cycles)
+    return abs((stop - start) / (t_stop - t_start)) / f_target * 1e6
 
 
 # EDGES AND PHASE
@@ -48,7 +96,7 @@ def pair_edges(ref_edges, div_edges, limit):
 
 
 def phase_errors(ref_edges, div_edges, limit=2e-9):
-    """Reference edge ahead of the divider edge, in seconds (positive drives up), with the reference times."""
+    """Divider edge less reference edge in seconds (positive drives up), with the reference times."""
     pairs = pair_edges(ref_edges, div_edges, limit)
     return pairs[:, 1] - pairs[:, 0], pairs[:, 0]
 
@@ -131,6 +179,65 @@ def correction_ratio(measured_change, predicted_change):
 
 
 # BREAKDOWN
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.startswith("*"):
+            lines.append(raw)
+    return lines
+
+
+def npn_terminals(netlist, top, bench_nets):
+    """Collector, base and emitter net of every npn13G2 in the loop, as the bench names them.
+
+    The blocks' npn13G2 sit directly in their subcircuits, and the top's block instances
+    give the nets; an npn13G2 anywhere else would be missed, so it fails instead."""
+    blocks, current, total = {}, None, 0
+    for line in _logical_lines(netlist):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            blocks[current] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif len(words) > 5 and words[0][0] in "xX" and words[5].lower() == "npn13g2":
+            if not current:
+                raise MeasureError(f"npn13G2 {words[0]} outside any subcircuit")
+            blocks[current][1].append(words[:4])
+            total += 1
+    header = re.search(r"^\.subckt\s+subfracsyn\s", top, re.M | re.I)
+    if not header:
+        raise MeasureError("no .subckt subfracsyn in the top")
+    top_lines = _logical_lines(top[header.start():])
+    top_ports = top_lines[0].split()[2:]
+    outside = dict(zip(top_ports, bench_nets))
+    if len(top_ports) != len(bench_nets):
+        raise MeasureError(f"the top has {len(top_ports)} ports, the bench connects {len(bench_nets)}")
+
+    def top_net(net):
+        return outside.get(net, f"xtop.{net.lower()}")
+
+    found, placed = {}, 0
+    for line in top_lines[1:]:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0].lower() == ".ends":
+            break
+        if words[0][0] not in "xX" or words[-1].lower() not in blocks:
+            continue
+        ports, devices = blocks[words[-1].lower()]
+        mapping = dict(zip(ports, words[1:-1]))
+        for device in devices:
+            path = f"xtop.{words[0].lower()}.{device[0].lower()}"
+            found[path] = tuple(top_net(mapping[net]) if net in mapping else f"xtop.{words[0].lower()}.{net.lower()}"
+                                for net in device[1:4])
+            placed += 1
+    if not found or placed != total:
+        raise MeasureError(f"{placed} of the netlist's {total} npn13G2 placed in the top")
+    return found
+
+
 def worst_vce(vce):
     """Device and value of the highest collector-emitter voltage."""
     if not vce:
@@ -140,3 +247,24 @@ def worst_vce(vce):
             raise MeasureError(f"{name}: collector-emitter voltage is not finite")
     name = max(vce, key=vce.get)
     return name, vce[name]
+
+
+# SIMULATOR EFFORT
+RUSAGE = {"accepted": "Accepted timepoints", "rejected": "Rejected timepoints",
+          "iterations": "Transient iterations", "equations": "Circuit Equations",
+          "total_s": "Total analysis time (seconds)", "transient_s": "Transient analysis time",
+          "load_s": "Transient load time"}
+
+
+def read_rusage(text):
+    """ngspice's rusage counts of a transient run."""
+    values = {}
+    for key, label in RUSAGE.items():
+        found = re.findall(rf"^{re.escape(label)}\s*=\s*(\S+)", text, re.M)
+        if not found:
+            raise MeasureError(f"no '{label}' in the log")
+        try:
+            values[key] = float(found[-1])
+        except ValueError:
+            raise MeasureError(f"'{label}' is {found[-1]!r}") from None
+    return values

@@ -3,43 +3,92 @@ import pytest
 
 from model.loop import Loop, mash_sequence
 from scripts import loop_measure
+from benches import op_bench
 from scripts.measure import MeasureError
 
 
 # LOCK ERROR
 def test_lock_ppm_known_offset():
     t = np.linspace(0, 4e-6, 4001)
-    f = 3.2e9 * (1 + 25e-6)
-    phase = f * t
-    assert loop_measure.lock_ppm(t, phase, 3.2e9, 2e-6, 4e-6) == pytest.approx(25.0, rel=1e-3)
+    deviation = 3.2e9 * 25e-6 * t
+    assert loop_measure.lock_ppm(t, deviation, 3.2e9, 2e-6, 4e-6) == pytest.approx(25.0, rel=1e-3)
 
 
 def test_lock_ppm_is_magnitude_below_target():
     t = np.linspace(0, 4e-6, 4001)
-    phase = 3.2e9 * (1 - 8e-6) * t
-    assert loop_measure.lock_ppm(t, phase, 3.2e9, 2e-6, 4e-6) == pytest.approx(8.0, rel=1e-3)
+    deviation = -3.2e9 * 8e-6 * t
+    assert loop_measure.lock_ppm(t, deviation, 3.2e9, 2e-6, 4e-6) == pytest.approx(8.0, rel=1e-3)
 
 
 def test_lock_ppm_uses_the_window():
     t = np.linspace(0, 4e-6, 4001)
-    f = np.where(t < 2e-6, 3.3e9, 3.2e9)
-    phase = np.concatenate(([0], np.cumsum(f[1:] * np.diff(t))))
-    assert loop_measure.lock_ppm(t, phase, 3.2e9, 2.1e-6, 4e-6) < 0.01
-    assert loop_measure.lock_ppm(t, phase, 3.2e9, 0.0, 1.9e-6) == pytest.approx(31250, rel=1e-3)
+    offset = np.where(t < 2e-6, 0.1e9, 0.0)
+    deviation = np.concatenate(([0], np.cumsum(offset[1:] * np.diff(t))))
+    assert loop_measure.lock_ppm(t, deviation, 3.2e9, 2.1e-6, 4e-6) < 0.01
+    assert loop_measure.lock_ppm(t, deviation, 3.2e9, 0.0, 1.9e-6) == pytest.approx(31250, rel=1e-3)
 
 
 def test_lock_ppm_window_outside_raises():
     t = np.linspace(0, 1e-6, 11)
     with pytest.raises(MeasureError):
-        loop_measure.lock_ppm(t, t * 3.2e9, 3.2e9, 0.5e-6, 2e-6)
+        loop_measure.lock_ppm(t, t * 0.0, 3.2e9, 0.5e-6, 2e-6)
 
 
 def test_lock_ppm_garbled_raises():
     t = np.linspace(0, 1e-6, 11)
-    phase = t * 3.2e9
-    phase[4] = np.nan
+    deviation = t * 1e3
+    deviation[4] = np.nan
     with pytest.raises(MeasureError):
-        loop_measure.lock_ppm(t, phase, 3.2e9, 0, 1e-6)
+        loop_measure.lock_ppm(t, deviation, 3.2e9, 0, 1e-6)
+
+
+# OSCILLATOR TABLE
+VOLTS = np.round(np.arange(0.5, 2.61, 0.1), 2)
+
+
+def test_lock_voltage_and_gain_of_a_line():
+    hertz = 3.1e9 + 50e6 * (VOLTS - 0.5)
+    assert loop_measure.lock_voltage(VOLTS, hertz, 3.15e9) == pytest.approx(1.5, abs=1e-9)
+    assert loop_measure.local_gain(VOLTS, hertz, 1.5) == pytest.approx(50e6, rel=1e-9)
+
+
+def test_lock_voltage_takes_the_rising_segment():
+    hertz = np.where(VOLTS < 1.6, 3.1e9 + 100e6 * (VOLTS - 0.5), 3.21e9 - 20e6 * (VOLTS - 1.6))
+    assert loop_measure.lock_voltage(VOLTS, hertz, 3.2e9) == pytest.approx(1.5, abs=1e-9)
+
+
+def test_lock_voltage_out_of_reach_raises():
+    hertz = 3.1e9 + 50e6 * (VOLTS - 0.5)
+    with pytest.raises(MeasureError):
+        loop_measure.lock_voltage(VOLTS, hertz, 3.3e9)
+    with pytest.raises(MeasureError):
+        loop_measure.lock_voltage(VOLTS[:-1], hertz, 3.15e9)
+
+
+def test_local_gain_outside_raises():
+    with pytest.raises(MeasureError):
+        loop_measure.local_gain(VOLTS, 3.1e9 + 50e6 * VOLTS, 2.9)
+
+
+def test_neighbour_bands_both_orders():
+    centres = {0: 3.30e9, 1: 3.25e9, 2: 3.21e9, 3: 3.17e9, 4: 3.12e9}
+    assert loop_measure.neighbour_bands(centres, 3.2e9) == [2, 3]
+    reversed_order = dict(reversed(list(centres.items())))
+    assert loop_measure.neighbour_bands(reversed_order, 3.2e9) == [2, 3]
+    assert loop_measure.neighbour_bands(centres, 3.4e9) == [0]
+    with pytest.raises(MeasureError):
+        loop_measure.neighbour_bands({}, 3.2e9)
+
+
+def test_best_band_nearest_the_middle_both_orders():
+    near = (VOLTS, 3.2e9 + 50e6 * (VOLTS - 1.45))
+    far = (VOLTS, 3.2e9 + 50e6 * (VOLTS - 2.2))
+    assert loop_measure.best_band({2: far, 3: near}, 3.2e9, 1.55) == (3, pytest.approx(1.45))
+    assert loop_measure.best_band({3: near, 2: far}, 3.2e9, 1.55) == (3, pytest.approx(1.45))
+    short = (VOLTS, 3.0e9 + 0 * VOLTS + 1e6 * VOLTS)
+    assert loop_measure.best_band({1: short, 2: far}, 3.2e9, 1.55)[0] == 2
+    with pytest.raises(MeasureError):
+        loop_measure.best_band({1: short}, 3.2e9, 1.55)
 
 
 # PHASE ERRORS
@@ -187,3 +236,79 @@ def test_mash_sequence_mean_and_range():
 def test_mash_sequence_matches_rtl_start():
     # first moduli that sfs_mash logged under co-simulation from reset
     assert mash_sequence(1677722, 8) == [25, 26, 26, 26, 25, 25, 26, 26]
+
+
+# BREAKDOWN NETS
+NETLIST = """* cells
+.subckt vco vtune lp ln out VDDA VSS
+XQ1 lp ln tail VSS npn13G2 Nx=4
+XQ2 ln lp tail VSS npn13G2 Nx=4
+XQ3 VDDA lp out VSS npn13G2 Nx=2
+R1 tail VSS 100
+.ends
+.subckt div inp inn clk VDDA VSS
+XQ1 VDDA inp
++ e1 VSS npn13G2 Nx=1
+.ends
+"""
+TOP = """.subckt subfracsyn ref clk vtune VDDA VSS
+xvco vtune lp ln divp VDDA VSS vco
+xdiv divp lp clk VDDA VSS div
+.ends subfracsyn
+"""
+
+
+def test_npn_terminals_maps_ports_and_inner_nets():
+    found = loop_measure.npn_terminals(NETLIST, TOP, ["ref_in", "div_clk", "tune", "vdda", "0"])
+    assert found["xtop.xvco.xq1"] == ("xtop.lp", "xtop.ln", "xtop.xvco.tail")
+    assert found["xtop.xvco.xq3"] == ("vdda", "xtop.lp", "xtop.divp")
+    assert found["xtop.xdiv.xq1"] == ("vdda", "xtop.divp", "xtop.xdiv.e1")
+    assert len(found) == 4
+
+
+def test_npn_terminals_missing_device_fails():
+    nested = NETLIST + ".subckt cell a b\nXQ9 a b 0 0 npn13G2 Nx=1\n.ends\n"
+    with pytest.raises(MeasureError):
+        loop_measure.npn_terminals(nested, TOP, ["ref_in", "div_clk", "tune", "vdda", "0"])
+    with pytest.raises(MeasureError):
+        loop_measure.npn_terminals(NETLIST, TOP, ["ref_in", "div_clk", "vdda", "0"])
+    with pytest.raises(MeasureError):
+        loop_measure.npn_terminals(NETLIST, TOP.replace("subfracsyn", "other"), ["a", "b", "c", "d", "e"])
+
+
+# SIMULATOR EFFORT
+RUSAGE_TEXT = """Total iterations = 5000
+Transient iterations = 4110
+Circuit Equations = 2316
+Accepted timepoints = 2056
+Rejected timepoints = 150
+Total analysis time (seconds) = 120.5
+Transient analysis time = 100.25
+Transient load time = 80.0
+"""
+
+
+def test_read_rusage():
+    usage = loop_measure.read_rusage(RUSAGE_TEXT)
+    assert usage["accepted"] == 2056 and usage["rejected"] == 150
+    assert usage["total_s"] - usage["transient_s"] == pytest.approx(20.25)
+
+
+def test_read_rusage_missing_fails():
+    with pytest.raises(MeasureError):
+        loop_measure.read_rusage(RUSAGE_TEXT.replace("Rejected timepoints = 150\n", ""))
+    with pytest.raises(MeasureError):
+        loop_measure.read_rusage(RUSAGE_TEXT.replace("= 150", "= many"))
+
+
+# OP BENCH
+def test_op_figures():
+    values = op_bench.read_figures("idda_ma = 12.5\niddd_ma = 0.75\n")
+    assert values == {"idda_ma": 12.5, "iddd_ma": 0.75}
+    with pytest.raises(op_bench.BenchError):
+        op_bench.read_figures("idda_ma = 12.5\n")
+    with pytest.raises(op_bench.BenchError):
+        op_bench.read_figures("idda_ma = nan\niddd_ma = 0.75\n")
+    with pytest.raises(op_bench.BenchError):
+        op_bench.read_figures("idda_ma = \niddd_ma = 0.75\n")
+

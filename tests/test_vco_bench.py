@@ -43,6 +43,49 @@ def test_spread_of_a_kink():
     assert spread == pytest.approx(20.93, abs=0.01)
 
 
+def test_local_gains_of_a_kink():
+    slope = np.where(VOLTS < 1.5, 40e6, 60e6)
+    freqs = 3.2e9 + np.concatenate(([0.0], np.cumsum(slope[:-1] * 0.1)))
+    least, largest = bench.local_gains(VOLTS, freqs)
+    assert least == pytest.approx(40e6, rel=1e-9)
+    assert largest == pytest.approx(60e6, rel=1e-9)
+
+
+def test_local_gains_ignore_steps_outside_the_range():
+    freqs = 3.2e9 + 50e6 * VOLTS
+    freqs[VOLTS <= 0.6] -= 30e6
+    freqs[VOLTS >= 2.5] += 90e6
+    assert bench.local_gains(VOLTS, freqs) == pytest.approx((50e6, 50e6), rel=1e-9)
+
+
+def test_local_gains_in_either_order():
+    slope = np.where(VOLTS < 1.2, 70e6, 20e6)
+    freqs = 3.2e9 + np.concatenate(([0.0], np.cumsum(slope[:-1] * 0.1)))
+    forward = bench.local_gains(VOLTS, freqs)
+    backward = bench.local_gains(VOLTS[::-1], freqs[::-1])
+    assert forward == pytest.approx((20e6, 70e6), rel=1e-9)
+    assert backward == pytest.approx(forward, rel=1e-12)
+
+
+def test_local_gains_keep_a_negative_slope():
+    freqs = 3.2e9 + 30e6 * VOLTS
+    freqs[VOLTS >= 2.2] = freqs[VOLTS == 2.1][0] - 5e6
+    least, largest = bench.local_gains(VOLTS, freqs)
+    assert least == pytest.approx(-50e6, rel=1e-6)
+    assert largest == pytest.approx(30e6, rel=1e-6)
+
+
+def test_local_gains_refuse_short_or_garbled_tables():
+    with pytest.raises(MeasureError):
+        bench.local_gains(VOLTS[VOLTS < 1.5], 3.2e9 + 40e6 * VOLTS[VOLTS < 1.5])
+    freqs = 3.2e9 + 40e6 * VOLTS
+    freqs[8] = float("nan")
+    with pytest.raises(MeasureError):
+        bench.local_gains(VOLTS, freqs)
+    with pytest.raises(MeasureError):
+        bench.local_gains(VOLTS, freqs[:-1])
+
+
 # BANDS
 def test_overlap_known_answer():
     bands = {0: [3.06e9, 3.16e9], 1: [3.00e9, 3.10e9]}

@@ -35,13 +35,13 @@ C {lab_pin.sym} 540 30 0 0 {name=l9 sig_type=std_logic lab=en_h}
 C {lab_pin.sym} 540 -30 0 0 {name=l10 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 500 0 0 0 {name=l11 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=VDDA}
-T {inverter to VDDA} 460 45 0 0 0.2 0.2 {}
+T {en_h pull-up, 1 um drives the M5 gate} 460 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=M4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=en_h}
 C {lab_pin.sym} 800 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 0 0 0 {name=l15 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {inverter to VDDA} 720 45 0 0 0.2 0.2 {}
+T {en_h pull-down, half of M3} 720 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 0 {name=M5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 0 {name=l17 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1060 -30 0 0 {name=l18 sig_type=std_logic lab=VDDA}
@@ -95,35 +95,35 @@ T {kick: about 50 uA into pb until the sense trips} 980 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 200 0 0 {name=R3 w=1u l=57.8u model=rppd body=VSS spiceprefix=X b=0 m=8}
 C {lab_pin.sym} 1300 170 0 0 {name=l49 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1300 230 0 0 {name=l50 sig_type=std_logic lab=s1}
-T {degeneration: 8 units, 0.15 V} 1240 245 0 0 0.2 0.2 {}
+T {ncg-side degeneration, 0.15 V at 80 uA against mirror offset} 1240 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 200 0 0 {name=M12 l=1u w=10u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 230 0 0 {name=l51 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1580 170 0 0 {name=l52 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1540 200 0 0 {name=l53 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1580 200 0 0 {name=l54 sig_type=std_logic lab=VDDA}
-T {8 units of 10 uA: 80 um2 against mirror offset} 1500 245 0 0 0.2 0.2 {}
+T {ncg-side mirror, 8 units of 10 uA, 80 um2 against offset} 1500 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1820 200 0 0 {name=M13 l=0.4u w=16u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 230 0 0 {name=l55 sig_type=std_logic lab=ncg}
 C {lab_pin.sym} 1840 170 0 0 {name=l56 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1800 200 0 0 {name=l57 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1840 200 0 0 {name=l58 sig_type=std_logic lab=VDDA}
-T {cascode, 4x W/L of the unit} 1760 245 0 0 0.2 0.2 {}
+T {ncg-side cascode, 4x the unit W/L to keep d1 near d2} 1760 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R4 w=1u l=57.8u model=rppd body=VSS spiceprefix=X b=0 m=8}
 C {lab_pin.sym} 0 370 0 0 {name=l59 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 0 430 0 0 {name=l60 sig_type=std_logic lab=s2}
-T {degeneration: 8 units, 0.15 V} -60 445 0 0 0.2 0.2 {}
+T {pb-side degeneration, equal to R3} -60 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 400 0 0 {name=M14 l=1u w=10u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 430 0 0 {name=l61 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 280 370 0 0 {name=l62 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 240 400 0 0 {name=l63 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 280 400 0 0 {name=l64 sig_type=std_logic lab=VDDA}
-T {8 units of 10 uA: 80 um2 against mirror offset} 200 445 0 0 0.2 0.2 {}
+T {pb-side mirror diode leg, same 8 units as M12} 200 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 400 0 0 {name=M15 l=0.4u w=16u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 430 0 0 {name=l65 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 540 370 0 0 {name=l66 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 500 400 0 0 {name=l67 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 540 400 0 0 {name=l68 sig_type=std_logic lab=VDDA}
-T {cascode, 4x W/L of the unit} 460 445 0 0 0.2 0.2 {}
+T {pb-side cascode, equal to M13} 460 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 780 400 0 0 {name=R5 w=1u l=14.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 370 0 0 {name=l69 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 780 430 0 0 {name=l70 sig_type=std_logic lab=pc}
@@ -137,25 +137,25 @@ C {lab_pin.sym} 1320 370 0 0 {name=l73 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 1320 430 0 0 {name=l74 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1280 400 0 0 {name=l75 sig_type=std_logic lab=ncg}
 C {lab_pin.sym} 1320 400 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {cascode: equal Vds on the pair} 1240 445 0 0 0.2 0.2 {}
+T {cascode over M18, keeps x1 at the drain voltage of x2} 1240 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 400 0 0 {name=M17 l=1u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 370 0 0 {name=l77 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1580 430 0 0 {name=l78 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1540 400 0 0 {name=l79 sig_type=std_logic lab=ncg}
 C {lab_pin.sym} 1580 400 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {cascode: equal Vds on the pair} 1500 445 0 0 0.2 0.2 {}
+T {cascode over M19, twin of M16} 1500 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 400 0 0 {name=M18 l=4u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 370 0 0 {name=l81 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1840 430 0 0 {name=l82 sig_type=std_logic lab=va}
 C {lab_pin.sym} 1800 400 0 0 {name=l83 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 1840 400 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {pair: forces va = vb, 256 um2 for 0.6 mV offset} 1760 445 0 0 0.2 0.2 {}
+T {core pair on va, 256 um2 for 0.6 mV offset} 1760 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=M19 l=4u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l85 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 20 630 0 0 {name=l86 sig_type=std_logic lab=vb}
 C {lab_pin.sym} -20 600 0 0 {name=l87 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 20 600 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {pair: forces va = vb, 256 um2 for 0.6 mV offset} -60 645 0 0 0.2 0.2 {}
+T {core pair on vb, matches M18} -60 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/pnpMPA.sym} 260 600 0 0 {name=Q1 model=pnpMPA spiceprefix=X w=2u l=5u m=1}
 C {lab_pin.sym} 280 570 0 0 {name=l89 sig_type=std_logic lab=va}
 C {lab_pin.sym} 240 600 0 0 {name=l90 sig_type=std_logic lab=VSS}
@@ -173,11 +173,11 @@ T {R1 2.0 kOhm: PTAT part of the core current} 720 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 600 0 0 {name=R8 w=1u l=57.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 570 0 0 {name=l97 sig_type=std_logic lab=va}
 C {lab_pin.sym} 1040 630 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {R2 15 kOhm: CTAT part, R2/R1 sets zero TC} 980 645 0 0 0.2 0.2 {}
+T {va to VSS, 15 kOhm CTAT share, ratio to R7 sets the zero TC} 980 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=R9 w=1u l=57.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 570 0 0 {name=l99 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1300 630 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {R2 15 kOhm: CTAT part, R2/R1 sets zero TC} 1240 645 0 0 0.2 0.2 {}
+T {vb to VSS, equal to R8 so both branches carry the same CTAT current} 1240 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 600 0 0 {name=R10 w=1u l=57.8u model=rppd body=VSS spiceprefix=X b=0 m=16}
 C {lab_pin.sym} 1560 570 0 0 {name=l101 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1560 630 0 0 {name=l102 sig_type=std_logic lab=sl}
@@ -217,7 +217,7 @@ T {18 steps, 0 to 0.9 V} 1240 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 800 0 0 {name=R16 w=1u l=57.8u model=rppd body=VSS spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1560 770 0 0 {name=l121 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1560 830 0 0 {name=l122 sig_type=std_logic lab=s_ib_pfd}
-T {degeneration: 2 units} 1500 845 0 0 0.2 0.2 {}
+T {ib_pfd degeneration, two core units in parallel} 1500 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1820 800 0 0 {name=M22 l=1u w=10u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 830 0 0 {name=l123 sig_type=std_logic lab=d_ib_pfd}
 C {lab_pin.sym} 1840 770 0 0 {name=l124 sig_type=std_logic lab=s_ib_pfd}
@@ -229,11 +229,11 @@ C {lab_pin.sym} 20 1030 0 0 {name=l127 sig_type=std_logic lab=ib_pfd}
 C {lab_pin.sym} 20 970 0 0 {name=l128 sig_type=std_logic lab=d_ib_pfd}
 C {lab_pin.sym} -20 1000 0 0 {name=l129 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 20 1000 0 0 {name=l130 sig_type=std_logic lab=VDDA}
-T {cascode: 0.3 to 2.5 V compliance} -60 1045 0 0 0.2 0.2 {}
+T {ib_pfd cascode, holds 20 uA from 0.3 to 2.5 V} -60 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 1000 0 0 {name=R17 w=1u l=57.8u model=rppd body=VSS spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 260 970 0 0 {name=l131 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 260 1030 0 0 {name=l132 sig_type=std_logic lab=s_ib_opa}
-T {degeneration: 2 units} 200 1045 0 0 0.2 0.2 {}
+T {ib_opa degeneration, 0.15 V like the core legs} 200 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 1000 0 0 {name=M24 l=1u w=10u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1030 0 0 {name=l133 sig_type=std_logic lab=d_ib_opa}
 C {lab_pin.sym} 540 970 0 0 {name=l134 sig_type=std_logic lab=s_ib_opa}
@@ -245,11 +245,11 @@ C {lab_pin.sym} 800 1030 0 0 {name=l137 sig_type=std_logic lab=ib_opa}
 C {lab_pin.sym} 800 970 0 0 {name=l138 sig_type=std_logic lab=d_ib_opa}
 C {lab_pin.sym} 760 1000 0 0 {name=l139 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 800 1000 0 0 {name=l140 sig_type=std_logic lab=VDDA}
-T {cascode: 0.3 to 2.5 V compliance} 720 1045 0 0 0.2 0.2 {}
+T {ib_opa cascode, the pump bias sees up to 2.5 V} 720 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 1000 0 0 {name=R18 w=1u l=57.8u model=rppd body=VSS spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1040 970 0 0 {name=l141 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1040 1030 0 0 {name=l142 sig_type=std_logic lab=s_ib_vco}
-T {degeneration: 2 units} 980 1045 0 0 0.2 0.2 {}
+T {ib_vco degeneration, keeps the tail bias matched to the core} 980 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1000 0 0 {name=M26 l=1u w=10u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1030 0 0 {name=l143 sig_type=std_logic lab=d_ib_vco}
 C {lab_pin.sym} 1320 970 0 0 {name=l144 sig_type=std_logic lab=s_ib_vco}
@@ -261,11 +261,11 @@ C {lab_pin.sym} 1580 1030 0 0 {name=l147 sig_type=std_logic lab=ib_vco}
 C {lab_pin.sym} 1580 970 0 0 {name=l148 sig_type=std_logic lab=d_ib_vco}
 C {lab_pin.sym} 1540 1000 0 0 {name=l149 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1580 1000 0 0 {name=l150 sig_type=std_logic lab=VDDA}
-T {cascode: 0.3 to 2.5 V compliance} 1500 1045 0 0 0.2 0.2 {}
+T {ib_vco cascode, flat current over the oscillator bias range} 1500 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1820 1000 0 0 {name=R19 w=1u l=57.8u model=rppd body=VSS spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1820 970 0 0 {name=l151 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1820 1030 0 0 {name=l152 sig_type=std_logic lab=s_ib_var}
-T {degeneration: 2 units} 1760 1045 0 0 0.2 0.2 {}
+T {ib_var degeneration, two units for 20 uA} 1760 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=M28 l=1u w=10u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l153 sig_type=std_logic lab=d_ib_var}
 C {lab_pin.sym} 20 1170 0 0 {name=l154 sig_type=std_logic lab=s_ib_var}
@@ -277,11 +277,11 @@ C {lab_pin.sym} 280 1230 0 0 {name=l157 sig_type=std_logic lab=ib_var}
 C {lab_pin.sym} 280 1170 0 0 {name=l158 sig_type=std_logic lab=d_ib_var}
 C {lab_pin.sym} 240 1200 0 0 {name=l159 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 280 1200 0 0 {name=l160 sig_type=std_logic lab=VDDA}
-T {cascode: 0.3 to 2.5 V compliance} 200 1245 0 0 0.2 0.2 {}
+T {ib_var cascode, 0.3 to 2.5 V like M23} 200 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 1200 0 0 {name=R20 w=1u l=57.8u model=rppd body=VSS spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 520 1170 0 0 {name=l161 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 520 1230 0 0 {name=l162 sig_type=std_logic lab=s_ib_div}
-T {degeneration: 2 units} 460 1245 0 0 0.2 0.2 {}
+T {ib_div degeneration, same drop as R16} 460 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 1200 0 0 {name=M30 l=1u w=10u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 1230 0 0 {name=l163 sig_type=std_logic lab=d_ib_div}
 C {lab_pin.sym} 800 1170 0 0 {name=l164 sig_type=std_logic lab=s_ib_div}
@@ -293,11 +293,11 @@ C {lab_pin.sym} 1060 1230 0 0 {name=l167 sig_type=std_logic lab=ib_div}
 C {lab_pin.sym} 1060 1170 0 0 {name=l168 sig_type=std_logic lab=d_ib_div}
 C {lab_pin.sym} 1020 1200 0 0 {name=l169 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1060 1200 0 0 {name=l170 sig_type=std_logic lab=VDDA}
-T {cascode: 0.3 to 2.5 V compliance} 980 1245 0 0 0.2 0.2 {}
+T {ib_div cascode, holds 20 uA into the divider diode} 980 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 1200 0 0 {name=R21 w=1u l=57.8u model=rppd body=VSS spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1300 1170 0 0 {name=l171 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1300 1230 0 0 {name=l172 sig_type=std_logic lab=s_ib_buf}
-T {degeneration: 2 units} 1240 1245 0 0 0.2 0.2 {}
+T {ib_buf degeneration, same drop as R16} 1240 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1200 0 0 {name=M32 l=1u w=10u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1230 0 0 {name=l173 sig_type=std_logic lab=d_ib_buf}
 C {lab_pin.sym} 1580 1170 0 0 {name=l174 sig_type=std_logic lab=s_ib_buf}
@@ -309,7 +309,7 @@ C {lab_pin.sym} 1840 1230 0 0 {name=l177 sig_type=std_logic lab=ib_buf}
 C {lab_pin.sym} 1840 1170 0 0 {name=l178 sig_type=std_logic lab=d_ib_buf}
 C {lab_pin.sym} 1800 1200 0 0 {name=l179 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1840 1200 0 0 {name=l180 sig_type=std_logic lab=VDDA}
-T {cascode: 0.3 to 2.5 V compliance} 1760 1245 0 0 0.2 0.2 {}
+T {ib_buf cascode, checked by the compliance sweep} 1760 1245 0 0 0.2 0.2 {}
 C {capa.sym} 0 1400 0 0 {name=C1 m=1 value=60f}
 C {lab_pin.sym} 0 1370 0 0 {name=l181 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 0 1430 0 0 {name=l182 sig_type=std_logic lab=VDDA}

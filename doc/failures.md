@@ -51,6 +51,9 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Figure names with a dot.** The sign-off command did not read figure names such as `duty_pct_3.12`. Names carry the frequency in MHz (`duty_pct_3120`).
 - **Vectors lost between runs.** Vectors defined in ngspice's control section disappear after each tran, so the first fmax loop lost its results. The bench keeps results in `set` variables.
 
+- **Divider operating point, first attempts.** The div found no operating point at tt or ss. The npn13G2 thermal node received NaN in Newton's first steps, and with self-heating off the div converged only by source stepping while the oscillator needed gmin stepping, so the two found no common method. Bleeds on the bias diode, clock offsets of 40 and 100 mV, converter leaks and latch leaks did not help on their own. The current-fed bias diode M1 threw ib_div to tens of volts in the first Newton step.
+- **Converter rests at its midpoint.** The CML-to-CMOS converter's weak cross-coupling has less than unity loop gain at DC, so its operating point sits at the symmetric midpoint (0.79 V on both sides at tt). A leak strong enough to resolve it (about 60 uA) would spoil the edges.
+
 ## cpf
 
 - **Slow start of the unit-current reference.** A 1 uA servo charging 6 pF slewed at 0.17 V/us, so the reference took about 6 us to start. A degenerated 4 uA servo with a PI network (28 kOhm, 3 pF) starts it in well under the 2 us start-up budget.
@@ -66,6 +69,11 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Measures run twice.** `.meas param` lines failed when the deck also had a control block with `run`, because the measures ran twice. The decks have no control block.
 - **No operating point at ff.** The unit-current servo has no DC path until Cref switches, so the operating point at ff gave NaN. `.nodeset` values from the tt operating point start it. The ff transients still stop with a time step too small at vbg.
 
+- **Open-loop pump bench, largest step.** With a 1 ns or 100 ps largest step the net charge a cycle at zero offset was off by up to 0.6 fC (about 10 ps), and at 50 ps it moved with reltol and trtol. A 25 ps largest step agrees with 20 ps at reltol 2e-4 within 0.05 fC.
+- **Settling after an offset step.** The pump node cp settles through the switched-capacitor resistor and the trim loop with a time constant of about 8 cycles, so the first cycles after each offset read up to 0.5 fC low. The bench leaves out 6 cycles and fits the next 8, and refuses a run whose two halves drift apart by more than 2 ps.
+- **Breakpoint windows.** A 200 ps step with a 25 to 50 ps breakpoint grid over the pump pulses was off by 0.2 to 0.4 fC and saved only 11 to 35%, so the bench keeps a plain 25 ps largest step.
+- **cp starts away from vcmb.** The proportional node cp has no DC path through the switched-capacitor resistor, so it starts at 1.107 V against 1.50 V and relaxes with Rsc (C1 + C2), about 0.31 us, during the preset. vtune followed it after closing, a 460 to 500 ps phase excursion in the settling run.
+
 ## Loop bench and modulator
 
 - **Modulator clocked twice a cycle.** An adc_bridge with in_low below in_high passes through X, and Verilog takes both 0 to X and X to 1 as rising edges, so the co-simulated modulator stepped twice per div_clk cycle. Every bridge has in_low equal to in_high at vddd/2.
@@ -79,3 +87,10 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Table read during the oscillator's start.** Split table runs read the first 3 ns of the oscillator's start in their first hold and gave a non-monotonic table. Each run has a 3.5 ns lead-in.
 - **Runaway after closing.** Closing the loop at 0.2 us moved vtune by 0.29 V in 80 ns, because the pump reference's gate starts at 3.27 V (the reference is static in the operating point) and settles at about 1 V/us to 2.34 V. The loop closes at 1.2 us, which costs about 12 minutes of every settling run.
 - **Slow settling run.** The cpf's HV MOS internal nodes force steps of about 30 ps everywhere, about 176 points a reference cycle. Gear integration made it worse (1152 against 882 points in a 40 ns window), and reltol of 3e-3 saved 35%.
+- **ngspice cut trtol for the whole circuit.** The modulator's d_cosim elements make ngspice drop trtol from 7 to 1 everywhere, which nearly doubled the points a cycle (257 against 139). The settling deck sets xtrtol back to 7 with a 100 ps largest step. Against trtol 1 over 0.2 us the divider edges moved by at most 24 ps (9.5 ps rms), the phase by 1.2 ps and vtune by 0.6 mV.
+- **Edges stepped over.** With a 1 ns largest step at trtol 7 a divider edge moved by up to 195 ps. The largest step is 100 ps, and the phase-domain edge is shaped on 20 pF behind its 1 kOhm output.
+- **Phase tolerance.** The phase integrator ran up to about 5e4 cycles, so its relative tolerance allowed picosecond errors. The phase is held relative to the target, in millicycles.
+- **Divider edge high at the operating point.** The edge threshold is zero at DC, so the phase-domain divider started with its edge high. The edge is held low for the first 2.5 ns.
+- **Closing edge moved by the modulator.** The modulator's phase steps move the closing edge by up to about 200 ps. The loop closes on whichever of eight reference edges has the modulator offset nearest the mean.
+- **Band survey too short.** At 3 ns a band the survey read the bands 30 to 65 MHz off, because the bank switches' bias had not settled. Each band now gets 6 ns.
+- **Behavioural pfd jitter.** The bridges of the behavioural pfd move an edge by up to one time step, 24 to 44 ppm at trtol 7, so the behavioural reference loop keeps trtol 1.
