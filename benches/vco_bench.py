@@ -23,7 +23,7 @@ TIME_STEP = 8e-12      # about 40 points a cycle at 3.2 GHz
 R_TUNE = 1e3           # loop filter output at the step's time scale
 KVCO_LOW, KVCO_HIGH = 0.9, 2.2   # the trim's two points
 FLAT_LOW, FLAT_HIGH = 0.7, 2.4
-PARALLEL = 4
+PARALLEL = int(os.environ.get("VCO_BENCH_PARALLEL", "4"))   # CI has 8 cores
 OUTPUTS = ["divp", "divn", "outp", "outn"]
 VCO_NETS = ["vtune", "band0", "band1", "band2", "en", "ib_vco", "ib_var", "lp", "ln", "lc",
             "divp", "divn", "outp", "outn", "vdda_vco", "vddd_vco", "0"]
@@ -241,6 +241,21 @@ def kvco_spread_pct(volts, freqs, low=FLAT_LOW, high=FLAT_HIGH):
     return float(100.0 * np.max(np.abs(slopes - mean)) / abs(mean))
 
 
+def local_gains(volts, freqs, low=FLAT_LOW, high=FLAT_HIGH):
+    """Least and largest step-to-step slope between low and high, in the frequency unit per volt."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.shape != freqs.shape or not np.all(np.isfinite(freqs)):
+        raise MeasureError("tuning table is garbled")
+    order = np.argsort(volts)
+    volts, freqs = volts[order], freqs[order]
+    keep = (volts >= low - 1e-9) & (volts <= high + 1e-9)
+    if keep.sum() < 2 or volts[keep].min() > low + 1e-9 or volts[keep].max() < high - 1e-9:
+        raise MeasureError("tuning voltages do not cover the gain range")
+    slopes = np.diff(freqs[keep]) / np.diff(volts[keep])
+    return float(slopes.min()), float(slopes.max())
+
+
 def parse_log(text):
     """Per-device stress maxima and the supply currents from a band's log."""
     vce, vbr, supply = {}, {}, None
@@ -358,8 +373,13 @@ def report(folder, logs, vdd, vddd):
     print(f"vbe_rev_max_v = {vbr_max:.3f}")
     print(f"var_gate_bulk_max_v = {bulk_max:.3f}")
     print(f"var_gate_channel_max_v = {channel_max:.3f}")
+    gains = {band: local_gains(VTUNE, freqs) for band, freqs in bands.items()}
+    print(f"kvco_min_mhz_v = {min(least for least, _ in gains.values()) / 1e6:.1f}")
+    print(f"kvco_max_mhz_v = {max(largest for _, largest in gains.values()) / 1e6:.1f}")
     for band, freqs in bands.items():
         low, high = span(freqs)
+        print(f"kvco_min_mhz_v_band{band} = {gains[band][0] / 1e6:.1f}")
+        print(f"kvco_max_mhz_v_band{band} = {gains[band][1] / 1e6:.1f}")
         print(f"kvco_mhz_per_v_band{band} = {kvco(VTUNE, freqs) / 1e6:.1f}")
         print(f"span_mhz_band{band} = {(high - low) / 1e6:.1f}")
         print(f"f_min_ghz_band{band} = {low / 1e9:.4f}")
