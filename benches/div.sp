@@ -4,11 +4,9 @@
 .option method=trap
 
 * SUPPLIES AND BIAS
-* The supplies ramp in 1 ns. The bias source then gives a 0.5 ns kick of
-* 0.6 mA so that the gates of the tails charge within a few ns.
-vdda VDDA 0 pwl(0 0 1n {vdd})
-vddd VDDD 0 pwl(0 0 1n {vddd})
-iib VDDA ib_div pwl(0 0 1n 0 1.1n 0.6m 1.6n 0.6m 1.7n 20u)
+vdda VDDA 0 {vdd}
+vddd VDDD 0 {vddd}
+iib VDDA ib_div 20u
 
 * OSCILLATOR
 * Emitter-follower outputs of the oscillator: 2.2 V common mode, 0.3 V peak
@@ -66,7 +64,7 @@ cload div_clk 0 30f   $ pfd input, counter and watchdog flops, wire
 set num_threads=1
 
 * MODULUS SWEEP AND ALTERNATION
-tran 8p 172n 12n 8p uic
+tran 8p 172n 12n 8p
 let points = 0
 let points = length(time)
 if points < 1000
@@ -156,9 +154,9 @@ echo "power_mw = $&power_mw"
 * NPN STRESS
 let vce_max = 0
 let vbe_rev_max = -10
-let x = vecmax(v(vdda) - v(xdut.vbd1))
+let x = vecmax(v(xdut.vbd0) - v(xdut.vbd1))
 let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.vbd1) - v(xdut.vbd2))
+let x = vecmax(v(xdut.vbd1) - v(xdut.vckp))
 let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
 let x = vecmax(v(xdut.c1_l1_s) - v(xdut.c1_l1_e))
 let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
@@ -502,7 +500,7 @@ set vce_max = "$&vce_max"
 alter @vrst[pwl] = [ 0 1.2 1 1.2 ]
 alter @vip[sin] = [ 2.2 0.3 4e9 0 0 0 ]
 alter @vin[sin] = [ 2.2 0.3 4e9 0 0 180 ]
-tran 3p 32n 18n 3p uic
+tran 3p 36n 18n 3p
 let t1 = -1
 let t2 = -1
 let t3 = -1

@@ -16,7 +16,7 @@ T {unit 100 fF: band steps of 45 to 55 MHz, 30 % overlap at ss} 40 40 0 0 0.2 0.
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2 model=cap_cmim w=8.16u l=8.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l3 sig_type=std_logic lab=n}
 C {lab_pin.sym} 400 30 0 0 {name=l4 sig_type=std_logic lab=b}
-T {unit 100 fF} 440 40 0 0 0.2 0.2 {}
+T {n-side 100 fF, equal to C1 so the unit stays balanced} 440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M1 model=sg13_hv_nmos w=40u l=0.45u ng=8 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l5 sig_type=std_logic lab=a}
 C {lab_pin.sym} 780 0 0 0 {name=l6 sig_type=std_logic lab=sw}
@@ -30,4 +30,4 @@ T {keeps switch ends near 1.1 V: junctions reverse biased, no oxide stress} 1240
 C {sg13g2_pr/rhigh.sym} 1600 0 0 0 {name=R2 model=rhigh w=0.50u l=16.80u m=1 b=0 body=VSS spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l11 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1600 30 0 0 {name=l12 sig_type=std_logic lab=vb}
-T {switch end bias} 1640 40 0 0 0.2 0.2 {}
+T {bias of the n end, 16.8 um like R1} 1640 40 0 0 0.2 0.2 {}

@@ -15,13 +15,13 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDDD}
-T {input inverter on VDDD} 40 40 0 0 0.2 0.2 {}
+T {input PMOS 1 um, twice M2 for a mid-rail trip} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=in}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {input inverter on VDDD} 440 40 0 0 0.2 0.2 {}
+T {input NMOS 0.5 um, it only drives the gate of M4} 440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M3 model=sg13_hv_nmos w=4u l=0.45u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=in}
@@ -39,13 +39,13 @@ C {lab_pin.sym} 1620 -30 0 0 {name=l17 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1620 30 0 0 {name=l19 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=VDDA}
-T {weak latch load, long channel} 1640 40 0 0 0.2 0.2 {}
+T {0.5/1 um, weak so that M3 flips the latch at ss} 1640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=M6 model=sg13_hv_pmos w=0.5u l=1u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 2020 30 0 0 {name=l23 sig_type=std_logic lab=x}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=VDDA}
-T {weak latch load, long channel} 2040 40 0 0 0.2 0.2 {}
+T {0.5/1 um, the twin of M5 for equal switching both ways} 2040 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=M7 model=sg13_hv_pmos w=2u l=0.45u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l25 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2380 0 0 0 {name=l26 sig_type=std_logic lab=xb}
@@ -57,16 +57,16 @@ C {lab_pin.sym} 2820 -30 0 0 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2780 0 0 0 {name=l30 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 2820 30 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {output inverter} 2840 40 0 0 0.2 0.2 {}
+T {output NMOS 1 um, half of M7: the switch gate is only a few fF of load} 2840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=M9 model=sg13_hv_pmos w=2u l=0.45u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l33 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} -20 300 0 0 {name=l34 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 330 0 0 {name=l35 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 20 300 0 0 {name=l36 sig_type=std_logic lab=VDDA}
-T {complement output inverter} 40 340 0 0 0.2 0.2 {}
+T {complement PMOS 2 um, the same as M7 so both outputs switch together} 40 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=M10 model=sg13_hv_nmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l37 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 380 300 0 0 {name=l38 sig_type=std_logic lab=x}
 C {lab_pin.sym} 420 330 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 300 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {complement output inverter} 440 340 0 0 0.2 0.2 {}
+T {complement NMOS 1 um, the same as M8} 440 340 0 0 0.2 0.2 {}

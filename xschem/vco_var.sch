@@ -16,7 +16,7 @@ T {coupling 320 fF, about 4x the varactor's top C} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2 model=cap_cmim w=14.61u l=14.61u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l3 sig_type=std_logic lab=n}
 C {lab_pin.sym} 400 30 0 0 {name=l4 sig_type=std_logic lab=gn}
-T {coupling 320 fF} 440 40 0 0 0.2 0.2 {}
+T {n-side 320 fF, equal to C1} 440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_rf_nmos.sym} 800 0 0 0 {name=M1 model=sg13_hv_nmos w=32u l=0.45u ng=16 m=1 spiceprefix=X rfmode=1}
 C {lab_pin.sym} 820 -30 0 0 {name=l5 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 780 0 0 0 {name=l6 sig_type=std_logic lab=gp}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l9 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1220 30 0 0 {name=l11 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 1220 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {varactor} 1240 40 0 0 0.2 0.2 {}
+T {n-side varactor, 32 um in 16 fingers like M1} 1240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1600 0 0 0 {name=R1 model=rhigh w=0.50u l=2.60u m=1 b=0 body=VSS spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l13 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1600 30 0 0 {name=l14 sig_type=std_logic lab=vb}
@@ -36,4 +36,4 @@ T {gate bias 8 kOhm: tank loss small, settles in a few ns} 1640 40 0 0 0.2 0.2 {
 C {sg13g2_pr/rhigh.sym} 2000 0 0 0 {name=R2 model=rhigh w=0.50u l=2.60u m=1 b=0 body=VSS spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l15 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 2000 30 0 0 {name=l16 sig_type=std_logic lab=vb}
-T {gate bias} 2040 40 0 0 0.2 0.2 {}
+T {n-side gate feed, 8 kOhm like R1} 2040 40 0 0 0.2 0.2 {}
