@@ -94,3 +94,45 @@ A second review of the plan found the cases below by reading the plan and the sp
      - serious
      - The two final candidate bands are recounted over 256 reference cycles each (about 4 us more).
      - Not built yet (pending ``case/band_recount``). No test covers it yet.
+
+A third review read what had been built and measured it. Its cases are below, each measured on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The settling deck at tt spent 178 s in its operating point (9,600 Newton iterations from held inner states) and 600 s a simulated microsecond, with 188 accepted and 52 rejected points a reference cycle. Its 100 ps step was also its largest step. With the loop closing at 1.2 us and 4.5 us after it, a corner needed over an hour against the bench's 30 minutes.
+     - serious
+     - The settling deck holds no inner state and has an explicit 100 ps largest step. Its d_cosim modulator had cut trtol to 1 for the whole circuit, and the deck sets it back to 7. The loop closes at the first suitable reference edge after 0.5 us, and the run length comes from the linear model with the measured gain.
+     - Bench ``loop`` prints its points and rejected points a reference cycle and its wall time. A run outside the bench at tt from held start values took 843 s for 3.75 us (137 and 23 points a cycle). No bench run has completed, because bgr, pfd and cpf have no joint operating point (pending ``figure/joint_dc_op``).
+   * - R3-2
+     - No block set had a DC operating point. div failed in a plain op (the self-heating limiter of an npn13G2 returned NaN, and a diode stack sat across VDDA), bgr, pfd and cpf had none together, and the unit-current servo had none at ff. Every bench held inner nodes with .ic or .nodeset values, and in CI the loop and vco benches stopped at their operating points.
+     - serious
+     - Partly fixed. The divider's bias stack is fed from a current with a 1 MOhm bleed on its bias diode, and its first cell has a 50 mV clock offset. pfd has weak keepers for its rest state. cpf has a DC start for its unit-current servo, and ties cp to vcmb and forces the preset while the reference is stopped. Every bench is free of .ic, .nodeset and uic. The divider's npn13G2 run with selft=0 (pending ``figure/div_selft``). Still open: cpf at ff, where its vt_low and vt_high comparators stop the op, and every set holding div and vco, or bgr, pfd and cpf.
+     - Bench ``op`` (row op_power) runs the whole top at each corner and fails today. Benches ``bgr``, ``pfd``, ``div`` and ``obuf`` start from their operating points at every corner, and ``cpf`` at tt and ss.
+   * - R3-3
+     - The replica branch of the pump has its switches held on, so the tail feedback matches DC currents and not the switching charge of equal up and dn pulses. With the real pfd the integral pump gave a net charge worth -77 ps a cycle at zero phase. The closed-loop pump bench took 286 s a sample and did not settle in its 0.8 us.
+     - serious
+     - The pump bench is now open-loop (fixed offsets around zero, net charge a cycle on C1, the static phase error where it crosses zero). The balance of the switching charge is left to the corners work.
+     - Bench ``pump``, open-loop, 10 mismatch samples a corner. It finds no operating point today; run outside the bench from held states it reads -28 ps at tt. Nothing covers the balance yet (pending ``static_phase_error``).
+   * - R3-4
+     - The unit-current reference started with its gate at 3.27 V from the static operating point and settled at about 1 V/us to 2.34 V, so the loop waited 1.2 us before it could close and most of the 2 us START budget went to it.
+     - serious
+     - A clock-absent detector in cpf closes a resistor of about 1/(fref Cref) across the servo's capacitor while the reference is stopped, so the operating point sits at the clocked value. It opens at the first clock phase.
+     - Bench ``cpf`` prints iref_settle_us: 0.153 us at tt and 0.137 us at ss. ff has no operating point yet.
+   * - R3-5
+     - The oscillator's gain collapses in the upper half of the tuning range (band 3 at tt: 67 MHz/V from 0.5 to 1.55 V, 10 MHz/V from 1.9 to 2.25 V), against 15% of its mean from 0.7 to 2.4 V. A lock point above 1.9 V has a fifth of the gain, so bandwidth after trim cannot hold 25%.
+     - serious
+     - Left to the corners work (varactor segments and band plan).
+     - The vco bench prints the least and largest local gain of every band (kvco_min_mhz_v, kvco_max_mhz_v). Nothing judges them yet.
+   * - R3-6
+     - The leaf schematics were written by Python from device lists and two benches by generators, with tests that compared the committed files to their output, so a schematic edited in xschem was overwritten. Many device notes were one generic phrase. The loop bench carried its own netlist parser to move inner states between runs.
+     - style
+     - The .sch and .sp files are the sources, and the generators and their tests are gone. Every device note gives its own reason. The loop bench holds no inner state and parses no netlist.
+     - The generators and their tests are removed. Nothing checks the wording of device notes.

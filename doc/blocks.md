@@ -45,6 +45,8 @@ Ports: `up upb dn dnb ref icp0 icp1 icp2 icp3 icp4 icp5 vt_sel0 vt_sel1 vt_lo vt
 
 Raising up raises vtune, which raises the oscillator frequency.
 
+While the reference is stopped, a clock-absent detector forces the preset, ties the proportional node to vcm and holds the unit-current reference at its clocked value, so the block has a defined DC state and the reference settles within 0.15 us of the first clock edge. The pump stays biased in preset, so its replica trim is settled when the loop closes.
+
 ## vco
 
 Ports: `vtune band0 band1 band2 en ib_vco ib_var lp ln lc divp divn outp outn VDDA VDDD VSS`

@@ -47,7 +47,7 @@ The pump drives both inputs of the filter opamp, which holds them at the same vo
 
 ## Block figures
 
-Each block's own testbench, on the schematic. Runs named `signoff sim BENCH` were made with `signoff sim signoff/subfracsyn.toml BENCH --corner X`; the vco figures come from the vco bench script run outside signoff with a stand-in for the divider's input network, because the divider has no DC operating point yet.
+Each block's own testbench, on the schematic. Runs named `signoff sim BENCH` were made with `signoff sim signoff/subfracsyn.toml BENCH --corner X`; the vco figures come from the vco bench script run outside signoff with a stand-in for the divider's input network, because no set of bgr, vco and the divider finds a DC operating point at every corner yet. The divider figures start from its own operating point.
 
 | Block | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -55,25 +55,26 @@ Each block's own testbench, on the schematic. Runs named `signoff sim BENCH` wer
 | bgr | each bias current | 20.03 uA | 17.82 uA | 22.46 uA | signoff sim bgr |
 | bgr | settling from en to 1% | 0.55 us | 0.68 us | 0.50 us | signoff sim bgr |
 | bgr | power with its loads | 1.51 mW | 1.27 mW | 1.78 mW | signoff sim bgr |
-| pfd | reset width | 242.9 ps | 270.2 ps | 226.9 ps | signoff sim pfd |
+| pfd | reset width | 241.5 ps | 268.2 ps | 225.7 ps | signoff sim pfd |
 | pfd | worst gain error, 3 to 470 ps | 6.5% | 13.0% | 6.1% | signoff sim pfd |
 | pfd | power | 0.29 mW | 0.26 mW | 0.33 mW | signoff sim pfd |
-| cpf | Icp at code 24 | 194.4 uA | 212.9 uA | stops | signoff sim cpf |
-| cpf | Icp Rsc | 2.093 V | 2.100 V | stops | signoff sim cpf |
-| cpf | vtune range | 0.15 to 2.99 V | 0.17 to 2.92 V | stops | signoff sim cpf |
-| cpf | power | 4.07 mW | 4.09 mW | stops | signoff sim cpf |
+| cpf | Icp at code 24 | 195.3 uA | 211.5 uA | no operating point | signoff sim cpf |
+| cpf | Icp Rsc | 2.091 V | 2.108 V | no operating point | signoff sim cpf |
+| cpf | unit-current reference, start to 1% | 0.153 us | 0.137 us | no operating point | signoff sim cpf |
+| cpf | vtune range | 0.09 to 2.96 V | 0.14 to 2.90 V | no operating point | signoff sim cpf |
+| cpf | power (VDDA, bench window) | | 4.07 mW | no operating point | signoff sim cpf |
 | vco | range over all bands | 2.964 to 3.470 GHz | 2.879 to 3.318 GHz | 3.017 to 3.465 GHz | vco bench script, divider stand-in |
 | vco | Kvco, band 0 to band 7 | 57.9 to 42.1 MHz/V | 42.8 to 32.8 MHz/V | 65.3 to 51.0 MHz/V | vco bench script, divider stand-in |
 | vco | least band overlap | 32.5% | 30.0% | 53.6% | vco bench script, divider stand-in |
 | vco | worst npn13G2 Vce | 1.057 V | 0.954 V | 1.166 V | vco bench script, divider stand-in |
 | vco | power | 27.2 mW | 27.5 mW | 27.3 mW | vco bench script, divider stand-in |
 | div | moduli 16 to 31 and alternating 23/28 | all right | all right | all right | signoff sim div |
-| div | worst npn13G2 Vce | 1.260 V | 1.270 V | 1.303 V | signoff sim div |
-| div | power | 12.9 mW | 11.8 mW | 14.2 mW | signoff sim div |
+| div | worst npn13G2 Vce | 1.255 V | 1.187 V | 1.278 V | signoff sim div |
+| div | power | 12.97 mW | 11.82 mW | 14.30 mW | signoff sim div |
 | obuf | duty at 3.0 to 3.45 GHz into 100 fF | 50.5 to 51.2% | 51.7 to 51.8% | 50.7 to 50.8% | signoff sim obuf |
 | obuf | power at 3.45 GHz | 5.48 mW | 4.75 mW | 6.16 mW | signoff sim obuf |
 
-The vco tt and ff figures were taken with a 115 fF bank unit; the schematic now has 100 fF, which was run at ss only. cpf's unit bench stops at ff with a time step too small at vbg.
+The vco tt and ff figures were taken with a 115 fF bank unit; the schematic now has 100 fF, which was run at ss only. cpf has no operating point at ff, where its vt_low and vt_high comparators stop the op.
 
 The blocks' power at tt adds up to 51.5 mW against the 90 mW limit. This sum is of separate block runs, not the loop's own.
 

@@ -10,6 +10,7 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Start-up released too early.** With en high through a 10 us supply ramp, the core crept at about 30% of its current for 25 us, because the start-up sensed a node that looked alive at low current. It now senses a mirrored unit current into 120 kOhm, which trips near 60%.
 - **Start-up kick too strong.** A 0.5/1 um kick overshot the ladder to 3.09 V and took 1.2 us to settle. A weaker 0.3/4 um kick with the current sense, shorter mirrors and a 160 uA ladder settle in 0.5 to 0.7 us.
 - **Mismatch.** The first core had sigma(vbg) of 46 mV, because the imbalance of the two PMOS branches appears as offset of the NMOS pair, 14.6 mV of vbg per mV. An 8-unit core, a pair four times larger and 0.15 V of degeneration on every mirror brought it to 9.7 mV.
+- **Ramp copies that did not start empty.** The bench's ramped copies had supply sources with a DC value, so ngspice started them powered. One copy now runs the DC analyses and then three starts in turn, each after 4 us with en or the supply off, with no rshunt and no uic.
 
 ## pfd
 
@@ -23,6 +24,7 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Upsizing alone.** Wider output gates kept the reset-to-output delay near 147 ps at tt because their loads grew with them, so a settled output and a 200 to 260 ps reset could not both be had. Moving the reset onto the drivers did it.
 - **Reset width against linearity.** A faster ramp gave a 180 ps reset but left only about 100 ps for the outputs to settle, and the error at 470 ps rose to 4 ps. At least about 170 ps must pass at tt between an output rising and the reset.
 - **Bench control language.** In ngspice's control language `let x = a > b` redirects output, so comparisons use `gt` and `lt`. A test of `length(v) = 0` on a missing vector is false, so a failed measure passed silently until every check was written as `length(v) > 0` with an explicit failure otherwise.
+- **Operating point on the reset loop's balance.** At ff the plain op landed at up = dn = 1.13 V with wide high, the unstable balance point of the reset loop. Weak keepers (0.15/2 um LV PMOS, about 1 uA) on upbi, dnbi and wqb define the rest state and move the reset width by 1.5 ps. A first 0.15/8 um version added enough gate load to move it by 4 ps.
 
 ## vco
 
@@ -53,6 +55,12 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 
 - **Divider operating point, first attempts.** The div found no operating point at tt or ss. The npn13G2 thermal node received NaN in Newton's first steps, and with self-heating off the div converged only by source stepping while the oscillator needed gmin stepping, so the two found no common method. Bleeds on the bias diode, clock offsets of 40 and 100 mV, converter leaks and latch leaks did not help on their own. The current-fed bias diode M1 threw ib_div to tens of volts in the first Newton step.
 - **Converter rests at its midpoint.** The CML-to-CMOS converter's weak cross-coupling has less than unity loop gain at DC, so its operating point sits at the symmetric midpoint (0.79 V on both sides at tt). A leak strong enough to resolve it (about 60 uA) would spoil the edges.
+- **Bias diode fed from an ideal current.** With nothing but the diode-connected M1 on ib_div, Newton's first step threw ib_div to about 1e5 V and then NaN. A 1 MOhm rhigh across the diode bounds the step, and M1 is 4% narrower to give back the 0.9 uA that it takes.
+- **Diode stack across VDDA.** Q1 was the device in trouble in every failed operating point, and the div bench found none at ff. R1 now drops 0.15 V above Q1 and Q2, so no junction sits straight across the rail.
+- **Clock offset on the second cell.** A 50 mV clock offset on cell 2 lost its swallow at ff (P = 19, 23, 27 and 31 counted two low). Only cell 1 has the offset.
+- **Weak pull on the converter.** A 0.15/5 um PMOS pull on the converter node broke source stepping and was dropped.
+- **Self-heating in the divider.** With every circuit change above, the divider still found no operating point with self-heating on. Its npn13G2 carry selft=0, passed through the kit symbol's Nx field. With the divider started from held states in a test deck, self-heating on against off moved the oscillator by under 0.1 MHz and its swing by under 0.1 mV at tt and ss.
+- **Short 4 GHz window.** From an operating-point start the third output edge at ss and ff fell after the 21 to 32 ns window. The window runs to 36 ns.
 
 ## cpf
 
@@ -73,6 +81,11 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Settling after an offset step.** The pump node cp settles through the switched-capacitor resistor and the trim loop with a time constant of about 8 cycles, so the first cycles after each offset read up to 0.5 fC low. The bench leaves out 6 cycles and fits the next 8, and refuses a run whose two halves drift apart by more than 2 ps.
 - **Breakpoint windows.** A 200 ps step with a 25 to 50 ps breakpoint grid over the pump pulses was off by 0.2 to 0.4 fC and saved only 11 to 35%, so the bench keeps a plain 25 ps largest step.
 - **cp starts away from vcmb.** The proportional node cp has no DC path through the switched-capacitor resistor, so it starts at 1.107 V against 1.50 V and relaxes with Rsc (C1 + C2), about 0.31 us, during the preset. vtune followed it after closing, a 460 to 500 ps phase excursion in the settling run.
+- **Unit-current servo with no DC path.** The servo's gate vgp is only defined once Cref switches, so the static operating point put it at 3.27 V and the reference took 1.2 us to start. A bleed from scx to vbg was exact but left vgp near MPREF's threshold, with the pump dead at DC. A clock-absent detector (run, runb) now closes a resistor of about 1/(fref Cref) from scx to VSS only while the reference is stopped, so the operating point sits at the clocked value (vgp 2.342 V at the op against 2.338 V clocked at tt) and the reference settles in 0.15 us.
+- **No DC state for cp and the integrator.** cp sees the switched-capacitor resistor and the loop integrator sees C1, so neither has a DC path. While the reference is stopped, cp is tied to vcmb and the preset is forced.
+- **Pump kill in preset.** Turning the pump off in preset left the replica trim servo and the pump tails with no DC state. The pump now stays biased in preset, which costs about 4 mW on VDDA and leaves the trim settled when the loop closes.
+- **Loosened tolerances.** The cpf bench's reltol of 2e-3 and trtol of 15 stopped with a time step too small at 0.56 us at ss and 1.02 us at tt. The bench runs at default tolerances.
+- **Operating point still open.** cpf alone converges only by source stepping at tt and ss and not at ff, and bgr, pfd and cpf together fail at every corner. Source stepping stops at 0.18 to 0.31 of the supply in the cross-coupled level shifters, the p1/p2 latch and the flag comparators, and a uic start showed internal bulk nodes of HV PMOS models at 26 to 50 V.
 
 ## Loop bench and modulator
 
