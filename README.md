@@ -51,7 +51,7 @@ make setup main     # the whole loop at typical on the default word (fcw 1677722
 make setup test     # unit tests, then signoff run on each configuration in signoff/
 ```
 
-@CI_PARAGRAPH@
+`.ci/run` builds the netlists, runs the unit tests and then `signoff run` on each configuration in `signoff/`. Its last whole run is recorded here with its wall time and verdict.
 
 `make setup` installs make, python3-venv and pip from Debian, and numpy, scipy, matplotlib and pytest from PyPI into `build/venv`. `.ci/run` calls `make setup test`.
 
