@@ -51,7 +51,7 @@ make setup main     # the whole loop at typical on the default word (fcw 1677722
 make setup test     # unit tests, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` builds the netlists, runs the unit tests and then `signoff run` on each configuration in `signoff/`. Its last whole run is recorded here with its wall time and verdict.
+`.ci/run` builds the netlists, runs the unit tests and then `signoff run` on each configuration in `signoff/`. Its last whole run, on a clean clone with an empty HOME, took 876 s (14.6 minutes) on 8 cores and ended SIGNOFF OPEN: 113 tests passed, the rows wide_lead, wide_lag and wide_quiet passed at every corner, and every other row is on `signoff/pending`. In that run the vco, loop and op benches stopped at their operating points at every corner. The pump bench reached an operating point only at ss, through ngspice's transient fallback, in 9 of 10 mismatch samples, and 4 of them passed its settling check with a static phase error of -10.2 to -29.5 ps.
 
 `make setup` installs make, python3-venv and pip from Debian, and numpy, scipy, matplotlib and pytest from PyPI into `build/venv`. `.ci/run` calls `make setup test`.
 
