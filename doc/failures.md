@@ -11,6 +11,7 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Start-up kick too strong.** A 0.5/1 um kick overshot the ladder to 3.09 V and took 1.2 us to settle. A weaker 0.3/4 um kick with the current sense, shorter mirrors and a 160 uA ladder settle in 0.5 to 0.7 us.
 - **Mismatch.** The first core had sigma(vbg) of 46 mV, because the imbalance of the two PMOS branches appears as offset of the NMOS pair, 14.6 mV of vbg per mV. An 8-unit core, a pair four times larger and 0.15 V of degeneration on every mirror brought it to 9.7 mV.
 - **Ramp copies that did not start empty.** The bench's ramped copies had supply sources with a DC value, so ngspice started them powered. One copy now runs the DC analyses and then three starts in turn, each after 4 us with en or the supply off, with no rshunt and no uic.
+- **Start-up release fold under source stepping.** With VDDA and en scaled together at ff, the start-up kick lets go between 0.670 and 0.675 of the supply going up and comes back between 0.655 and 0.650 going down, so both states exist over that span and source stepping cannot pass the fold. The kick weakens as the core current rises, a positive feedback through the current sense. A weaker kick or an earlier release (R2 doubled) only moved the fold, so both were dropped. A start-up that senses the core itself is still to be tried.
 
 ## pfd
 
