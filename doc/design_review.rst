@@ -114,7 +114,7 @@ A third review read what had been built and measured it. Its cases are below, ea
    * - R3-2
      - No block set had a DC operating point. div failed in a plain op (the self-heating limiter of an npn13G2 returned NaN, and a diode stack sat across VDDA), bgr, pfd and cpf had none together, and the unit-current servo had none at ff. Every bench held inner nodes with .ic or .nodeset values, and in CI the loop and vco benches stopped at their operating points.
      - serious
-     - Partly fixed. The divider's bias stack is fed from a current with a 1 MOhm bleed on its bias diode, and its first cell has a 50 mV clock offset. pfd has weak keepers for its rest state. cpf has a DC start for its unit-current servo, and ties cp to vcmb and forces the preset while the reference is stopped. Every bench is free of .ic, .nodeset and uic. The divider's npn13G2 run with selft=0 (pending ``figure/div_selft``). Still open: cpf at ff, where its vt_low and vt_high comparators stop the op, and every set holding div and vco, or bgr, pfd and cpf.
+     - Partly fixed. The divider's bias stack is fed from a current with a 1 MOhm bleed on its bias diode, and its first cell has a 50 mV clock offset. pfd has weak keepers for its rest state. cpf has a DC start for its unit-current servo, and ties cp to vcmb and forces the preset while the reference is stopped. Every bench is free of .ic, .nodeset and uic. The divider's npn13G2 run with selft=0 (pending ``figure/div_selft``). Still open: cpf at ff, where the vcm follower has no well-defined DC solution, and every set holding div and vco, or bgr, pfd and cpf.
      - Bench ``op`` (row op_power) runs the whole top at each corner and fails today. Benches ``bgr``, ``pfd``, ``div`` and ``obuf`` start from their operating points at every corner, and ``cpf`` at tt and ss.
    * - R3-3
      - The replica branch of the pump has its switches held on, so the tail feedback matches DC currents and not the switching charge of equal up and dn pulses. With the real pfd the integral pump gave a net charge worth -77 ps a cycle at zero phase. The closed-loop pump bench took 286 s a sample and did not settle in its 0.8 us.

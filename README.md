@@ -36,7 +36,7 @@ The oscillator figures are from an earlier run with a divider stand-in, taken wi
 
 ### Operating points
 
-Every leaf block is meant to reach its DC operating point from a plain op, with no held state, so that every bench starts from it. Today bgr, pfd and obuf do at tt, ss and ff, and so does the divider alone, by source or true gmin stepping, with self-heating off in its npn13G2 because the kit model's thermal node returns NaN in Newton's first steps. cpf converges by source stepping at tt and ss and not at ff, where its vt_low and vt_high comparators stop it. bgr with the oscillator converges only by dynamic gmin stepping, so no set that holds both the divider and the oscillator, or bgr, pfd and cpf together, converges at every corner, and the vco, pump, loop and op benches stop at their operating points. These runs were made with plain decks in the work folders and with `make BENCH CORNER=X`.
+Every leaf block is meant to reach its DC operating point from a plain op, with no held state, so that every bench starts from it. Today bgr, pfd and obuf do at tt, ss and ff, and so does the divider alone, by source or true gmin stepping, with self-heating off in its npn13G2 because the kit model's thermal node returns NaN in Newton's first steps. cpf converges by source stepping at tt and ss and not at ff, where the follower that drives vcmb has no well-defined DC solution (any small extra load on vcmb or vtune loses the op there, and with vcmb held the op converges). bgr with the oscillator converges only by dynamic gmin stepping, so no set that holds both the divider and the oscillator, or bgr, pfd and cpf together, converges at every corner, and the vco, pump, loop and op benches stop at their operating points. These runs were made with plain decks in the work folders and with `make BENCH CORNER=X`.
 
 ### Settling run
 

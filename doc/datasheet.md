@@ -74,7 +74,7 @@ Each block's own testbench, on the schematic. Runs named `signoff sim BENCH` wer
 | obuf | duty at 3.0 to 3.45 GHz into 100 fF | 50.5 to 51.2% | 51.7 to 51.8% | 50.7 to 50.8% | signoff sim obuf |
 | obuf | power at 3.45 GHz | 5.48 mW | 4.75 mW | 6.16 mW | signoff sim obuf |
 
-The vco tt and ff figures were taken with a 115 fF bank unit; the schematic now has 100 fF, which was run at ss only. cpf has no operating point at ff, where its vt_low and vt_high comparators stop the op.
+The vco tt and ff figures were taken with a 115 fF bank unit; the schematic now has 100 fF, which was run at ss only. cpf has no operating point at ff, where the follower that drives vcmb has no well-defined DC solution.
 
 The blocks' power at tt adds up to 51.5 mW against the 90 mW limit. This sum is of separate block runs, not the loop's own.
 

@@ -87,6 +87,7 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Pump kill in preset.** Turning the pump off in preset left the replica trim servo and the pump tails with no DC state. The pump now stays biased in preset, which costs about 4 mW on VDDA and leaves the trim settled when the loop closes.
 - **Loosened tolerances.** The cpf bench's reltol of 2e-3 and trtol of 15 stopped with a time step too small at 0.56 us at ss and 1.02 us at tt. The bench runs at default tolerances.
 - **Operating point still open.** cpf alone converges only by source stepping at tt and ss and not at ff, and bgr, pfd and cpf together fail at every corner. Source stepping stops at 0.18 to 0.31 of the supply in the cross-coupled level shifters, the p1/p2 latch and the flag comparators, and a uic start showed internal bulk nodes of HV PMOS models at 26 to 50 V.
+- **vcm follower on a knife edge at ff.** The ff operating point of cpf was first blamed on the vt_low and vt_high comparators, because cpf converged without them. A 100 MOhm resistor on vtune or vcmb, or two resistors touching no cpf node, loses it just as well, and a simpler comparator with no latch did not help. With vcmb held by a source in place of the follower's output stage, cpf converges at ff, so the follower that drives vcmb is the weak spot and is still to be mended.
 
 ## Loop bench and modulator
 
