@@ -186,10 +186,11 @@ def main():
     except MeasureError as error:
         failure = error
 
-    # The charges are printed even when no zero crossing is found, so that the
-    # failed run still shows how far off the balance is.
+    # A refused run still shows how far off the balance is, but only as comment
+    # lines, so that no figure of it can be judged.
+    prefix = "# refused: " if failure else ""
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{prefix}{name} = {value:.6g}")
     if failure:
         print(f"pump_measure: {failure}", file=sys.stderr)
         return 1

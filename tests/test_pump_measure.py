@@ -124,7 +124,9 @@ def test_unsettled_charge_is_printed_and_fails(tmp_path, monkeypatch, capsys):
     write(tmp_path / "pump.dat", run(DECK_OFFSETS, drift_fc=2.0))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert pump_measure.main() == 1
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    lines = capsys.readouterr().out.splitlines()
+    assert all(line.startswith("# refused: ") for line in lines)
+    printed = dict(line.removeprefix("# refused: ").split(" = ") for line in lines)
     assert float(printed["drift_ps"]) == pytest.approx(2.0 * 4 / 20 / 0.05, rel=0.05)
     assert "spe_ps" in printed
 
@@ -201,7 +203,7 @@ def test_main_prints_charges_and_fails_without_a_crossing(tmp_path, monkeypatch,
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert pump_measure.main() == 1
     printed = capsys.readouterr().out
-    assert "q_m40_fc = " in printed
+    assert "# refused: q_m40_fc = " in printed
     assert "spe_ps" not in printed
 
 
