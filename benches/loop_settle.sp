@@ -22,7 +22,7 @@ Cw_div_clk div_clk 0 40f
 * PFD, PUMP AND FILTER
 @BLOCKS@
 
-.option method=trap
+.option method=trap klu
 .save v(vtune) v(xdivider.dphase) v(div_clk) v(ref)@PROBES@
 .tran @TSTEP@ @TSTOP@ 0 @TMAX@
 .control

@@ -40,7 +40,7 @@ Ikick 0 lp pwl(0 0 0.1n 0 0.15n 50u 0.35n 50u 0.4n 0)
 XMload_pfd ib_pfd ib_pfd 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=4
 XMload_opa ib_opa ib_opa 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=4
 
-.option method=trap
+.option method=trap klu
 .save v(lp) v(ln) v(div_clk) v(vtune)
 .tran @TSTEP@ @TSTOP@ 0 @TSTEP@
 .control

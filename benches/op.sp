@@ -36,6 +36,9 @@ Cclk_out clk_out 0 100f
 Cdiv_clk div_clk 0 5f
 Cwide wide 0 5f
 
+* KLU: the Sparse solver met singular pivots at rppd ladder nodes in the last gmin step
+.options klu
+
 .control
 op
 let idda_ma = -i(Vvdda) * 1e3

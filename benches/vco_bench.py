@@ -70,7 +70,7 @@ def vco_hbts(netlist_text):
 
 
 def vco_varactors(netlist_text):
-    """Gate nets of every varactor segment in the vco subcircuit, as seen from the bench."""
+    """Channel nets of every varactor segment in the vco subcircuit, as seen from the bench."""
     match = re.search(r"^\.subckt\s+vco\s.*?$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
     if not match:
         raise BenchError("no .subckt vco in the netlist")
@@ -104,7 +104,7 @@ def deck(band, header, netlist, hbts, gates, wave):
     tuning, stop = stimulus()
     bits = [(band >> bit) & 1 for bit in range(3)]
     nodes = {node for terminals in hbts.values() for node in terminals} | set(gates)
-    nodes |= {"vtune", "divp", "divn", "outp", "outn"}
+    nodes |= {"vtune", "divp", "divn", "outp", "outn", "vdda_vco"}
     nodes.discard("0")
     saves = " ".join(f"v({node})" for node in sorted(nodes)) + " vdda_vco#branch vddd_vco#branch"
     stress = []
@@ -115,7 +115,7 @@ def deck(band, header, netlist, hbts, gates, wave):
         stress.append(f"let vbr_max = vecmax(vbr_{name})")
         stress.append(f'echo "STRESS {name} $&vce_max $&vbr_max"')
     for gate in gates:
-        stress.append(f"let gb = vecmax(abs(v({gate})))")
+        stress.append("let gb = vecmax(abs(v(vdda_vco) - v(vtune)))")
         stress.append(f"let gs = vecmax(abs(v({gate}) - v(vtune)))")
         stress.append(f'echo "OXIDE {gate} $&gb $&gs"')
     stress_lines = "\n".join(stress)
@@ -153,7 +153,7 @@ Cdiv div_clk 0 30f
 xobuf outp outn ib_buf clk_out vdda vddd 0 obuf
 Cobuf clk_out 0 100f
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 save {saves}
@@ -276,7 +276,7 @@ def parse_log(text):
 
 
 def parse_oxide(text):
-    """Worst gate-to-bulk and gate-to-channel voltage of each varactor gate, from a band's log."""
+    """Worst gate-to-well and gate-to-channel voltage of each varactor segment, from a band's log."""
     bulk, channel = {}, {}
     for line in text.splitlines():
         fields = line.split()
@@ -371,7 +371,7 @@ def report(folder, logs, vdd, vddd):
     print(f"overlap_pct = {overlap_pct(bands):.1f}")
     print(f"vce_max_v = {vce_max:.3f}")
     print(f"vbe_rev_max_v = {vbr_max:.3f}")
-    print(f"var_gate_bulk_max_v = {bulk_max:.3f}")
+    print(f"var_gate_well_max_v = {bulk_max:.3f}")
     print(f"var_gate_channel_max_v = {channel_max:.3f}")
     gains = {band: local_gains(VTUNE, freqs) for band, freqs in bands.items()}
     print(f"kvco_min_mhz_v = {min(least for least, _ in gains.values()) / 1e6:.1f}")
@@ -393,7 +393,7 @@ def report(folder, logs, vdd, vddd):
     print(f"power_vdda_mw = {max(power_vdda) * 1e3:.2f}")
     print(f"power_vddd_mw = {max(power_vddd) * 1e3:.3f}")
     print(f"# worst Vce {vce_name}, worst reverse Vbe {vbr_name}")
-    print(f"# worst gate to bulk {bulk_name}, worst gate to channel {channel_name}")
+    print(f"# worst gate to well {bulk_name}, worst gate to channel {channel_name}")
 
 
 if __name__ == "__main__":

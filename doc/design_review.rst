@@ -129,8 +129,8 @@ A third review read what had been built and measured it. Its cases are below, ea
    * - R3-5
      - The oscillator's gain collapses in the upper half of the tuning range (band 3 at tt: 67 MHz/V from 0.5 to 1.55 V, 10 MHz/V from 1.9 to 2.25 V), against 15% of its mean from 0.7 to 2.4 V. A lock point above 1.9 V has a fifth of the gain, so bandwidth after trim cannot hold 25%.
      - serious
-     - Left to the corners work (varactor segments and band plan).
-     - The vco bench prints the least and largest local gain of every band (kvco_min_mhz_v, kvco_max_mhz_v). Nothing judges them yet.
+     - Fixed in the schematic ahead of the corners work. The NMOS segments switched near their tap less the threshold, so every knee lay below 1.55 V. The segments are now PMOS with the gate on vtune and the well on VDDA, and their taps spread the knees over 0.5 to 2.6 V. Over 0.7 to 2.4 V the local gain is within 15% of its mean in every band that holds 3.2 GHz (40 to 52 MHz/V), from transient decks at tt, ss and ff with the divider input as a passive load.
+     - The vco bench prints the least and largest local gain and the spread of every band (kvco_min_mhz_v, kvco_max_mhz_v, kvco_spread_pct_bandN). It has not run on the new varactor, because the divider has no joint operating point, and no row judges the spread yet (pending ``figure/kvco_flat``).
    * - R3-6
      - The leaf schematics were written by Python from device lists and two benches by generators, with tests that compared the committed files to their output, so a schematic edited in xschem was overwritten. Many device notes were one generic phrase. The loop bench carried its own netlist parser to move inner states between runs.
      - style

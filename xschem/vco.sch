@@ -189,49 +189,49 @@ C {xschem/vco_bit.sym} 800 1200 0 0 {name=x1 }
 C {lab_pin.sym} 720 1200 0 0 {name=l97 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 720 1220 0 0 {name=l98 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 720 1240 0 0 {name=l99 sig_type=std_logic lab=sw0}
-C {lab_pin.sym} 720 1260 0 0 {name=l100 sig_type=std_logic lab=vk1}
+C {lab_pin.sym} 720 1260 0 0 {name=l100 sig_type=std_logic lab=vkb}
 C {lab_pin.sym} 720 1280 0 0 {name=l101 sig_type=std_logic lab=VSS}
 T {band0 unit, the smallest bank step (one unit)} 840 1240 0 0 0.2 0.2 {}
 C {xschem/vco_bit.sym} 1200 1200 0 0 {name=x2 }
 C {lab_pin.sym} 1120 1200 0 0 {name=l102 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1120 1220 0 0 {name=l103 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 1120 1240 0 0 {name=l104 sig_type=std_logic lab=sw1}
-C {lab_pin.sym} 1120 1260 0 0 {name=l105 sig_type=std_logic lab=vk1}
+C {lab_pin.sym} 1120 1260 0 0 {name=l105 sig_type=std_logic lab=vkb}
 C {lab_pin.sym} 1120 1280 0 0 {name=l106 sig_type=std_logic lab=VSS}
 T {band1, first of its two units} 1240 1240 0 0 0.2 0.2 {}
 C {xschem/vco_bit.sym} 1600 1200 0 0 {name=x3 }
 C {lab_pin.sym} 1520 1200 0 0 {name=l107 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1520 1220 0 0 {name=l108 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 1520 1240 0 0 {name=l109 sig_type=std_logic lab=sw1}
-C {lab_pin.sym} 1520 1260 0 0 {name=l110 sig_type=std_logic lab=vk1}
+C {lab_pin.sym} 1520 1260 0 0 {name=l110 sig_type=std_logic lab=vkb}
 C {lab_pin.sym} 1520 1280 0 0 {name=l111 sig_type=std_logic lab=VSS}
 T {band1, second of its two units} 1640 1240 0 0 0.2 0.2 {}
 C {xschem/vco_bit.sym} 2000 1200 0 0 {name=x4 }
 C {lab_pin.sym} 1920 1200 0 0 {name=l112 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1920 1220 0 0 {name=l113 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 1920 1240 0 0 {name=l114 sig_type=std_logic lab=sw2}
-C {lab_pin.sym} 1920 1260 0 0 {name=l115 sig_type=std_logic lab=vk1}
+C {lab_pin.sym} 1920 1260 0 0 {name=l115 sig_type=std_logic lab=vkb}
 C {lab_pin.sym} 1920 1280 0 0 {name=l116 sig_type=std_logic lab=VSS}
 T {band2, first of its four units} 2040 1240 0 0 0.2 0.2 {}
 C {xschem/vco_bit.sym} 2400 1200 0 0 {name=x5 }
 C {lab_pin.sym} 2320 1200 0 0 {name=l117 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 2320 1220 0 0 {name=l118 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 2320 1240 0 0 {name=l119 sig_type=std_logic lab=sw2}
-C {lab_pin.sym} 2320 1260 0 0 {name=l120 sig_type=std_logic lab=vk1}
+C {lab_pin.sym} 2320 1260 0 0 {name=l120 sig_type=std_logic lab=vkb}
 C {lab_pin.sym} 2320 1280 0 0 {name=l121 sig_type=std_logic lab=VSS}
 T {band2, second of its four units} 2440 1240 0 0 0.2 0.2 {}
 C {xschem/vco_bit.sym} 2800 1200 0 0 {name=x6 }
 C {lab_pin.sym} 2720 1200 0 0 {name=l122 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 2720 1220 0 0 {name=l123 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 2720 1240 0 0 {name=l124 sig_type=std_logic lab=sw2}
-C {lab_pin.sym} 2720 1260 0 0 {name=l125 sig_type=std_logic lab=vk1}
+C {lab_pin.sym} 2720 1260 0 0 {name=l125 sig_type=std_logic lab=vkb}
 C {lab_pin.sym} 2720 1280 0 0 {name=l126 sig_type=std_logic lab=VSS}
 T {band2, third of its four units} 2840 1240 0 0 0.2 0.2 {}
 C {xschem/vco_bit.sym} 0 1500 0 0 {name=x7 }
 C {lab_pin.sym} -80 1500 0 0 {name=l127 sig_type=std_logic lab=lp}
 C {lab_pin.sym} -80 1520 0 0 {name=l128 sig_type=std_logic lab=ln}
 C {lab_pin.sym} -80 1540 0 0 {name=l129 sig_type=std_logic lab=sw2}
-C {lab_pin.sym} -80 1560 0 0 {name=l130 sig_type=std_logic lab=vk1}
+C {lab_pin.sym} -80 1560 0 0 {name=l130 sig_type=std_logic lab=vkb}
 C {lab_pin.sym} -80 1580 0 0 {name=l131 sig_type=std_logic lab=VSS}
 T {band2, fourth of its four units} 40 1540 0 0 0.2 0.2 {}
 C {xschem/vco_ls.sym} 400 1500 0 0 {name=x20 }
@@ -272,35 +272,40 @@ C {lab_pin.sym} 1920 1520 0 0 {name=l157 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 1920 1540 0 0 {name=l158 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 1920 1560 0 0 {name=l159 sig_type=std_logic lab=vk1}
 C {lab_pin.sym} 1920 1580 0 0 {name=l160 sig_type=std_logic lab=VSS}
-T {fifth of the varactor, knee set by vk1 at 1.10 V, tunes the bottom of vtune} 2040 1540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 1600 0 0 {name=l401 sig_type=std_logic lab=VDDA}
+T {fifth of the varactor on vk1 (1.65 V), tunes the bottom of vtune} 2040 1540 0 0 0.2 0.2 {}
 C {xschem/vco_var.sym} 2400 1500 0 0 {name=x31 }
 C {lab_pin.sym} 2320 1500 0 0 {name=l161 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 2320 1520 0 0 {name=l162 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 2320 1540 0 0 {name=l163 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 2320 1560 0 0 {name=l164 sig_type=std_logic lab=vk2}
 C {lab_pin.sym} 2320 1580 0 0 {name=l165 sig_type=std_logic lab=VSS}
-T {fifth of the varactor on vk2 (1.45 V)} 2440 1540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2320 1600 0 0 {name=l402 sig_type=std_logic lab=VDDA}
+T {fifth of the varactor on vk2 (2.09 V)} 2440 1540 0 0 0.2 0.2 {}
 C {xschem/vco_var.sym} 2800 1500 0 0 {name=x32 }
 C {lab_pin.sym} 2720 1500 0 0 {name=l166 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 2720 1520 0 0 {name=l167 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 2720 1540 0 0 {name=l168 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 2720 1560 0 0 {name=l169 sig_type=std_logic lab=vk3}
 C {lab_pin.sym} 2720 1580 0 0 {name=l170 sig_type=std_logic lab=VSS}
-T {fifth of the varactor on vk3 (1.80 V), mid-range} 2840 1540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2720 1600 0 0 {name=l403 sig_type=std_logic lab=VDDA}
+T {fifth of the varactor on vk3 (2.42 V), mid-range} 2840 1540 0 0 0.2 0.2 {}
 C {xschem/vco_var.sym} 0 1800 0 0 {name=x33 }
 C {lab_pin.sym} -80 1800 0 0 {name=l171 sig_type=std_logic lab=lp}
 C {lab_pin.sym} -80 1820 0 0 {name=l172 sig_type=std_logic lab=ln}
 C {lab_pin.sym} -80 1840 0 0 {name=l173 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} -80 1860 0 0 {name=l174 sig_type=std_logic lab=vk4}
 C {lab_pin.sym} -80 1880 0 0 {name=l175 sig_type=std_logic lab=VSS}
-T {fifth of the varactor on vk4 (2.13 V)} 40 1840 0 0 0.2 0.2 {}
+C {lab_pin.sym} -80 1900 0 0 {name=l404 sig_type=std_logic lab=VDDA}
+T {fifth of the varactor on vk4 (2.88 V)} 40 1840 0 0 0.2 0.2 {}
 C {xschem/vco_var.sym} 400 1800 0 0 {name=x34 }
 C {lab_pin.sym} 320 1800 0 0 {name=l176 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 320 1820 0 0 {name=l177 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 320 1840 0 0 {name=l178 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 320 1860 0 0 {name=l179 sig_type=std_logic lab=vk5}
 C {lab_pin.sym} 320 1880 0 0 {name=l180 sig_type=std_logic lab=VSS}
-T {fifth of the varactor on vk5 (2.45 V), tunes the top of vtune} 440 1840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1900 0 0 {name=l405 sig_type=std_logic lab=VDDA}
+T {fifth of the varactor on vk5 (3.20 V), tunes the top of vtune} 440 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1800 0 0 {name=M9 model=sg13_hv_nmos w=2u l=1u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 0 {name=l181 sig_type=std_logic lab=ib_var}
 C {lab_pin.sym} 780 1800 0 0 {name=l182 sig_type=std_logic lab=ib_var}
@@ -320,46 +325,54 @@ C {lab_pin.sym} 1620 1830 0 0 {name=l191 sig_type=std_logic lab=vtop}
 C {lab_pin.sym} 1620 1800 0 0 {name=l192 sig_type=std_logic lab=VDDA}
 T {ladder switch, 1 kOhm on: 1 % of the string} 1640 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 1800 0 0 {name=R10 model=rppd w=1.00u l=106.13u m=1 b=0 body=VSS spiceprefix=X}
-C {lab_pin.sym} 2000 1770 0 0 {name=l193 sig_type=std_logic lab=vk1}
-C {lab_pin.sym} 2000 1830 0 0 {name=l194 sig_type=std_logic lab=VSS}
-T {ladder 27.50 kOhm: vk1 = 1.10 V at 3.3 V} 2040 1840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 1770 0 0 {name=l500 sig_type=std_logic lab=vkb}
+C {lab_pin.sym} 2000 1830 0 0 {name=l501 sig_type=std_logic lab=VSS}
+T {ladder bottom 27.50 kOhm: vkb = 1.10 V at 3.3 V for the bank switches} 2040 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 1800 0 0 {name=C20 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 1770 0 0 {name=l195 sig_type=std_logic lab=vk1}
-C {lab_pin.sym} 2400 1830 0 0 {name=l196 sig_type=std_logic lab=VSS}
-T {0.5 pF keeps vk1 quiet against the gate ripple of its segment} 2440 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 1800 0 0 {name=R11 model=rppd w=1.00u l=33.58u m=1 b=0 body=VSS spiceprefix=X}
-C {lab_pin.sym} 2800 1770 0 0 {name=l197 sig_type=std_logic lab=vk2}
-C {lab_pin.sym} 2800 1830 0 0 {name=l198 sig_type=std_logic lab=vk1}
-T {ladder 8.75 kOhm: vk2 = 1.45 V at 3.3 V} 2840 1840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 1770 0 0 {name=l502 sig_type=std_logic lab=vkb}
+C {lab_pin.sym} 2400 1830 0 0 {name=l503 sig_type=std_logic lab=VSS}
+T {0.5 pF keeps vkb quiet against the bank switches' ripple} 2440 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 1800 0 0 {name=R11 model=rppd w=1.00u l=52.92u m=1 b=0 body=VSS spiceprefix=X}
+C {lab_pin.sym} 2800 1770 0 0 {name=l504 sig_type=std_logic lab=vk1}
+C {lab_pin.sym} 2800 1830 0 0 {name=l505 sig_type=std_logic lab=vkb}
+T {ladder 13.75 kOhm: vk1 = 1.65 V, knee of the first segment near 0.5 V} 2840 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=C21 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2070 0 0 {name=l199 sig_type=std_logic lab=vk2}
-C {lab_pin.sym} 0 2130 0 0 {name=l200 sig_type=std_logic lab=VSS}
-T {0.5 pF on vk2, corner well below the reference frequency} 40 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 2100 0 0 {name=R12 model=rppd w=1.00u l=33.58u m=1 b=0 body=VSS spiceprefix=X}
-C {lab_pin.sym} 400 2070 0 0 {name=l201 sig_type=std_logic lab=vk3}
-C {lab_pin.sym} 400 2130 0 0 {name=l202 sig_type=std_logic lab=vk2}
-T {ladder 8.75 kOhm: vk3 = 1.80 V at 3.3 V} 440 2140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 2070 0 0 {name=l506 sig_type=std_logic lab=vk1}
+C {lab_pin.sym} 0 2130 0 0 {name=l507 sig_type=std_logic lab=VSS}
+T {0.5 pF keeps vk1 quiet against the channel ripple of its segment} 40 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 2100 0 0 {name=R12 model=rppd w=1.00u l=42.28u m=1 b=0 body=VSS spiceprefix=X}
+C {lab_pin.sym} 400 2070 0 0 {name=l508 sig_type=std_logic lab=vk2}
+C {lab_pin.sym} 400 2130 0 0 {name=l509 sig_type=std_logic lab=vk1}
+T {ladder 11.00 kOhm: vk2 = 2.09 V} 440 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 2100 0 0 {name=C22 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 2070 0 0 {name=l203 sig_type=std_logic lab=vk3}
-C {lab_pin.sym} 800 2130 0 0 {name=l204 sig_type=std_logic lab=VSS}
-T {0.5 pF on vk3, equal to the other taps so every segment settles alike} 840 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 2100 0 0 {name=R13 model=rppd w=1.00u l=31.65u m=1 b=0 body=VSS spiceprefix=X}
-C {lab_pin.sym} 1200 2070 0 0 {name=l205 sig_type=std_logic lab=vk4}
-C {lab_pin.sym} 1200 2130 0 0 {name=l206 sig_type=std_logic lab=vk3}
-T {ladder 8.25 kOhm: vk4 = 2.13 V at 3.3 V} 1240 2140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 2070 0 0 {name=l510 sig_type=std_logic lab=vk2}
+C {lab_pin.sym} 800 2130 0 0 {name=l511 sig_type=std_logic lab=VSS}
+T {0.5 pF on vk2, corner well below the reference frequency} 840 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 2100 0 0 {name=R13 model=rppd w=1.00u l=31.63u m=1 b=0 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1200 2070 0 0 {name=l512 sig_type=std_logic lab=vk3}
+C {lab_pin.sym} 1200 2130 0 0 {name=l513 sig_type=std_logic lab=vk2}
+T {ladder 8.25 kOhm: vk3 = 2.42 V} 1240 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 2100 0 0 {name=C23 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 2070 0 0 {name=l207 sig_type=std_logic lab=vk4}
-C {lab_pin.sym} 1600 2130 0 0 {name=l208 sig_type=std_logic lab=VSS}
-T {0.5 pF on vk4 against coupling from the 8 kOhm gate feeds} 1640 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 2100 0 0 {name=R14 model=rppd w=1.00u l=30.68u m=1 b=0 body=VSS spiceprefix=X}
-C {lab_pin.sym} 2000 2070 0 0 {name=l209 sig_type=std_logic lab=vk5}
-C {lab_pin.sym} 2000 2130 0 0 {name=l210 sig_type=std_logic lab=vk4}
-T {ladder 8.00 kOhm: vk5 = 2.45 V at 3.3 V} 2040 2140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 2070 0 0 {name=l514 sig_type=std_logic lab=vk3}
+C {lab_pin.sym} 1600 2130 0 0 {name=l515 sig_type=std_logic lab=VSS}
+T {0.5 pF on vk3, equal to the other taps so every segment settles alike} 1640 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 2100 0 0 {name=R14 model=rppd w=1.00u l=44.21u m=1 b=0 body=VSS spiceprefix=X}
+C {lab_pin.sym} 2000 2070 0 0 {name=l516 sig_type=std_logic lab=vk4}
+C {lab_pin.sym} 2000 2130 0 0 {name=l517 sig_type=std_logic lab=vk3}
+T {ladder 11.50 kOhm: vk4 = 2.88 V} 2040 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 2100 0 0 {name=C24 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 2070 0 0 {name=l211 sig_type=std_logic lab=vk5}
-C {lab_pin.sym} 2400 2130 0 0 {name=l212 sig_type=std_logic lab=VSS}
-T {0.5 pF on vk5, the tap nearest the supply noise of the switch} 2440 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 2100 0 0 {name=R15 model=rppd w=1.00u l=81.95u m=1 b=0 body=VSS spiceprefix=X}
-C {lab_pin.sym} 2800 2070 0 0 {name=l213 sig_type=std_logic lab=vtop}
-C {lab_pin.sym} 2800 2130 0 0 {name=l214 sig_type=std_logic lab=vk5}
-T {ladder top 21.25 kOhm} 2840 2140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 2070 0 0 {name=l518 sig_type=std_logic lab=vk4}
+C {lab_pin.sym} 2400 2130 0 0 {name=l519 sig_type=std_logic lab=VSS}
+T {0.5 pF on vk4 against coupling from the 8 kOhm channel feeds} 2440 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 2100 0 0 {name=R15 model=rppd w=1.00u l=30.67u m=1 b=0 body=VSS spiceprefix=X}
+C {lab_pin.sym} 2800 2070 0 0 {name=l520 sig_type=std_logic lab=vk5}
+C {lab_pin.sym} 2800 2130 0 0 {name=l521 sig_type=std_logic lab=vk4}
+T {ladder 8.00 kOhm: vk5 = 3.20 V, the highest tap that keeps the gate oxide under 3.3 V at ff} 2840 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=C25 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2370 0 0 {name=l522 sig_type=std_logic lab=vk5}
+C {lab_pin.sym} 0 2430 0 0 {name=l523 sig_type=std_logic lab=VSS}
+T {0.5 pF on vk5, the tap nearest the supply noise of the switch} 40 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 2400 0 0 {name=R16 model=rppd w=1.00u l=9.38u m=1 b=0 body=VSS spiceprefix=X}
+C {lab_pin.sym} 400 2370 0 0 {name=l524 sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 400 2430 0 0 {name=l525 sig_type=std_logic lab=vk5}
+T {ladder top 2.50 kOhm} 440 2440 0 0 0.2 0.2 {}

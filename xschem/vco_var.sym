@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 100 60 100 {}
-L 4 -60 -20 -60 100 {}
-L 4 60 -20 60 100 {}
+L 4 -60 120 60 120 {}
+L 4 -60 -20 -60 120 {}
+L 4 60 -20 60 120 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=p dir=inout}
 L 4 -80 0 -60 0 {}
 T {p} -55 -6 0 0 0.2 0.2 {}
@@ -26,5 +26,8 @@ T {vb} -55 54 0 0 0.2 0.2 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=VSS dir=inout}
 L 4 -80 80 -60 80 {}
 T {VSS} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=VDDA dir=inout}
+L 4 -80 100 -60 100 {}
+T {VDDA} -55 94 0 0 0.2 0.2 {}
 T {@symname} -40 -40 0 0 0.25 0.25 {}
 T {@name} 65 -40 0 0 0.2 0.2 {}

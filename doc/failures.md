@@ -11,7 +11,7 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Start-up kick too strong.** A 0.5/1 um kick overshot the ladder to 3.09 V and took 1.2 us to settle. A weaker 0.3/4 um kick with the current sense, shorter mirrors and a 160 uA ladder settle in 0.5 to 0.7 us.
 - **Mismatch.** The first core had sigma(vbg) of 46 mV, because the imbalance of the two PMOS branches appears as offset of the NMOS pair, 14.6 mV of vbg per mV. An 8-unit core, a pair four times larger and 0.15 V of degeneration on every mirror brought it to 9.7 mV.
 - **Ramp copies that did not start empty.** The bench's ramped copies had supply sources with a DC value, so ngspice started them powered. One copy now runs the DC analyses and then three starts in turn, each after 4 us with en or the supply off, with no rshunt and no uic.
-- **Start-up release fold under source stepping.** With VDDA and en scaled together at ff, the start-up kick lets go between 0.670 and 0.675 of the supply going up and comes back between 0.655 and 0.650 going down, so both states exist over that span and source stepping cannot pass the fold. The kick weakens as the core current rises, a positive feedback through the current sense. A weaker kick or an earlier release (R2 doubled) only moved the fold, so both were dropped. A start-up that senses the core itself is still to be tried.
+- **Start-up release fold under source stepping.** With VDDA and en scaled together at ff, the start-up kick lets go between 0.670 and 0.675 of the supply going up and comes back between 0.655 and 0.650 going down, so both states exist over that span and source stepping cannot pass the fold. The kick weakens as the core current rises, a positive feedback through the current sense. A weaker kick or an earlier release (R2 doubled) only moved the fold, so both were dropped. The fold lies on a second branch of the core with both pnps off, whose current rises with the supply (up to 2.31 V at tt and 2.71 V at ff with the kick held off). A 0.1 uA leak from vb only narrowed it, and a shorter R2 removed it but left the kick node 0.08 V above ground at ff. Nothing is changed, because every block set is meant to converge by dynamic gmin, where bgr has no fold, and with en low the bad branch is gone at full supply.
 
 ## pfd
 
@@ -40,6 +40,12 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Time step too small at cold.** The fast-cold run stopped exactly at a breakpoint of the piecewise-linear vtune steps, in a core npn13G2's self-heating node. Gear integration ran but read 2.3% low in frequency. The bench drives vtune with smooth steps that have no breakpoints.
 - **Tail current and temperature.** The tail mirrored from bgr rose only 9% from cold to hot, because the bgr current falls with temperature and the mirror's gate voltage takes part of the change. A lower tail raised the frequency by up to 7% and put the low end of the range at ff at risk, so the tail stays near 4.8 mA.
 - **Band overlap at ss.** The lower varactor taps shrank Kvco at ss and the overlap fell to 16.8%. A 100 fF bank unit in place of 115 fF gives 30% at ss.
+- **Gain collapse above 1.9 V.** Each NMOS segment switched near its tap less the threshold at the vtune level, so the five knees lay at vtune 0.4 to 1.55 V (measured with a 3.2 GHz C-V sweep of one segment) and the local gain fell to about 5 MHz/V above 1.9 V. The segments are now sg13_hv_pmos with the gate on vtune, the channel on the AC-coupled tap and the well on VDDA, so each knee sits at the tap less |Vth| and the taps (1.65 to 3.20 V) spread the knees over 0.5 to 2.6 V. A plain flip of the NMOS would have reversed the sign of the gain.
+- **Narrow varactor fingers.** 32 um in 16 fingers of 2 um gave a Q of 5 to 6 at 3.2 GHz, because the model sends the channel charge through a well resistance that grows as the fingers narrow. 25.5 um in 4 fingers of 6.4 um keeps the tank swing of the NMOS design.
+- **Gain read with coarse steps.** An 8 ps time step scatters the local gain by about 5 MHz/V a 0.1 V step, and 2.5 ns a vtune step does not let the biased channel nodes (8 kOhm, 0.4 pF) settle. The flatness was judged with 4 ps and 5 ns steps.
+- **Oxide below the usable range at ff.** With the channel on a tap of up to 3.2 V, the top segment sees 3.23 V across its oxide at vtune 0.5 V at ff and more than 3.3 V below about 0.4 V. It stays listed until vtune is held above 0.4 V or the top tap comes down.
+- **Self-heating in Newton's first steps.** The thermal limiter of the core's npn13G2 returns NaN in direct Newton and in source stepping at ss. Dynamic gmin stepping is unaffected, so self-heating stays on in the oscillator.
+- **Level shifters stop direct Newton.** The cross-coupled band and enable shifters stop direct Newton at tt, while the core alone converges directly. An imbalance of 0.6 um on one PMOS made it worse. Their inputs define their state, and dynamic gmin converges at every corner.
 
 ## div and obuf
 
@@ -62,6 +68,13 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Weak pull on the converter.** A 0.15/5 um PMOS pull on the converter node broke source stepping and was dropped.
 - **Self-heating in the divider.** With every circuit change above, the divider still found no operating point with self-heating on. Its npn13G2 carry selft=0, passed through the kit symbol's Nx field. With the divider started from held states in a test deck, self-heating on against off moved the oscillator by under 0.1 MHz and its swing by under 0.1 mV at tt and ss.
 - **Short 4 GHz window.** From an operating-point start the third output edge at ss and ff fell after the 21 to 32 ns window. The window runs to 36 ns.
+- **Gmin stepping with milliamp tails.** Dynamic gmin starts with 1 mS from every node to ground. That pulls ib_div and the clock bias to zero, and the shunts on the latch emitters then carry 0.5 to 1.5 mA each and act as tails. Every hold pair becomes a strong latch and flips as its inputs move, at 4.0e-4 to 1e-4 S, so the divider fails the rung that every other block passes. Load imbalance and weak lifts are far too small against those currents.
+- **Converter at its midpoint.** With a balanced clock at DC, the CML-to-CMOS converter rests at 0.79 V on both outputs at tt, so cell 3 is clocked half-on and its latches, rck and the register flip at low gmin.
+- **CML rail from VDDA.** A 100 Ohm rail under the CML loads let the CML half alone pass dynamic gmin at tt and ss, but it cost 0.37 V of headroom and the CMOS half still flipped, so it was dropped. A rail from a 1:20 PMOS mirror of the bias costs 0.14 to 0.19 V and keeps the CML from latching before its bias exists. With mirror ratios of 50 or 125 the shunt current at the mirror gate kept the CML alive and cell 2 folded at ss.
+- **CML woke before the converter.** The converter settles only near 3e-6 S, because gmin loads its 20 kOhm feed, and the CML woke at the same time and folded. Gating the rail's reference from the converter's state fixed the order, but a 2 um switch in the reference's source starved the rail to 2.39 V and lifted vce_max to 1.67 V; a 20 um low-voltage switch does not.
+- **Rest offsets.** A converter offset that is always on breaks the count, and 5 mV does not define its state (about 4 of DC gain a stage), so the rest offsets are switched by a clock-absent detector. An offset on the wrong side woke cell 3 in the wrong clock phase and folded at ss.
+- **Rest state that never releases.** At ff the converter is a DC latch with more than 75 mV of hysteresis. Held by the 55 mV rest offset, it never toggles, so a detector clocked from it never releases and the divider never starts.
+- **Cell 4 clock reversal.** The holding node of cell 3 wakes after its own inverters, so ck4 and ck4b briefly reverse while the CMOS half wakes, which folds the path in cell 4.
 
 ## cpf
 
@@ -88,6 +101,10 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Loosened tolerances.** The cpf bench's reltol of 2e-3 and trtol of 15 stopped with a time step too small at 0.56 us at ss and 1.02 us at tt. The bench runs at default tolerances.
 - **Operating point still open.** cpf alone converges only by source stepping at tt and ss and not at ff, and bgr, pfd and cpf together fail at every corner. Source stepping stops at 0.18 to 0.31 of the supply in the cross-coupled level shifters, the p1/p2 latch and the flag comparators, and a uic start showed internal bulk nodes of HV PMOS models at 26 to 50 V.
 - **vcm follower on a knife edge at ff.** The ff operating point of cpf was first blamed on the vt_low and vt_high comparators, because cpf converged without them. A 100 MOhm resistor on vtune or vcmb, or two resistors touching no cpf node, loses it just as well, and a simpler comparator with no latch did not help. With vcmb held by a source in place of the follower's output stage, cpf converges at ff, so the follower that drives vcmb is the weak spot and is still to be mended.
+- **Preset switches half on in gmin stepping.** The preset level shifter's 0.6/1 um pull-up held pre_h near 1.2 V while the stepping conductance was large. All six transmission gates then conducted, which closed a positive loop from vtune through the opamp's inputs and folded the path at 6.5e-6 S. pre_h and pre_hb are now driven by an inverter pair from the shifter.
+- **Non-overlap latch at mid-rail.** Driven by the raw rhb at about 1.5 V during stepping, the p1/p2 latch sat symmetric and folded at 9e-6 S. A full-swing inverse of rh now drives it.
+- **Nodes held by leakage.** Between the two series PMOS of each NOR (NP1_x, NP2_x) and under the preset shifter (lsp_s), nodes were held only by leakage and moved by up to 2.7 V between gmin 1e-12 and 1e-15. Long leakers tie them to a driven node.
+- **Sparse pivots.** With the Sparse solver the settling set and cpf alone failed in the last gmin step with singular pivots at rppd ladder nodes, and the outcome changed with node order. KLU converges on the same decks, so every multi-block deck runs with KLU.
 
 ## Loop bench and modulator
 
