@@ -152,6 +152,8 @@ echo "p_vddd_mw = $&p_vddd_mw"
 echo "power_mw = $&power_mw"
 
 * NPN STRESS
+* The follower collectors and the bases of the force transistors sit on the
+* CML supply vcml, 0.14 to 0.19 V under VDDA.
 let vce_max = 0
 let vbe_rev_max = -10
 let x = vecmax(v(xdut.vbd0) - v(xdut.vbd1))
@@ -234,17 +236,17 @@ let x = vecmax(v(xdut.c1_q4n) - v(xdut.c1_l4_h2))
 let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
 let x = vecmax(v(xdut.c1_q4p) - v(xdut.c1_l4_h2))
 let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(vdda) - v(xdut.c1_q2pe))
+let x = vecmax(v(xdut.vcml) - v(xdut.c1_q2pe))
 let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(vdda) - v(xdut.c1_q2ne))
+let x = vecmax(v(xdut.vcml) - v(xdut.c1_q2ne))
 let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(vdda) - v(xdut.c1_q3pe))
+let x = vecmax(v(xdut.vcml) - v(xdut.c1_q3pe))
 let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(vdda) - v(xdut.c1_q3ne))
+let x = vecmax(v(xdut.vcml) - v(xdut.c1_q3ne))
 let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(vdda) - v(xdut.c1_q4pe))
+let x = vecmax(v(xdut.vcml) - v(xdut.c1_q4pe))
 let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(vdda) - v(xdut.c1_q4ne))
+let x = vecmax(v(xdut.vcml) - v(xdut.c1_q4ne))
 let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
 let x = vecmax(v(xdut.c2_l1_s) - v(xdut.c2_l1_e))
 let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
@@ -322,17 +324,17 @@ let x = vecmax(v(xdut.c2_q4n) - v(xdut.c2_l4_h2))
 let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
 let x = vecmax(v(xdut.c2_q4p) - v(xdut.c2_l4_h2))
 let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(vdda) - v(xdut.c2_q2pe))
+let x = vecmax(v(xdut.vcml) - v(xdut.c2_q2pe))
 let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(vdda) - v(xdut.c2_q2ne))
+let x = vecmax(v(xdut.vcml) - v(xdut.c2_q2ne))
 let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(vdda) - v(xdut.c2_q3pe))
+let x = vecmax(v(xdut.vcml) - v(xdut.c2_q3pe))
 let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(vdda) - v(xdut.c2_q3ne))
+let x = vecmax(v(xdut.vcml) - v(xdut.c2_q3ne))
 let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(vdda) - v(xdut.c2_q4pe))
+let x = vecmax(v(xdut.vcml) - v(xdut.c2_q4pe))
 let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(vdda) - v(xdut.c2_q4ne))
+let x = vecmax(v(xdut.vcml) - v(xdut.c2_q4ne))
 let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
 let x = vecmax(v(xdut.c1_l1_e) - v(xdut.ck1n))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
@@ -342,7 +344,7 @@ let x = vecmax(v(xdut.c1_l1_s) - v(xdut.c1_q4ne))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
 let x = vecmax(v(xdut.c1_l1_s) - v(xdut.c1_q4pe))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l1_u) - v(vdda))
+let x = vecmax(v(xdut.c1_l1_u) - v(xdut.vcml))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
 let x = vecmax(v(xdut.c1_l1_t) - v(xdut.c1_q2n))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
@@ -372,7 +374,7 @@ let x = vecmax(v(xdut.c1_l3_s) - v(xdut.c1_q2pe))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
 let x = vecmax(v(xdut.c1_l3_s) - v(xdut.c1_q2ne))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l3_u) - v(vdda))
+let x = vecmax(v(xdut.c1_l3_u) - v(xdut.vcml))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
 let x = vecmax(v(xdut.c1_l3_t) - v(xdut.c2_q3p))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
@@ -390,7 +392,7 @@ let x = vecmax(v(xdut.c1_l4_s) - v(xdut.c1_q3pe))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
 let x = vecmax(v(xdut.c1_l4_s) - v(xdut.c1_q3ne))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l4_u) - v(vdda))
+let x = vecmax(v(xdut.c1_l4_u) - v(xdut.vcml))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
 let x = vecmax(v(xdut.c1_l4_t) - v(xdut.p0hp))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
@@ -420,7 +422,7 @@ let x = vecmax(v(xdut.c2_l1_s) - v(xdut.c2_q4ne))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
 let x = vecmax(v(xdut.c2_l1_s) - v(xdut.c2_q4pe))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l1_u) - v(vdda))
+let x = vecmax(v(xdut.c2_l1_u) - v(xdut.vcml))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
 let x = vecmax(v(xdut.c2_l1_t) - v(xdut.c2_q2n))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
@@ -450,7 +452,7 @@ let x = vecmax(v(xdut.c2_l3_s) - v(xdut.c2_q2pe))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
 let x = vecmax(v(xdut.c2_l3_s) - v(xdut.c2_q2ne))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l3_u) - v(vdda))
+let x = vecmax(v(xdut.c2_l3_u) - v(xdut.vcml))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
 let x = vecmax(v(xdut.c2_l3_t) - v(xdut.m3hp))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
@@ -468,7 +470,7 @@ let x = vecmax(v(xdut.c2_l4_s) - v(xdut.c2_q3pe))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
 let x = vecmax(v(xdut.c2_l4_s) - v(xdut.c2_q3ne))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l4_u) - v(vdda))
+let x = vecmax(v(xdut.c2_l4_u) - v(xdut.vcml))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
 let x = vecmax(v(xdut.c2_l4_t) - v(xdut.p1hp))
 let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)

@@ -110,12 +110,12 @@ A third review read what had been built and measured it. Its cases are below, ea
      - The settling deck at tt spent 178 s in its operating point (9,600 Newton iterations from held inner states) and 600 s a simulated microsecond, with 188 accepted and 52 rejected points a reference cycle. Its 100 ps step was also its largest step. With the loop closing at 1.2 us and 4.5 us after it, a corner needed over an hour against the bench's 30 minutes.
      - serious
      - The settling deck holds no inner state and has an explicit 100 ps largest step. Its d_cosim modulator had cut trtol to 1 for the whole circuit, and the deck sets it back to 7. The loop closes at the first suitable reference edge after 0.5 us, and the run length comes from the linear model with the measured gain.
-     - Bench ``loop`` prints its points and rejected points a reference cycle and its wall time. A run outside the bench at tt from held start values took 843 s for 3.75 us (137 and 23 points a cycle). No bench run has completed, because bgr, pfd and cpf have no joint operating point (pending ``figure/joint_dc_op``).
+     - Bench ``loop`` prints its points and rejected points a reference cycle and its wall time. A settling run outside the bench at tt (deck loop_settle.sp from the bench's own functions, bgr, pfd and cpf as schematics, KLU, nothing held, the band 3 table of the new varactor from the oscillator's transient decks with a 48 MHz/V local gain) reached its operating point by dynamic gmin in 2 s and took 739 s for 3.66 us, with 139 accepted and 23 rejected points a reference cycle and 3.9 iterations a point. It read 4.725 ppm over the last 1 us. Inside the bench the oscillator step still finds no operating point for bgr, vco, div and obuf (pending ``figure/joint_dc_op``).
    * - R3-2
      - No block set had a DC operating point. div failed in a plain op (the self-heating limiter of an npn13G2 returned NaN, and a diode stack sat across VDDA), bgr, pfd and cpf had none together, and the unit-current servo had none at ff. Every bench held inner nodes with .ic or .nodeset values, and in CI the loop and vco benches stopped at their operating points.
      - serious
-     - Partly fixed. The divider's bias stack is fed from a current with a 1 MOhm bleed on its bias diode, and its first cell has a 50 mV clock offset. pfd has weak keepers for its rest state. cpf has a DC start for its unit-current servo, and ties cp to vcmb and forces the preset while the reference is stopped. Every bench is free of .ic, .nodeset and uic. The divider's npn13G2 run with selft=0 (pending ``figure/div_selft``). Still open: cpf at ff, where the vcm follower has no well-defined DC solution, and every set holding div and vco, or bgr, pfd and cpf.
-     - Bench ``op`` (row op_power) runs the whole top at each corner and fails today. Benches ``bgr``, ``pfd``, ``div`` and ``obuf`` start from their operating points at every corner, and ``cpf`` at tt and ss.
+     - Partly fixed. The divider's bias stack is fed from a current. Its CML cells run from a rail mirrored from the bias, so they cannot latch before the bias exists, and a clock-absent detector in the divider clears every CMOS hold node and sets the converter and the second cell to a rest state while the oscillator is still. pfd has weak keepers for its rest state. cpf has a DC start for its unit-current servo, drives its preset switches and non-overlap latch hard, and gives its leakage-held nodes a DC path. The npn13G2 of the divider and the oscillator run with selft=0 (pending ``figure/hbt_selft``). Every bench is free of .ic, .nodeset and uic, and every multi-block deck runs with KLU. Still open: the whole top at ss and ff, the divider alone at ss, and 4 of 10 pump mismatch samples at tt.
+     - Bench ``op`` (row op_power) runs the whole top at each corner; an own deck of the same top reached its op by dynamic gmin at tt and failed at ss and ff. Bench ``div`` divides by every modulus 16 to 31 at tt, ss and ff from its operating point. bgr, vco, div and obuf converged by dynamic gmin in 9 of 9 band and vtune cases at tt (own decks).
    * - R3-3
      - The replica branch of the pump has its switches held on, so the tail feedback matches DC currents and not the switching charge of equal up and dn pulses. With the real pfd the integral pump gave a net charge worth -77 ps a cycle at zero phase. The closed-loop pump bench took 286 s a sample and did not settle in its 0.8 us.
      - serious

@@ -21,18 +21,18 @@ C {opin.sym} -400 390 0 0 {name=p14 lab=outn}
 C {iopin.sym} -400 420 0 0 {name=p15 lab=VDDA}
 C {iopin.sym} -400 450 0 0 {name=p16 lab=VDDD}
 C {iopin.sym} -400 480 0 0 {name=p17 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 Nx=4 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 Nx="4 selft=0" spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=lp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {core: bases DC-coupled, so Vce stays near one Vbe} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2 model=npn13G2 Nx=4 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2 model=npn13G2 Nx="4 selft=0" spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {core, Nx=4 for 4.8 mA switched} 440 40 0 0 0.2 0.2 {}
+T {core, Nx=4 for 4.8 mA switched. selft=0 on every npn13G2 here: the thermal node returned NaN in the joint gmin path} 440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M1 model=sg13_hv_nmos w=2u l=1u ng=1 m=240 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=nb}
@@ -93,7 +93,7 @@ C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=C4 model=cap_cmim w=30.00u l=30.00
 C {lab_pin.sym} 2400 270 0 0 {name=l41 sig_type=std_logic lab=vcf}
 C {lab_pin.sym} 2400 330 0 0 {name=l42 sig_type=std_logic lab=VSS}
 T {1.35 pF: keeps vcf steady under the four followers' 3.2 GHz collector current} 2440 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2800 300 0 0 {name=Q3 model=npn13G2 Nx=2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 2800 300 0 0 {name=Q3 model=npn13G2 Nx="2 selft=0" spiceprefix=X}
 C {lab_pin.sym} 2820 270 0 0 {name=l43 sig_type=std_logic lab=vcf}
 C {lab_pin.sym} 2780 300 0 0 {name=l44 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 2820 330 0 0 {name=l45 sig_type=std_logic lab=divp}
@@ -113,7 +113,7 @@ C {devices/capa.sym} 800 600 0 0 {name=C5 value=30f m=1}
 C {lab_pin.sym} 800 570 0 0 {name=l53 sig_type=std_logic lab=divp}
 C {lab_pin.sym} 800 630 0 0 {name=l54 sig_type=std_logic lab=VSS}
 T {route of divp to the divider, 30 fF} 840 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 600 0 0 {name=Q4 model=npn13G2 Nx=2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1200 600 0 0 {name=Q4 model=npn13G2 Nx="2 selft=0" spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l55 sig_type=std_logic lab=vcf}
 C {lab_pin.sym} 1180 600 0 0 {name=l56 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 1220 630 0 0 {name=l57 sig_type=std_logic lab=divn}
@@ -133,7 +133,7 @@ C {devices/capa.sym} 2400 600 0 0 {name=C6 value=30f m=1}
 C {lab_pin.sym} 2400 570 0 0 {name=l65 sig_type=std_logic lab=divn}
 C {lab_pin.sym} 2400 630 0 0 {name=l66 sig_type=std_logic lab=VSS}
 T {route of divn to the divider, 30 fF} 2440 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2800 600 0 0 {name=Q5 model=npn13G2 Nx=2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 2800 600 0 0 {name=Q5 model=npn13G2 Nx="2 selft=0" spiceprefix=X}
 C {lab_pin.sym} 2820 570 0 0 {name=l67 sig_type=std_logic lab=vcf}
 C {lab_pin.sym} 2780 600 0 0 {name=l68 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 2820 630 0 0 {name=l69 sig_type=std_logic lab=outp}
@@ -153,7 +153,7 @@ C {devices/capa.sym} 800 900 0 0 {name=C7 value=30f m=1}
 C {lab_pin.sym} 800 870 0 0 {name=l77 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 800 930 0 0 {name=l78 sig_type=std_logic lab=VSS}
 T {route of outp to obuf, 30 fF} 840 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 900 0 0 {name=Q6 model=npn13G2 Nx=2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1200 900 0 0 {name=Q6 model=npn13G2 Nx="2 selft=0" spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=l79 sig_type=std_logic lab=vcf}
 C {lab_pin.sym} 1180 900 0 0 {name=l80 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 1220 930 0 0 {name=l81 sig_type=std_logic lab=outn}

@@ -75,6 +75,10 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Rest offsets.** A converter offset that is always on breaks the count, and 5 mV does not define its state (about 4 of DC gain a stage), so the rest offsets are switched by a clock-absent detector. An offset on the wrong side woke cell 3 in the wrong clock phase and folded at ss.
 - **Rest state that never releases.** At ff the converter is a DC latch with more than 75 mV of hysteresis. Held by the 55 mV rest offset, it never toggles, so a detector clocked from it never releases and the divider never starts.
 - **Cell 4 clock reversal.** The holding node of cell 3 wakes after its own inverters, so ck4 and ck4b briefly reverse while the CMOS half wakes, which folds the path in cell 4.
+- **Rest detector that the rest state could stop.** A detector clocked from the converter's output never saw an edge at ff, where the converter held its rest offset. The detector now hears a copy of the converter's input stage on cva through a 20 fF kick capacitor, which passes no DC, and strong clears gated by its output give every CMOS hold latch a single DC state.
+- **Half-settled latch after large gmin steps.** With only weak pull-downs, cell 3's hold latch ended at its balance point (0.66 V) at ff and cell 4's at 0.62 V at tt. The gated clears fixed both.
+- **Divider at ss.** The divider bench still reaches its operating point at ss only by source stepping, cause not found; a 70 mV gated offset on ck1n did not help.
+- **Oscillator self-heating in the joint path.** With the new divider, bgr, vco, div and obuf failed every rung at ss and most of ff with NaN from the core's thermal limiter, and the whole top failed at tt for the same reason. With selft=0 on the oscillator's npn13G2 the whole top converges by dynamic gmin at tt.
 
 ## cpf
 
