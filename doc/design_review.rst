@@ -110,7 +110,7 @@ A third review read what had been built and measured it. Its cases are below, ea
      - The settling deck at tt spent 178 s in its operating point (9,600 Newton iterations from held inner states) and 600 s a simulated microsecond, with 188 accepted and 52 rejected points a reference cycle. Its 100 ps step was also its largest step. With the loop closing at 1.2 us and 4.5 us after it, a corner needed over an hour against the bench's 30 minutes.
      - serious
      - The settling deck holds no inner state and has an explicit 100 ps largest step. Its d_cosim modulator had cut trtol to 1 for the whole circuit, and the deck sets it back to 7. The loop closes at the first suitable reference edge after 0.5 us, and the run length comes from the linear model with the measured gain.
-     - Bench ``loop`` prints its points and rejected points a reference cycle and its wall time. A settling run outside the bench at tt (deck loop_settle.sp from the bench's own functions, bgr, pfd and cpf as schematics, KLU, nothing held, the band 3 table of the new varactor from the oscillator's transient decks with a 48 MHz/V local gain) reached its operating point by dynamic gmin in 2 s and took 739 s for 3.66 us, with 139 accepted and 23 rejected points a reference cycle and 3.9 iterations a point. It read 4.725 ppm over the last 1 us. Inside the bench the oscillator step still finds no operating point for bgr, vco, div and obuf (pending ``figure/joint_dc_op``).
+     - Bench ``loop`` prints its points and rejected points a reference cycle and its wall time. A settling run outside the bench at tt (deck loop_settle.sp from the bench's own functions, bgr, pfd and cpf as schematics, KLU, nothing held, the band 3 table of the new varactor from the oscillator's transient decks with a 48 MHz/V local gain) reached its operating point by dynamic gmin in 2 s and took 739 s for 3.66 us, with 139 accepted and 23 rejected points a reference cycle and 3.9 iterations a point. It read 4.725 ppm over the last 1 us. In the last CI run the bench at tt read 2.268 ppm and its settling run took 1052 s for 3.87 us on a loaded machine, over the 15 minutes aimed at; at ss and ff the whole top has no operating point (pending ``figure/joint_dc_op``).
    * - R3-2
      - No block set had a DC operating point. div failed in a plain op (the self-heating limiter of an npn13G2 returned NaN, and a diode stack sat across VDDA), bgr, pfd and cpf had none together, and the unit-current servo had none at ff. Every bench held inner nodes with .ic or .nodeset values, and in CI the loop and vco benches stopped at their operating points.
      - serious
@@ -120,12 +120,12 @@ A third review read what had been built and measured it. Its cases are below, ea
      - The replica branch of the pump has its switches held on, so the tail feedback matches DC currents and not the switching charge of equal up and dn pulses. With the real pfd the integral pump gave a net charge worth -77 ps a cycle at zero phase. The closed-loop pump bench took 286 s a sample and did not settle in its 0.8 us.
      - serious
      - The pump bench is now open-loop (fixed offsets around zero, net charge a cycle on C1, the static phase error where it crosses zero). The balance of the switching charge is left to the corners work.
-     - Bench ``pump``, open-loop, 10 mismatch samples a corner. It finds no operating point today; run outside the bench from held states it reads -28 ps at tt. Nothing covers the balance yet (pending ``static_phase_error``).
+     - Bench ``pump``, open-loop, 10 mismatch samples a corner. In the last CI run all 10 samples at tt reached their operating point by dynamic gmin and read -14.2 to -50.4 ps; at ss and ff 9 of 10 reached it and 3 and 6 passed the bench's settling check (-5.5 to -26.8 ps and -12.4 to -24.2 ps). Nothing covers the balance yet (pending ``static_phase_error``).
    * - R3-4
      - The unit-current reference started with its gate at 3.27 V from the static operating point and settled at about 1 V/us to 2.34 V, so the loop waited 1.2 us before it could close and most of the 2 us START budget went to it.
      - serious
      - A clock-absent detector in cpf closes a resistor of about 1/(fref Cref) across the servo's capacitor while the reference is stopped, so the operating point sits at the clocked value. It opens at the first clock phase.
-     - Bench ``cpf`` prints iref_settle_us: 0.153 us at tt and 0.137 us at ss. ff has no operating point yet.
+     - Bench ``cpf`` prints iref_settle_us: 0.297 us at ss, and 0.185 us at tt from the same deck with a 1e-12 S shunt, because the cpf bench alone has lost its tt operating point with the Sparse solver since the preset and latch drivers were added. Its ff transient stops at 8.19 us with a time step too small at vbg.
    * - R3-5
      - The oscillator's gain collapses in the upper half of the tuning range (band 3 at tt: 67 MHz/V from 0.5 to 1.55 V, 10 MHz/V from 1.9 to 2.25 V), against 15% of its mean from 0.7 to 2.4 V. A lock point above 1.9 V has a fifth of the gain, so bandwidth after trim cannot hold 25%.
      - serious
