@@ -63,10 +63,10 @@ Each block's own testbench, on the schematic. Runs named `signoff sim BENCH` wer
 | cpf | unit-current reference, start to 1% | 0.153 us | 0.137 us | no operating point | signoff sim cpf |
 | cpf | vtune range | 0.09 to 2.96 V | 0.14 to 2.90 V | no operating point | signoff sim cpf |
 | cpf | power (VDDA, bench window) | | 4.07 mW | no operating point | signoff sim cpf |
-| vco | range over all bands | 2.964 to 3.470 GHz | 2.879 to 3.318 GHz | 3.017 to 3.465 GHz | vco bench script, divider stand-in |
-| vco | Kvco, band 0 to band 7 | 57.9 to 42.1 MHz/V | 42.8 to 32.8 MHz/V | 65.3 to 51.0 MHz/V | vco bench script, divider stand-in |
-| vco | least band overlap | 32.5% | 30.0% | 53.6% | vco bench script, divider stand-in |
-| vco | worst npn13G2 Vce | 1.057 V | 0.954 V | 1.166 V | vco bench script, divider stand-in |
+| vco | range over all bands | 2.995 to 3.408 GHz | 2.872 to 3.327 GHz | 3.0583 to 3.4504 GHz | tt, ss: own transient decks with a passive divider load, PMOS varactor; ff: CI run, vco bench |
+| vco | local gain 0.7 to 2.4 V, band 0 to band 7 (mean) | 49.3 to 40.4 MHz/V | 50.6 to 41.8 MHz/V | 52.5 to 41.7 MHz/V | own transient decks at 4 ps, PMOS varactor |
+| vco | least band overlap | 49.6% | 44.9% | 53.3% | as the range |
+| vco | worst npn13G2 Vce | 1.091 V | 0.958 V | 1.250 V | as the range |
 | vco | power | 27.2 mW | 27.5 mW | 27.3 mW | vco bench script, divider stand-in |
 | div | moduli 16 to 31 and alternating 23/28 | all right | all right | all right | signoff sim div |
 | div | worst npn13G2 Vce | 1.255 V | 1.187 V | 1.278 V | signoff sim div |

@@ -26,6 +26,7 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Reset width against linearity.** A faster ramp gave a 180 ps reset but left only about 100 ps for the outputs to settle, and the error at 470 ps rose to 4 ps. At least about 170 ps must pass at tt between an output rising and the reset.
 - **Bench control language.** In ngspice's control language `let x = a > b` redirects output, so comparisons use `gt` and `lt`. A test of `length(v) = 0` on a missing vector is false, so a failed measure passed silently until every check was written as `length(v) > 0` with an explicit failure otherwise.
 - **Operating point on the reset loop's balance.** At ff the plain op landed at up = dn = 1.13 V with wide high, the unstable balance point of the reset loop. Weak keepers (0.15/2 um LV PMOS, about 1 uA) on upbi, dnbi and wqb define the rest state and move the reset width by 1.5 ps. A first 0.15/8 um version added enough gate load to move it by 4 ps.
+- **Stack nodes held by leakage.** Four NAND stack nodes with both devices off at rest (dump_s1, n2_s1, m2_s1 and the node under wqb) sat at 1.6e9 to 1.8e10 Ohm, and the pump set folded in gmin stepping in 4 of 10 mismatch samples at tt. 0.15/5 um leakers with their gates on VDDD give them a DC path, and all 10 samples converged in the next CI run. The ramp node ramp_s1 stays unmended, because every leaker there widened the reset by 10 to 32%.
 
 ## vco
 
