@@ -69,8 +69,12 @@ xdut up upb dn dnb ref icp0 icp1 icp2 icp3 icp4 icp5 vt_sel0 vt_sel1 vt_lo vt_mi
 cvar vtune 0 2.2p
 cfl1 vt_low 0 5f
 cfl2 vt_high 0 5f
-.options method=trap
-.tran 0.5n 8.3u
+
+* KLU: with Sparse the operating point at tt failed in its last gmin step.
+* Largest step 100 ps: steps of 250 ps over the clock shifter's edge stopped
+* the run with a time step too small just after a reference edge.
+.options method=trap klu
+.tran 0.5n 8.3u 0 0.1n
 
 * UNIT CURRENT AND PUMP CURRENT PER CODE
 .save all @n.xdut.xmpref.nsg13_hv_pmos[ids] @n.xdut.xmnpt.nsg13_hv_nmos[ids] @n.xdut.xmnit.nsg13_hv_nmos[ids]
@@ -220,8 +224,11 @@ cfl2 vt_high 0 5f
 .meas tran pvddd_mw param='-ivddd*vddd*1e3'
 
 * SERVO NODES
-.meas tran rep_minus_vcmb_mv find par('(v(xdut.rep)-v(xdut.vcmb))*1e3') at=0.95u
-.meas tran vcmb_minus_vcm_mv find par('(v(xdut.vcmb)-v(vcm0))*1e3') at=0.95u
+.meas tran rep_v find v(xdut.rep) at=0.95u
+.meas tran vcmb_v find v(xdut.vcmb) at=0.95u
+.meas tran rep_minus_vcmb_mv param='(rep_v-vcmb_v)*1e3'
+.meas tran vcm_v find v(vcm0) at=0.95u
+.meas tran vcmb_minus_vcm_mv param='(vcmb_v-vcm_v)*1e3'
 
 * EARLY AND LATE CHARGE
 * vtune is read 100 ns after each pulse, once the opamp has followed cp. The
@@ -239,9 +246,15 @@ cfl2 vt_high 0 5f
 .meas tran rsc_kohm param='icp_rsc_v/icp24*1e-3'
 
 * PRESETS: error 0.3 us after each vt_sel change, and the step on closing
-.meas tran preset_lo_err_mv find par('(v(vtune)-v(vt_lo))*1e3') at=4.15u
-.meas tran preset_hi_err_mv find par('(v(vtune)-v(vt_hi))*1e3') at=4.55u
-.meas tran preset_mid_err_mv find par('(v(vtune)-v(vt_mid))*1e3') at=4.95u
+.meas tran vtune_at_lo_v find v(vtune) at=4.15u
+.meas tran vt_lo_v find v(vt_lo) at=4.15u
+.meas tran preset_lo_err_mv param='(vtune_at_lo_v-vt_lo_v)*1e3'
+.meas tran vtune_at_hi_v find v(vtune) at=4.55u
+.meas tran vt_hi_v find v(vt_hi) at=4.55u
+.meas tran preset_hi_err_mv param='(vtune_at_hi_v-vt_hi_v)*1e3'
+.meas tran vtune_at_mid_v find v(vtune) at=4.95u
+.meas tran vt_mid_v find v(vt_mid) at=4.95u
+.meas tran preset_mid_err_mv param='(vtune_at_mid_v-vt_mid_v)*1e3'
 .meas tran vclose0 find v(vtune) at=4.99u
 .meas tran vclose1 find v(vtune) at=5.2u
 .meas tran close_step_mv param='(vclose1-vclose0)*1e3'

@@ -1,5 +1,5 @@
 * pump testbench: open-loop charge a cycle of pfd and cpf at fixed div_clk offsets
-.param tref=8n edge=80p start=2n lead=16 cycles=14
+.param tref=8n edge=80p start=2n lead=16 cycles=20
 .param off1=-60p off2=-30p off3=0 off4=30p
 
 * SUPPLIES AND CODES
@@ -28,8 +28,10 @@ xlbuf ib_buf ib_buf 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=4
 
 * CLOCKS
 * ref runs steadily at 125 MHz. div_clk has the same period and holds each
-* offset from ref for 14 cycles, the first for 16 more while the bias and the
-* pump's replica loop settle from the operating point.
+* offset from ref for 20 cycles, the first for 16 more while the bias and the
+* pump's replica loop settle from the operating point. cp settles through
+* the switched-capacitor resistor in about 8 cycles, so only the last 8 of
+* each offset are read.
 * One pulse source for each offset, in series, gives every edge an exact
 * breakpoint.
 vref ref_src 0 pulse(0 {vddd} {start-edge/2} {edge} {edge} {tref/2-edge} {tref})
@@ -87,7 +89,7 @@ cw_ib_buf ib_buf 0 60f
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(div_clk) v(vtune) v(xcpf.cm)
-tran 20p 578.2n 0 25p
+tran 20p 770.2n 0 25p
 rusage time totiter traniter accept rejected
 let c1 = 0 * time + @c.xcpf.xc1.c1[capacitance]
 wrdata pump.dat v(ref) v(div_clk) v(vtune) v(xcpf.cm) c1

@@ -114,9 +114,14 @@ def deck(band, header, netlist, hbts, gates, wave):
         stress.append(f"let vce_max = vecmax(vce_{name})")
         stress.append(f"let vbr_max = vecmax(vbr_{name})")
         stress.append(f'echo "STRESS {name} $&vce_max $&vbr_max"')
+    # Oxide stress from T_START on. The kick start at vtune 0.5 V pulls vtune
+    # through its 1 kOhm source to about -0.35 V for the first nanosecond, and
+    # the product starts its oscillator with vtune preset to vt_mid.
+    stress.append("let gbv = abs(v(vdda_vco) - v(vtune))")
+    stress.append(f"meas tran gb max gbv from={T_START:.6g} to={stop:.6g}")
     for gate in gates:
-        stress.append("let gb = vecmax(abs(v(vdda_vco) - v(vtune)))")
-        stress.append(f"let gs = vecmax(abs(v({gate}) - v(vtune)))")
+        stress.append(f"let gsv = abs(v({gate}) - v(vtune))")
+        stress.append(f"meas tran gs max gsv from={T_START:.6g} to={stop:.6g}")
         stress.append(f'echo "OXIDE {gate} $&gb $&gs"')
     stress_lines = "\n".join(stress)
     code_lines = "\n".join(f"Vb{bit} b{bit}_src 0 {{vddd * {value}}}\nRb{bit} b{bit}_src band{bit} 1k"
@@ -281,10 +286,12 @@ def parse_oxide(text):
     for line in text.splitlines():
         fields = line.split()
         if fields[:1] == ["OXIDE"]:
+            try:
+                bulk[fields[1]], channel[fields[1]] = float(fields[2]), float(fields[3])
+            except (IndexError, ValueError):
+                raise MeasureError(f"garbled oxide line {line!r}") from None
             if len(fields) != 4:
                 raise MeasureError(f"garbled oxide line {line!r}")
-            bulk[fields[1]] = float(fields[2])
-            channel[fields[1]] = float(fields[3])
     if not bulk:
         raise MeasureError("oxide lines missing from the log")
     return bulk, channel

@@ -254,6 +254,8 @@ def test_parse_oxide_garbled_or_missing_raises():
     with pytest.raises(MeasureError):
         bench.parse_oxide("OXIDE xvco.x34.gp 3.12\n")
     with pytest.raises(MeasureError):
+        bench.parse_oxide("OXIDE xvco.x34.gp $&gb 2.55\n")
+    with pytest.raises(MeasureError):
         bench.parse_oxide(LOG)
 
 
@@ -264,4 +266,5 @@ def test_deck_saves_and_checks_every_gate():
     for gate in gates:
         assert f"v({gate})" in text.split("save", 1)[1].splitlines()[0]
         assert f'echo "OXIDE {gate} ' in text
+    assert "meas tran gb max gbv from=8e-09" in text
     assert "Vb0 b0_src 0 {vddd * 1}" in text and "Vb2 b2_src 0 {vddd * 0}" in text

@@ -45,6 +45,8 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Narrow varactor fingers.** 32 um in 16 fingers of 2 um gave a Q of 5 to 6 at 3.2 GHz, because the model sends the channel charge through a well resistance that grows as the fingers narrow. 25.5 um in 4 fingers of 6.4 um keeps the tank swing of the NMOS design.
 - **Gain read with coarse steps.** An 8 ps time step scatters the local gain by about 5 MHz/V a 0.1 V step, and 2.5 ns a vtune step does not let the biased channel nodes (8 kOhm, 0.4 pF) settle. The flatness was judged with 4 ps and 5 ns steps.
 - **Oxide below the usable range at ff.** With the channel on a tap of up to 3.2 V, the top segment sees 3.23 V across its oxide at vtune 0.5 V at ff and more than 3.3 V below about 0.4 V. It stays listed until vtune is held above 0.4 V or the top tap comes down.
+- **Level shifters held up by their loads only.** The high side of each band and enable shifter is held by a 0.5/1 um PMOS, which reaches only about 1.3 V against the 6e-6 S of a dynamic gmin step at ss. The shifter outputs then sit at their thresholds while the divider wakes, and the loop bench's survey at ss folds there. A 1/0.5 um load with 8 um pull-downs resolved the shifters but moved the fold into the divider, and with a stronger divider rest driver as well the fold moved to the whole top at ss, so neither is in.
+- **Oxide read during the bench's start.** The oscillator bench read 3.99 V from a varactor gate to its well and 4.26 V to its channel at ff. Both came from the first nanosecond, in which the kick start at vtune 0.5 V pulls vtune through its 1 kOhm source to about -0.35 V. The product starts its oscillator with vtune preset to vt_mid, so the bench reads the oxide from the end of the start (8 ns) on, which gives 3.01 V and 3.24 V at ff.
 - **Self-heating in Newton's first steps.** The thermal limiter of the core's npn13G2 returns NaN in direct Newton and in source stepping at ss. Dynamic gmin stepping is unaffected, so self-heating stays on in the oscillator.
 - **Level shifters stop direct Newton.** The cross-coupled band and enable shifters stop direct Newton at tt, while the core alone converges directly. An imbalance of 0.6 um on one PMOS made it worse. Their inputs define their state, and dynamic gmin converges at every corner.
 
@@ -80,6 +82,7 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Half-settled latch after large gmin steps.** With only weak pull-downs, cell 3's hold latch ended at its balance point (0.66 V) at ff and cell 4's at 0.62 V at tt. The gated clears fixed both.
 - **Divider at ss.** The divider bench still reaches its operating point at ss only by source stepping, cause not found; a 70 mV gated offset on ck1n did not help.
 - **Oscillator self-heating in the joint path.** With the new divider, bgr, vco, div and obuf failed every rung at ss and most of ff with NaN from the core's thermal limiter, and the whole top failed at tt for the same reason. With selft=0 on the oscillator's npn13G2 the whole top converges by dynamic gmin at tt.
+- **Rest detector released by the gmin steps.** The detector's pump gate pg was held at VDDD by 100 kOhm alone, so near 1e-5 S the gmin steps pulled it to 0.2 to 0.6 V. The detector then read a running clock and dropped the rest clears while the CMOS latches were still deciding, and the whole top folded in the divider at ss (1.09e-5 S) and ff (3.8e-6 S). 10 kOhm holds pg. With the 20 fF kick that left 0.26 ns pulses, too short to release the detector, so the kick is 200 fF behind a 2/4 um square-up.
 
 ## cpf
 
@@ -98,6 +101,7 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 
 - **Open-loop pump bench, largest step.** With a 1 ns or 100 ps largest step the net charge a cycle at zero offset was off by up to 0.6 fC (about 10 ps), and at 50 ps it moved with reltol and trtol. A 25 ps largest step agrees with 20 ps at reltol 2e-4 within 0.05 fC.
 - **Settling after an offset step.** The pump node cp settles through the switched-capacitor resistor and the trim loop with a time constant of about 8 cycles, so the first cycles after each offset read up to 0.5 fC low. The bench leaves out 6 cycles and fits the next 8, and refuses a run whose two halves drift apart by more than 2 ps.
+- **Refused samples at ss and ff.** With 14 cycles an offset, 7 of the 10 samples at ss and 3 at ff still drifted by 2.1 to 4.7 ps between the two halves of the read window and were refused. 20 cycles an offset leave 12 to settle, and the worst samples then drifted by 1.3 ps (ss sample 6) and 0.3 ps (ff sample 6).
 - **Breakpoint windows.** A 200 ps step with a 25 to 50 ps breakpoint grid over the pump pulses was off by 0.2 to 0.4 fC and saved only 11 to 35%, so the bench keeps a plain 25 ps largest step.
 - **cp starts away from vcmb.** The proportional node cp has no DC path through the switched-capacitor resistor, so it starts at 1.107 V against 1.50 V and relaxes with Rsc (C1 + C2), about 0.31 us, during the preset. vtune followed it after closing, a 460 to 500 ps phase excursion in the settling run.
 - **Unit-current servo with no DC path.** The servo's gate vgp is only defined once Cref switches, so the static operating point put it at 3.27 V and the reference took 1.2 us to start. A bleed from scx to vbg was exact but left vgp near MPREF's threshold, with the pump dead at DC. A clock-absent detector (run, runb) now closes a resistor of about 1/(fref Cref) from scx to VSS only while the reference is stopped, so the operating point sits at the clocked value (vgp 2.342 V at the op against 2.338 V clocked at tt) and the reference settles in 0.15 us.
@@ -105,11 +109,14 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Pump kill in preset.** Turning the pump off in preset left the replica trim servo and the pump tails with no DC state. The pump now stays biased in preset, which costs about 4 mW on VDDA and leaves the trim settled when the loop closes.
 - **Loosened tolerances.** The cpf bench's reltol of 2e-3 and trtol of 15 stopped with a time step too small at 0.56 us at ss and 1.02 us at tt. The bench runs at default tolerances.
 - **Operating point still open.** cpf alone converges only by source stepping at tt and ss and not at ff, and bgr, pfd and cpf together fail at every corner. Source stepping stops at 0.18 to 0.31 of the supply in the cross-coupled level shifters, the p1/p2 latch and the flag comparators, and a uic start showed internal bulk nodes of HV PMOS models at 26 to 50 V.
+- **Time step too small in the cpf bench.** The cpf bench stopped with a time step too small about 0.5 to 0.9 ns after a reference edge, at 8.19 us at ff and at 0.24 us or 0.89 us at tt, naming vbg or vcm while no node moved fast. The solver had taken steps of 180 to 250 ps across the edge of the reference level shifter and the non-overlap latch, after which no step size converged. Five `.meas ... find par(...)` lines, which ngspice solves as behavioural sources with the circuit, moved the stop but were not the cause. The differences are now taken from plain find measures, the largest step is 100 ps, and the bench runs with KLU, because with Sparse its tt operating point failed in the last gmin step.
 - **vcm follower on a knife edge at ff.** The ff operating point of cpf was first blamed on the vt_low and vt_high comparators, because cpf converged without them. A 100 MOhm resistor on vtune or vcmb, or two resistors touching no cpf node, loses it just as well, and a simpler comparator with no latch did not help. With vcmb held by a source in place of the follower's output stage, cpf converges at ff, so the follower that drives vcmb is the weak spot and is still to be mended.
 - **Preset switches half on in gmin stepping.** The preset level shifter's 0.6/1 um pull-up held pre_h near 1.2 V while the stepping conductance was large. All six transmission gates then conducted, which closed a positive loop from vtune through the opamp's inputs and folded the path at 6.5e-6 S. pre_h and pre_hb are now driven by an inverter pair from the shifter.
 - **Non-overlap latch at mid-rail.** Driven by the raw rhb at about 1.5 V during stepping, the p1/p2 latch sat symmetric and folded at 9e-6 S. A full-swing inverse of rh now drives it.
 - **Nodes held by leakage.** Between the two series PMOS of each NOR (NP1_x, NP2_x) and under the preset shifter (lsp_s), nodes were held only by leakage and moved by up to 2.7 V between gmin 1e-12 and 1e-15. Long leakers tie them to a driven node.
 - **Sparse pivots.** With the Sparse solver the settling set and cpf alone failed in the last gmin step with singular pivots at rppd ladder nodes, and the outcome changed with node order. KLU converges on the same decks, so every multi-block deck runs with KLU.
+
+- **Pump samples without an operating point, third attempt.** ss sample 3 and ff sample 10 still fold near 5e-6 to 8e-6 S. At the fold the trim servo's output ptrim and the unit-current servo's gate vgp are starved by the gmin of the many gates they drive (4.6 uA and 3.8 uA tails), vcmb sits 0.4 V above vcm with the follower's mirror nearly off, and a positive loop runs from ptrim through the dump trims into vcmb. Moving the trim servo's input to vcm, stronger servo tails, stronger pfd keepers, inverter pairs after the select shifters and a clock-absent clear in the pfd each passed some of the 30 samples and lost others. The result also depends on the gmin step factor (28, 26 and 24 of 30 pass at factors 10, 5 and 3 with the present schematics), so the DAC reference chain (vgp to dref), the trim servo's output and the thinly fed bias nets need a state of their own during the homotopy, which is a redesign.
 
 ## Loop bench and modulator
 
