@@ -110,27 +110,27 @@ A third review read what had been built and measured it. Its cases are below, ea
      - The settling deck at tt spent 178 s in its operating point (9,600 Newton iterations from held inner states) and 600 s a simulated microsecond, with 188 accepted and 52 rejected points a reference cycle. Its 100 ps step was also its largest step. With the loop closing at 1.2 us and 4.5 us after it, a corner needed over an hour against the bench's 30 minutes.
      - serious
      - The settling deck holds no inner state and has an explicit 100 ps largest step. Its d_cosim modulator had cut trtol to 1 for the whole circuit, and the deck sets it back to 7. The loop closes at the first suitable reference edge after 0.5 us, and the run length comes from the linear model with the measured gain.
-     - Bench ``loop`` prints its points and rejected points a reference cycle and its wall time. A settling run outside the bench at tt (deck loop_settle.sp from the bench's own functions, bgr, pfd and cpf as schematics, KLU, nothing held, the band 3 table of the new varactor from the oscillator's transient decks with a 48 MHz/V local gain) reached its operating point by dynamic gmin in 2 s and took 739 s for 3.66 us, with 139 accepted and 23 rejected points a reference cycle and 3.9 iterations a point. It read 4.725 ppm over the last 1 us. In the last CI run the bench at tt read 2.268 ppm and its settling run took 1052 s for 3.87 us on a loaded machine, over the 15 minutes aimed at; at ss and ff the whole top has no operating point (pending ``figure/joint_dc_op``).
+     - Bench ``loop`` prints its points and rejected points a reference cycle and its wall time. In the last CI run the settling run at tt reached its operating point by dynamic gmin in 3 s and took 753 s of wall time for 3.89 us on a loaded machine, with 139 accepted and 22 rejected points a reference cycle, 3.9 iterations a point and 2,448 equations, and read 0.097 ppm over the last 1 us. At ff the same CI run read 7.659 ppm, with its settling run in 754 s; at ss the bench stops at its oscillator survey (pending ``figure/joint_dc_op``).
    * - R3-2
      - No block set had a DC operating point. div failed in a plain op (the self-heating limiter of an npn13G2 returned NaN, and a diode stack sat across VDDA), bgr, pfd and cpf had none together, and the unit-current servo had none at ff. Every bench held inner nodes with .ic or .nodeset values, and in CI the loop and vco benches stopped at their operating points.
      - serious
-     - Partly fixed. The divider's bias stack is fed from a current. Its CML cells run from a rail mirrored from the bias, so they cannot latch before the bias exists, and a clock-absent detector in the divider clears every CMOS hold node and sets the converter and the second cell to a rest state while the oscillator is still. pfd has weak keepers for its rest state. cpf has a DC start for its unit-current servo, drives its preset switches and non-overlap latch hard, and gives its leakage-held nodes a DC path. The npn13G2 of the divider and the oscillator run with selft=0 (pending ``figure/hbt_selft``). Every bench is free of .ic, .nodeset and uic, and every multi-block deck runs with KLU. Still open: the whole top at ss and ff, the divider alone at ss, and 4 of 10 pump mismatch samples at tt.
-     - Bench ``op`` (row op_power) runs the whole top at each corner; an own deck of the same top reached its op by dynamic gmin at tt and failed at ss and ff. Bench ``div`` divides by every modulus 16 to 31 at tt, ss and ff from its operating point. bgr, vco, div and obuf converged by dynamic gmin in 9 of 9 band and vtune cases at tt (own decks).
+     - Fixed at tt, ss and ff for the whole top, the oscillator bench and the divider bench. The divider's bias stack is fed from a current. Its CML cells run from a rail mirrored from the bias, so they cannot latch before the bias exists, and a clock-absent detector clears every CMOS hold node and sets the converter and the second cell to a rest state while the oscillator is still. The detector's pump gate is held at VDDD by 10 kOhm, so the gmin steps cannot release the clears while the latches decide. pfd has weak keepers for its rest state. cpf has a DC start for its unit-current servo, drives its preset switches and non-overlap latch hard, and gives its leakage-held nodes a DC path. The npn13G2 of the divider and the oscillator run with selft=0 (pending ``figure/hbt_selft``). Every bench is free of .ic, .nodeset and uic, and every multi-block deck runs with KLU. Still open: the loop bench's survey and alignment decks at ss, and one pump mismatch sample at ff.
+     - Bench ``op`` (row op_power) met at every corner in the last CI run (50.32, 46.66 and 56.07 mW at tt, ss and ff), and bench ``vco`` reached its operating point in all eight bands at every corner. Bench ``div`` divides by every modulus 16 to 31 at tt, ss and ff from its operating point, reached by dynamic gmin. An op-only set of 39 decks (whole top, oscillator bands, divider, loop survey, alignment and ten-cycle decks at the three corners) converges in 36; the pump bench reached its operating point in 29 of 30 samples.
    * - R3-3
      - The replica branch of the pump has its switches held on, so the tail feedback matches DC currents and not the switching charge of equal up and dn pulses. With the real pfd the integral pump gave a net charge worth -77 ps a cycle at zero phase. The closed-loop pump bench took 286 s a sample and did not settle in its 0.8 us.
      - serious
      - The pump bench is now open-loop (fixed offsets around zero, net charge a cycle on C1, the static phase error where it crosses zero). The balance of the switching charge is left to the corners work.
-     - Bench ``pump``, open-loop, 10 mismatch samples a corner. In the last CI run all 10 samples at tt reached their operating point by dynamic gmin and read -14.2 to -50.4 ps; at ss and ff 9 of 10 reached it and 3 and 6 passed the bench's settling check (-5.5 to -26.8 ps and -12.4 to -24.2 ps). Nothing covers the balance yet (pending ``static_phase_error``).
+     - Bench ``pump``, open-loop, 10 mismatch samples a corner, 20 cycles an offset. In the last CI run it read -14.0 to -52.2 ps in 10 of 10 samples at tt, -4.3 to -56.8 ps in 10 of 10 at ss and -12.7 to -31.3 ps in 9 of 10 at ff, where sample 10 has no operating point. Nothing covers the balance yet (pending ``static_phase_error``).
    * - R3-4
      - The unit-current reference started with its gate at 3.27 V from the static operating point and settled at about 1 V/us to 2.34 V, so the loop waited 1.2 us before it could close and most of the 2 us START budget went to it.
      - serious
      - A clock-absent detector in cpf closes a resistor of about 1/(fref Cref) across the servo's capacitor while the reference is stopped, so the operating point sits at the clocked value. It opens at the first clock phase.
-     - Bench ``cpf`` prints iref_settle_us: 0.297 us at ss, and 0.185 us at tt from the same deck with a 1e-12 S shunt, because the cpf bench alone has lost its tt operating point with the Sparse solver since the preset and latch drivers were added. Its ff transient stops at 8.19 us with a time step too small at vbg.
+     - Bench ``cpf`` prints iref_settle_us: 0.185 us at tt, 0.297 us at ss and 0.329 us at ff. The bench runs with KLU and a 100 ps largest step, without which its transients stopped with a time step too small after a reference edge.
    * - R3-5
      - The oscillator's gain collapses in the upper half of the tuning range (band 3 at tt: 67 MHz/V from 0.5 to 1.55 V, 10 MHz/V from 1.9 to 2.25 V), against 15% of its mean from 0.7 to 2.4 V. A lock point above 1.9 V has a fifth of the gain, so bandwidth after trim cannot hold 25%.
      - serious
      - Fixed in the schematic ahead of the corners work. The NMOS segments switched near their tap less the threshold, so every knee lay below 1.55 V. The segments are now PMOS with the gate on vtune and the well on VDDA, and their taps spread the knees over 0.5 to 2.6 V. Over 0.7 to 2.4 V the local gain is within 15% of its mean in every band that holds 3.2 GHz (40 to 52 MHz/V), from transient decks at tt, ss and ff with the divider input as a passive load.
-     - The vco bench prints the least and largest local gain and the spread of every band (kvco_min_mhz_v, kvco_max_mhz_v, kvco_spread_pct_bandN). It has not run on the new varactor, because the divider has no joint operating point, and no row judges the spread yet (pending ``figure/kvco_flat``).
+     - The vco bench prints the least and largest local gain and the spread of every band (kvco_min_mhz_v, kvco_max_mhz_v, kvco_spread_pct_bandN) and in the last CI run ran every band at every corner. Its 8 ps step and 2.5 ns vtune steps read spreads of 14 to 25% at tt, 8 to 21% at ss and 32 to 64% at ff, which the finer own decks showed too coarse for a 15% judgement, and no row judges the spread yet (pending ``figure/kvco_flat``).
    * - R3-6
      - The leaf schematics were written by Python from device lists and two benches by generators, with tests that compared the committed files to their output, so a schematic edited in xschem was overwritten. Many device notes were one generic phrase. The loop bench carried its own netlist parser to move inner states between runs.
      - style

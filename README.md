@@ -13,37 +13,38 @@ ref_in ──► pfd ──up/dn──► cpf ──vtune──► vco ◄──
 
 ## Results
 
-The loop reaches its operating point and locks on transistors at tt in the CI bench run, and the whole top reaches its DC operating point from a plain op at tt. At ss and ff the whole top, the oscillator bench in band 0 and a few pump mismatch samples still find no operating point (see below). Every figure in this table comes from the schematic unless it says otherwise, and nothing is drawn yet. `signoff/pending` lists every row that is not met.
+The whole top reaches its DC operating point from a plain op at tt, ss and ff, and the loop locks on transistors at tt and ff in the CI bench run. At ss the loop bench's oscillator survey finds no operating point, and one pump mismatch sample at ff has none (see below). Every figure in this table comes from the schematic unless it says otherwise, and nothing is drawn yet. `signoff/pending` lists every row that is not met.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lock on transistors at tt | 2.268 ppm over the last 1 us | 10 ppm | CI run, bench `loop`, settling run (transistor bgr, pfd and cpf, phase-domain oscillator and divider fitted in the same run, band 3, lock point 1.522 V, 41.4 MHz/V) |
-| Ten cycles on transistors at tt | counts equal to the moduli (count_error 0), correction ratio 0.7173, 52.58 mW, duty 45.82%, worst npn13G2 Vce 1.321 V | | CI run, bench `loop`, ten-cycle run of the whole top started in lock |
-| Whole-top power at the operating point, tt | 50.29 mW (14.90 mA VDDA, 0.94 mA VDDD) | 35 to 90 mW | CI run, bench `op` (ss and ff: no operating point) |
-| Static phase error, 10 mismatch samples | -14.2 to -50.4 ps at tt; 3 of 10 accepted at ss (-5.5 to -26.8 ps) and 6 of 10 at ff (-12.4 to -24.2 ps) | 15 ps | CI run, bench `pump` (the other samples failed the bench's settling check or, in one sample at ss and one at ff, the operating point) |
-| Oscillator range, all bands | 3.0583 to 3.4504 GHz at ff; 2.995 to 3.408 GHz tt, 2.872 to 3.327 GHz ss | 3.12 to 3.28 GHz | ff: CI run, bench `vco`; tt and ss: the oscillator's own transient decks with a passive divider load, outside signoff |
-| Least band overlap | 53.3% ff; 49.6% tt, 44.9% ss | 20% | as above |
+| Lock on transistors | 0.097 ppm at tt, 7.659 ppm at ff over the last 1 us | 10 ppm | CI run, bench `loop`, settling run (transistor bgr, pfd and cpf, phase-domain oscillator and divider fitted in the same run; tt band 3, lock point 1.521 V, 40.9 MHz/V; ff band 4, 1.222 V, 49.8 MHz/V) |
+| Ten cycles on transistors | counts equal to the moduli (count_error 0) at tt and ff, correction ratio 0.7192 tt and 0.9496 ff, 52.61 and 57.98 mW, duty 45.82 and 47.52%, worst npn13G2 Vce 1.321 V tt and 1.433 V ff | Vce 1.4 V | CI run, bench `loop`, ten-cycle run of the whole top started in lock |
+| Whole-top power at the operating point | 50.32 mW tt (14.90 mA VDDA, 0.97 mA VDDD), 46.66 mW ss, 56.07 mW ff | 35 to 90 mW | CI run, bench `op` |
+| Static phase error, 10 mismatch samples | -14.0 to -52.2 ps at tt, -4.3 to -56.8 ps at ss, -12.7 to -31.3 ps at ff (9 of 10; sample 10 has no operating point) | 15 ps | CI run, bench `pump` |
+| Oscillator range, all bands | 2.9912 to 3.3951 GHz tt, 2.8689 to 3.3194 GHz ss, 3.0581 to 3.4502 GHz ff | 3.12 to 3.28 GHz | CI run, bench `vco` (bgr, oscillator, divider and output buffer) |
+| Least band overlap | 48.4% tt, 44.2% ss, 52.4% ff | 20% | CI run, bench `vco` |
 | Local gain from 0.7 to 2.4 V | 40 to 52 MHz/V, within 15% of the band's mean in every band that holds 3.2 GHz | 15% | the oscillator's own decks at 4 ps, tt, ss, ff |
-| Worst npn13G2 Vce, oscillator | 1.250 V ff; 1.091 V tt, 0.958 V ss | 1.4 V | as the range |
+| Worst npn13G2 Vce, oscillator | 1.175 V tt, 1.094 V ss, 1.250 V ff | 1.4 V | CI run, bench `vco` |
+| Varactor oxide, gate to well and gate to channel | 2.84 and 3.05 V tt, 2.66 and 2.83 V ss, 3.01 and 3.24 V ff | 3.3 V | CI run, bench `vco`, from the end of the oscillator's start on |
 | Divider moduli 16 to 31 at 3.45 GHz, from the operating point | all right at tt, ss, ff | | `make div CORNER=X` |
-| Worst npn13G2 Vce, divider | 1.253 V tt, 1.233 V ss, 1.279 V ff | 1.4 V | `make div CORNER=X` |
+| Worst npn13G2 Vce, divider | 1.253 V tt, 1.237 V ss, 1.280 V ff | 1.4 V | `make div CORNER=X` |
 | Output duty into 100 fF, 3.0 to 3.45 GHz | 50.5 to 51.8% | 40 to 60% | `make obuf CORNER=X` |
-| Pump unit-current reference, start to 1% | 0.185 us tt, 0.297 us ss | 0.5 us | `make cpf CORNER=X` (tt from the same deck with a 1e-12 S shunt, because the cpf bench alone has no tt operating point) |
+| Pump unit-current reference, start to 1% | 0.185 us tt, 0.297 us ss, 0.329 us ff | 0.5 us | `make cpf CORNER=X` |
 | pfd reset width | 234.7 ps tt | | `make pfd CORNER=tt` |
 | wide on a 4 ns lead and lag | set at tt, ss, ff | set | CI run, bench `pfd` (rows wide_lead, wide_lag) |
 | Bandgap vbg | 1.2014 V tt, 1.1954 V ss, 1.2053 V ff | | `make bgr CORNER=X` |
 
-Jitter, phase noise, spurs, bandwidth and lock time have not been estimated yet. `doc/datasheet.md` has the earlier block figures in full.
+Jitter, phase noise, spurs, bandwidth and lock time have not been estimated yet. `doc/datasheet.md` has the block figures in full.
 
 ### Operating points
 
-Every block is meant to reach its DC operating point from a plain op, with no held state, so that every bench starts from it. ngspice tries direct Newton, then dynamic gmin stepping, then true gmin and source stepping, and a set of blocks converges only when one rung suits every block in it. The blocks are therefore designed to converge by dynamic gmin. The divider's CML cells run from a rail mirrored from their bias, so they cannot latch before the bias exists, and a clock-absent detector clears every CMOS hold node while the oscillator is still. cpf drives its preset switches and its non-overlap latch hard, and pfd and cpf give every node held only by leakage a DC path. The npn13G2 of the divider and the oscillator run with self-heating off, because the kit model's thermal node returns NaN in the gmin path. Every multi-block deck runs with the KLU solver, because Sparse met singular pivots in the last gmin step.
+Every block is meant to reach its DC operating point from a plain op, with no held state, so that every bench starts from it. ngspice tries direct Newton, then dynamic gmin stepping, then true gmin and source stepping, and a set of blocks converges only when one rung suits every block in it. The blocks are therefore designed to converge by dynamic gmin. The divider's CML cells run from a rail mirrored from their bias, so they cannot latch before the bias exists, and a clock-absent detector clears every CMOS hold node while the oscillator is still. The detector's pump gate is held at VDDD by 10 kOhm, so the gmin steps cannot release the clears while the latches decide. cpf drives its preset switches and its non-overlap latch hard, and pfd and cpf give every node held only by leakage a DC path. The npn13G2 of the divider and the oscillator run with self-heating off, because the kit model's thermal node returns NaN in the gmin path. Every multi-block deck runs with the KLU solver, because Sparse met singular pivots in the last gmin step.
 
-In the CI run the whole top, the loop bench's oscillator decks and the settling run reached their operating points by dynamic gmin at tt, and so did the oscillator bench in every band at ff and the pump bench in 28 of 30 samples. The whole top at ss and ff stops at singular pivots in cpf, the oscillator bench at tt and ss fails in band 0 in the divider and obuf, and the divider alone converges only by source stepping at ss.
+In the CI run the whole top, the oscillator bench in every band and the pump bench in 29 of 30 samples reached their operating points by dynamic gmin at every corner, and so did the loop bench's decks at tt and ff. The loop bench's oscillator survey at ss folds in the divider while the oscillator's band level shifters are still half resolved, and pump sample 10 at ff folds in the trim servo and the DAC reference.
 
 ### Settling run
 
-The settling run joins transistor bgr, pfd and cpf with a phase-domain oscillator and divider, one element whose f(vtune) table is measured on the transistor oscillator in the same bench run, and the modulator co-simulated in Icarus. It starts from a plain op with the preset at the lock voltage, closes the loop at the first suitable reference edge after 0.5 us with a 200 ps phase error, and reads lock from the element's phase over the last 1 us. In the CI run it reached its operating point by dynamic gmin in 2 s and ran 3.87 us in 1052 s of wall time on a loaded machine (139 accepted and 23 rejected points a reference cycle, 3.9 iterations a point, 2,448 equations); the same deck alone on a quieter machine took 739 s for 3.66 us. These figures come from the schematic.
+The settling run joins transistor bgr, pfd and cpf with a phase-domain oscillator and divider, one element whose f(vtune) table is measured on the transistor oscillator in the same bench run, and the modulator co-simulated in Icarus. It starts from a plain op with the preset at the lock voltage, closes the loop at the first suitable reference edge after 0.5 us with a 200 ps phase error, and reads lock from the element's phase over the last 1 us. In the CI run at tt it reached its operating point by dynamic gmin in 3 s and ran 3.89 us in 753 s of wall time on a loaded machine (139 accepted and 22 rejected points a reference cycle, 3.9 iterations a point, 2,448 equations); at ff it took 754 s with 150 accepted and 28 rejected points a cycle. These figures come from the schematic.
 
 ## Running it
 
@@ -54,7 +55,7 @@ make setup main     # the whole loop at typical on the default word (fcw 1677722
 make setup test     # unit tests, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` builds the netlists, runs the unit tests and then `signoff run` on each configuration in `signoff/`. Its last whole run, on a clean clone with an empty HOME, took 2590 s (43.2 minutes) on 8 cores, while other simulations shared the machine, and ended SIGNOFF OPEN: 113 tests passed, and the rows lock_typical, power, wide_lead, wide_lag and wide_quiet passed; every other row is on `signoff/pending`. The loop bench took 1376 s at tt.
+`.ci/run` builds the netlists, runs the unit tests and then `signoff run` on each configuration in `signoff/`. Its last whole run, on a clean clone with an empty HOME, took 2814 s (46.9 minutes) on 8 cores, while two other simulations shared the machine for part of it, and ended SIGNOFF OPEN: 113 tests passed, and the rows range_low, range_high, band_overlap, vco_vce, vco_vbe_reverse, lock_typical, power, op_power, wide_lead, wide_lag and wide_quiet passed; every other row is on `signoff/pending`. The loop bench took 995 s at tt and 1108 s at ff, and the pump bench's 30 samples took most of the rest.
 
 `make setup` installs make, python3-venv and pip from Debian, and numpy, scipy, matplotlib and pytest from PyPI into `build/venv`. `.ci/run` calls `make setup test`.
 

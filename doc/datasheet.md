@@ -47,7 +47,7 @@ The pump drives both inputs of the filter opamp, which holds them at the same vo
 
 ## Block figures
 
-Each block's own testbench, on the schematic. Runs named `signoff sim BENCH` were made with `signoff sim signoff/subfracsyn.toml BENCH --corner X`; the vco figures come from the vco bench script run outside signoff with a stand-in for the divider's input network, because no set of bgr, vco and the divider finds a DC operating point at every corner yet. The divider figures start from its own operating point.
+Each block's own testbench, on the schematic. Runs named `signoff sim BENCH` were made with `signoff sim signoff/subfracsyn.toml BENCH --corner X`, and `CI run` rows come from the benches of the last whole `.ci/run`. Every block starts from its own DC operating point.
 
 | Block | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -58,23 +58,22 @@ Each block's own testbench, on the schematic. Runs named `signoff sim BENCH` wer
 | pfd | reset width | 241.5 ps | 268.2 ps | 225.7 ps | signoff sim pfd |
 | pfd | worst gain error, 3 to 470 ps | 6.5% | 13.0% | 6.1% | signoff sim pfd |
 | pfd | power | 0.29 mW | 0.26 mW | 0.33 mW | signoff sim pfd |
-| cpf | Icp at code 24 | 195.3 uA | 211.5 uA | no operating point | signoff sim cpf |
-| cpf | Icp Rsc | 2.091 V | 2.108 V | no operating point | signoff sim cpf |
-| cpf | unit-current reference, start to 1% | 0.153 us | 0.137 us | no operating point | signoff sim cpf |
-| cpf | vtune range | 0.09 to 2.96 V | 0.14 to 2.90 V | no operating point | signoff sim cpf |
-| cpf | power (VDDA, bench window) | | 4.07 mW | no operating point | signoff sim cpf |
-| vco | range over all bands | 2.995 to 3.408 GHz | 2.872 to 3.327 GHz | 3.0583 to 3.4504 GHz | tt, ss: own transient decks with a passive divider load, PMOS varactor; ff: CI run, vco bench |
+| cpf | Icp at code 24 | 196.4 uA | 213.6 uA | 178.7 uA | signoff sim cpf |
+| cpf | Icp Rsc | 2.046 V | 2.072 V | 2.070 V | as above |
+| cpf | unit-current reference, start to 1% | 0.185 us | 0.297 us | 0.329 us | as above |
+| cpf | vtune range | 0.09 to 2.96 V | 0.14 to 2.90 V | 0.05 to 3.00 V | as above |
+| cpf | power (VDDA, bench window) | 4.12 mW | 4.12 mW | 4.11 mW | as above |
+| vco | range over all bands | 2.9912 to 3.3951 GHz | 2.8689 to 3.3194 GHz | 3.0581 to 3.4502 GHz | CI run, vco bench with bgr, divider and obuf |
 | vco | local gain 0.7 to 2.4 V, band 0 to band 7 (mean) | 49.3 to 40.4 MHz/V | 50.6 to 41.8 MHz/V | 52.5 to 41.7 MHz/V | own transient decks at 4 ps, PMOS varactor |
-| vco | least band overlap | 49.6% | 44.9% | 53.3% | as the range |
-| vco | worst npn13G2 Vce | 1.091 V | 0.958 V | 1.250 V | as the range |
-| vco | power | 27.2 mW | 27.5 mW | 27.3 mW | vco bench script, divider stand-in |
+| vco | least band overlap | 48.4% | 44.2% | 52.4% | CI run, vco bench |
+| vco | worst npn13G2 Vce | 1.175 V | 1.094 V | 1.250 V | CI run, vco bench |
+| vco | varactor oxide from 8 ns on, gate to well and gate to channel | 2.84 V, 3.05 V | 2.66 V, 2.83 V | 3.01 V, 3.24 V | CI run, vco bench |
+| vco | power | 27.23 mW | 27.46 mW | 27.22 mW | CI run, vco bench |
 | div | moduli 16 to 31 and alternating 23/28 | all right | all right | all right | signoff sim div |
-| div | worst npn13G2 Vce | 1.255 V | 1.187 V | 1.278 V | signoff sim div |
-| div | power | 12.97 mW | 11.82 mW | 14.30 mW | signoff sim div |
+| div | worst npn13G2 Vce | 1.253 V | 1.237 V | 1.280 V | signoff sim div |
+| div | power | 13.95 mW | 12.68 mW | 15.43 mW | signoff sim div |
 | obuf | duty at 3.0 to 3.45 GHz into 100 fF | 50.5 to 51.2% | 51.7 to 51.8% | 50.7 to 50.8% | signoff sim obuf |
 | obuf | power at 3.45 GHz | 5.48 mW | 4.75 mW | 6.16 mW | signoff sim obuf |
-
-The vco tt and ff figures were taken with a 115 fF bank unit; the schematic now has 100 fF, which was run at ss only. cpf has no operating point at ff, where the follower that drives vcmb has no well-defined DC solution.
 
 The blocks' power at tt adds up to 51.5 mW against the 90 mW limit. This sum is of separate block runs, not the loop's own.
 
