@@ -119,10 +119,11 @@ def deck(band, header, netlist, hbts, gates, wave):
     # the product starts its oscillator with vtune preset to vt_mid.
     stress.append("let gbv = abs(v(vdda_vco) - v(vtune))")
     stress.append(f"meas tran gb max gbv from={T_START:.6g} to={stop:.6g}")
-    for gate in gates:
+    # One measure name a gate, so that a failed measure leaves no earlier value
+    for number, gate in enumerate(gates):
         stress.append(f"let gsv = abs(v({gate}) - v(vtune))")
-        stress.append(f"meas tran gs max gsv from={T_START:.6g} to={stop:.6g}")
-        stress.append(f'echo "OXIDE {gate} $&gb $&gs"')
+        stress.append(f"meas tran gs{number} max gsv from={T_START:.6g} to={stop:.6g}")
+        stress.append(f'echo "OXIDE {gate} $&gb $&gs{number}"')
     stress_lines = "\n".join(stress)
     code_lines = "\n".join(f"Vb{bit} b{bit}_src 0 {{vddd * {value}}}\nRb{bit} b{bit}_src band{bit} 1k"
                            for bit, value in enumerate(bits))

@@ -267,4 +267,6 @@ def test_deck_saves_and_checks_every_gate():
         assert f"v({gate})" in text.split("save", 1)[1].splitlines()[0]
         assert f'echo "OXIDE {gate} ' in text
     assert "meas tran gb max gbv from=8e-09" in text
+    names = [line.split()[2] for line in text.splitlines() if line.startswith("meas tran gs")]
+    assert len(names) == len(gates) == len(set(names))
     assert "Vb0 b0_src 0 {vddd * 1}" in text and "Vb2 b2_src 0 {vddd * 0}" in text
