@@ -117,13 +117,16 @@ def deck(band, header, netlist, hbts, gates, wave):
     # Oxide stress from T_START on. The kick start at vtune 0.5 V pulls vtune
     # through its 1 kOhm source to about -0.35 V for the first nanosecond, and
     # the product starts its oscillator with vtune preset to vt_mid.
+    # The whole run, start included, is printed beside them and judged by no row.
     stress.append("let gbv = abs(v(vdda_vco) - v(vtune))")
     stress.append(f"meas tran gb max gbv from={T_START:.6g} to={stop:.6g}")
+    stress.append("let gball = vecmax(gbv)")
     # One measure name a gate, so that a failed measure leaves no earlier value
     for number, gate in enumerate(gates):
         stress.append(f"let gsv = abs(v({gate}) - v(vtune))")
         stress.append(f"meas tran gs{number} max gsv from={T_START:.6g} to={stop:.6g}")
-        stress.append(f'echo "OXIDE {gate} $&gb $&gs{number}"')
+        stress.append(f"let gsall{number} = vecmax(gsv)")
+        stress.append(f'echo "OXIDE {gate} $&gb $&gs{number} $&gball $&gsall{number}"')
     stress_lines = "\n".join(stress)
     code_lines = "\n".join(f"Vb{bit} b{bit}_src 0 {{vddd * {value}}}\nRb{bit} b{bit}_src band{bit} 1k"
                            for bit, value in enumerate(bits))
@@ -282,20 +285,23 @@ def parse_log(text):
 
 
 def parse_oxide(text):
-    """Worst gate-to-well and gate-to-channel voltage of each varactor segment, from a band's log."""
-    bulk, channel = {}, {}
+    """Worst gate-to-well and gate-to-channel voltage of each varactor segment, from a band's log:
+    from the end of the start on, and over the whole run."""
+    bulk, channel, bulk_all, channel_all = {}, {}, {}, {}
     for line in text.splitlines():
         fields = line.split()
         if fields[:1] == ["OXIDE"]:
-            try:
-                bulk[fields[1]], channel[fields[1]] = float(fields[2]), float(fields[3])
-            except (IndexError, ValueError):
-                raise MeasureError(f"garbled oxide line {line!r}") from None
-            if len(fields) != 4:
+            if len(fields) != 6:
                 raise MeasureError(f"garbled oxide line {line!r}")
+            try:
+                values = [float(field) for field in fields[2:]]
+            except ValueError:
+                raise MeasureError(f"garbled oxide line {line!r}") from None
+            name = fields[1]
+            bulk[name], channel[name], bulk_all[name], channel_all[name] = values
     if not bulk:
         raise MeasureError("oxide lines missing from the log")
-    return bulk, channel
+    return bulk, channel, bulk_all, channel_all
 
 
 # RUN
@@ -345,7 +351,7 @@ def main():
 
 def report(folder, logs, vdd, vddd):
     spans = windows()
-    bands, vce, vbr, bulk, channel = {}, {}, {}, {}, {}
+    bands, vce, vbr, bulk, channel, bulk_all, channel_all = {}, {}, {}, {}, {}, {}, {}
     peaks, modes, power_vdda, power_vddd = [], [], [], []
     for band in sorted(logs):
         data = load_wrdata(folder / f"vco_band{band}.txt")
@@ -356,9 +362,11 @@ def report(folder, logs, vdd, vddd):
         device_vce, device_vbr, (idda, iddd) = parse_log(logs[band])
         vce.update({f"band{band}.{name}": value for name, value in device_vce.items()})
         vbr.update({f"band{band}.{name}": value for name, value in device_vbr.items()})
-        device_bulk, device_channel = parse_oxide(logs[band])
+        device_bulk, device_channel, device_bulk_all, device_channel_all = parse_oxide(logs[band])
         bulk.update({f"band{band}.{name}": value for name, value in device_bulk.items()})
         channel.update({f"band{band}.{name}": value for name, value in device_channel.items()})
+        bulk_all.update({f"band{band}.{name}": value for name, value in device_bulk_all.items()})
+        channel_all.update({f"band{band}.{name}": value for name, value in device_channel_all.items()})
         power_vdda.append(idda * vdd)
         power_vddd.append(iddd * vddd)
 
@@ -381,6 +389,8 @@ def report(folder, logs, vdd, vddd):
     print(f"vbe_rev_max_v = {vbr_max:.3f}")
     print(f"var_gate_well_max_v = {bulk_max:.3f}")
     print(f"var_gate_channel_max_v = {channel_max:.3f}")
+    print(f"var_gate_well_with_start_v = {worst(bulk_all)[1]:.3f}")
+    print(f"var_gate_channel_with_start_v = {worst(channel_all)[1]:.3f}")
     gains = {band: local_gains(VTUNE, freqs) for band, freqs in bands.items()}
     print(f"kvco_min_mhz_v = {min(least for least, _ in gains.values()) / 1e6:.1f}")
     print(f"kvco_max_mhz_v = {max(largest for _, largest in gains.values()) / 1e6:.1f}")

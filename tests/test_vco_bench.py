@@ -237,24 +237,27 @@ def test_windows_end_each_step_and_last_one_measure_long():
 
 # OXIDE
 OXIDE_LOG = """
-OXIDE xvco.x34.gp 3.12 2.55
-OXIDE xvco.x30.gn 2.01 2.71
+OXIDE xvco.x34.gp 3.12 2.55 3.64 3.87
+OXIDE xvco.x30.gn 2.01 2.71 2.33 2.20
 """
 
 
 def test_parse_oxide_known_answer():
-    bulk, channel = bench.parse_oxide(OXIDE_LOG)
+    bulk, channel, bulk_all, channel_all = bench.parse_oxide(OXIDE_LOG)
     assert bulk == {"xvco.x34.gp": 3.12, "xvco.x30.gn": 2.01}
     assert channel == {"xvco.x34.gp": 2.55, "xvco.x30.gn": 2.71}
+    assert bulk_all == {"xvco.x34.gp": 3.64, "xvco.x30.gn": 2.33}
+    assert channel_all == {"xvco.x34.gp": 3.87, "xvco.x30.gn": 2.20}
+    assert worst(channel_all) == ("xvco.x34.gp", 3.87)
     assert worst(bulk) == ("xvco.x34.gp", 3.12)
     assert worst(channel) == ("xvco.x30.gn", 2.71)
 
 
 def test_parse_oxide_garbled_or_missing_raises():
     with pytest.raises(MeasureError):
-        bench.parse_oxide("OXIDE xvco.x34.gp 3.12\n")
+        bench.parse_oxide("OXIDE xvco.x34.gp 3.12 2.55 3.64\n")
     with pytest.raises(MeasureError):
-        bench.parse_oxide("OXIDE xvco.x34.gp $&gb 2.55\n")
+        bench.parse_oxide("OXIDE xvco.x34.gp $&gb 2.55 3.64 3.87\n")
     with pytest.raises(MeasureError):
         bench.parse_oxide(LOG)
 

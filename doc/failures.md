@@ -46,7 +46,7 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Gain read with coarse steps.** An 8 ps time step scatters the local gain by about 5 MHz/V a 0.1 V step, and 2.5 ns a vtune step does not let the biased channel nodes (8 kOhm, 0.4 pF) settle. The flatness was judged with 4 ps and 5 ns steps.
 - **Oxide below the usable range at ff.** With the channel on a tap of up to 3.2 V, the top segment sees 3.23 V across its oxide at vtune 0.5 V at ff and more than 3.3 V below about 0.4 V. It stays listed until vtune is held above 0.4 V or the top tap comes down.
 - **Level shifters held up by their loads only.** The high side of each band and enable shifter is held by a 0.5/1 um PMOS, which reaches only about 1.3 V against the 6e-6 S of a dynamic gmin step at ss. The shifter outputs then sit at their thresholds while the divider wakes, and the loop bench's survey at ss folds there. A 1/0.5 um load with 8 um pull-downs resolved the shifters but moved the fold into the divider, and with a stronger divider rest driver as well the fold moved to the whole top at ss, so neither is in.
-- **Oxide read during the bench's start.** The oscillator bench read 3.99 V from a varactor gate to its well and 4.26 V to its channel at ff. Both came from the first nanosecond, in which the kick start at vtune 0.5 V pulls vtune through its 1 kOhm source to about -0.35 V. The product starts its oscillator with vtune preset to vt_mid, so the bench reads the oxide from the end of the start (8 ns) on, which gives 3.01 V and 3.24 V at ff.
+- **Oxide read during the bench's start.** The oscillator bench read 3.99 V from a varactor gate to its well and 4.26 V to its channel at ff. Both came from the first nanosecond, in which the kick start at vtune 0.5 V pulls vtune through its 1 kOhm source to about -0.35 V. The product starts its oscillator with vtune preset to vt_mid, so the bench reads the oxide from the end of the start (8 ns) on, which gives 3.01 V and 3.24 V at ff. The whole run, start included, is still printed beside them (3.65 V and 3.88 V at tt, bench run of the schematic) and judged by no row.
 - **Self-heating in Newton's first steps.** The thermal limiter of the core's npn13G2 returns NaN in direct Newton and in source stepping at ss. Dynamic gmin stepping is unaffected, so self-heating stays on in the oscillator.
 - **Level shifters stop direct Newton.** The cross-coupled band and enable shifters stop direct Newton at tt, while the core alone converges directly. An imbalance of 0.6 um on one PMOS made it worse. Their inputs define their state, and dynamic gmin converges at every corner.
 
