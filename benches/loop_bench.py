@@ -65,14 +65,13 @@ class Run:
         return self
 
 
-def run_all(jobs):
-    """Run (deck, label) pairs side by side, at most two."""
-    runs = [Run(deck, label) for deck, label in jobs]
+def simulate(deck, label):
+    """One ngspice run to its end; the bench never has two at once, because signoff spreads benches over the cores."""
+    run = Run(deck, label)
     try:
-        return [run.wait() for run in runs]
+        return run.wait()
     finally:
-        for run in runs:
-            run.stop()
+        run.stop()
 
 
 def fill(template, values, folder, name=None):
@@ -108,6 +107,11 @@ def effort(run, t_stop):
             f"of which {usage['load_s']:.0f} s loading, wall {run.seconds:.0f} s")
 
 
+def report_effort(setup, runs):
+    for run, t_stop in runs:
+        print(f"# {run.label} at {setup.corner}: {effort(run, t_stop)}")
+
+
 def smooth_steps(levels, times, edge):
     """A sum of tanh steps through levels, the first held from time zero."""
     terms = [f"{levels[0]:.4g}"]
@@ -129,47 +133,39 @@ def band_levels(band, vddd):
 
 
 def survey(setup):
-    """Frequency of every band at vt_mid, from two transients of four codes each, side by side."""
-    groups = [range(0, 4), range(4, 8)]
-    starts = [SURVEY_LEAD + slot * SURVEY_HOLD for slot in range(4)]
+    """Frequency of every band at vt_mid from one transient through the eight codes, with bgr's vt_mid."""
+    starts = [SURVEY_LEAD + band * SURVEY_HOLD for band in range(8)]
     stop = starts[-1] + SURVEY_HOLD
-    jobs = []
-    for index, codes in enumerate(groups):
-        levels = [band_levels(band, setup.vddd) for band in codes]
-        values = {f"BAND{bit}": smooth_steps([level[bit] for level in levels], [at - 0.25e-9 for at in starts[1:]],
-                                             0.3e-9) for bit in range(3)}
-        deck = fill("loop_vco.sp", {**values, "HEADER": setup.header_path, "TUNE": f"{MIDDLE}",
-                                    "TSTEP": f"{OSCILLATOR_STEP:g}", "TSTOP": f"{stop:.4g}",
-                                    "WAVE": f"survey{index}.txt"}, setup.folder, f"loop_survey{index}.sp")
-        jobs.append((deck, f"band survey {index}"))
-    runs = run_all(jobs)
-    centres = {}
-    for index, codes in enumerate(groups):
-        data = load_wrdata(setup.folder / f"survey{index}.txt")
-        tank = data["v(lp)"] - data["v(ln)"]
-        for band, at in zip(codes, starts):
-            centres[band] = frequency(data["time"], tank, 0.0, at + SURVEY_HOLD - SURVEY_MEASURE, at + SURVEY_HOLD)
-    return centres, max(run.seconds for run in runs)
+    levels = [band_levels(band, setup.vddd) for band in range(8)]
+    values = {f"BAND{bit}": smooth_steps([level[bit] for level in levels], [at - 0.25e-9 for at in starts[1:]],
+                                         0.3e-9) for bit in range(3)}
+    deck = fill("loop_vco.sp", {**values, "HEADER": setup.header_path, "TUNE": f"{MIDDLE}",
+                                "TSTEP": f"{OSCILLATOR_STEP:g}", "TSTOP": f"{stop:.4g}", "WAVE": "survey.txt"},
+                setup.folder, "loop_survey.sp")
+    run = simulate(deck, "band survey")
+    data = load_wrdata(setup.folder / "survey.txt")
+    tank = data["v(lp)"] - data["v(ln)"]
+    centres = {band: frequency(data["time"], tank, 0.0, at + SURVEY_HOLD - SURVEY_MEASURE, at + SURVEY_HOLD)
+               for band, at in zip(range(8), starts)}
+    preset = loop_measure.window_mean(data["time"], data["v(vt_mid)"], stop - SURVEY_MEASURE, stop)
+    return centres, preset, (run, stop)
 
 
 def tables(setup, bands):
-    """f(vtune) of each band in 0.1 V steps, one transient a band, side by side."""
+    """f(vtune) of each band in 0.1 V steps, one transient a band."""
     tune, stop = stimulus()
-    jobs = []
+    found, runs = {}, []
     for band in bands:
         levels = band_levels(band, setup.vddd)
         deck = fill("loop_vco.sp", {**{f"BAND{bit}": f"{levels[bit]:g}" for bit in range(3)},
                                     "HEADER": setup.header_path, "TUNE": tune, "TSTEP": f"{OSCILLATOR_STEP:g}",
                                     "TSTOP": f"{stop:.4g}", "WAVE": f"table{band}.txt"},
                     setup.folder, f"loop_table{band}.sp")
-        jobs.append((deck, f"table of band {band}"))
-    runs = run_all(jobs)
-    found = {}
-    for band in bands:
+        runs.append((simulate(deck, f"table of band {band}"), stop))
         data = load_wrdata(setup.folder / f"table{band}.txt")
         tank = data["v(lp)"] - data["v(ln)"]
         found[band] = (VTUNE.copy(), np.array([frequency(data["time"], tank, 0.0, *span) for span in windows()]))
-    return found, max(run.seconds for run in runs)
+    return found, runs
 
 
 def extended(volts, hertz):
@@ -180,9 +176,9 @@ def extended(volts, hertz):
 
 
 def oscillator(setup):
-    centres, seconds_survey = survey(setup)
+    centres, preset, survey_run = survey(setup)
     candidates = loop_measure.neighbour_bands(centres, TARGET)
-    found, seconds_tables = tables(setup, candidates)
+    found, table_runs = tables(setup, candidates)
     band, v_lock = loop_measure.best_band(found, TARGET, MIDDLE)
     volts, hertz = found[band]
     print(f"# step 1 at {setup.corner}: band frequencies at {MIDDLE} V "
@@ -192,8 +188,9 @@ def oscillator(setup):
               "steps " + " ".join(f"{f / 1e9:.4f}" for f in found[code][1]) + " GHz")
     kvco = loop_measure.local_gain(volts, hertz, v_lock)
     print(f"# step 1 at {setup.corner}: band {band}, lock point {v_lock:.4f} V, local gain {kvco / 1e6:.1f} MHz/V, "
-          f"survey {seconds_survey:.0f} s, tables {seconds_tables:.0f} s", flush=True)
-    return band, v_lock, kvco, (volts, hertz)
+          f"bgr's vt_mid {preset:.4f} V")
+    report_effort(setup, [survey_run] + table_runs)
+    return band, v_lock, kvco, (volts, hertz), preset
 
 
 # STEP 2: SETTLING RUN
@@ -229,7 +226,7 @@ def phase_plan(moduli, ready):
 
 
 BLOCKS = """* CODES: en high, icp 24
-Vhigh high 0 {{vddd}}
+Vhigh high 0 {vddd}
 Ren high en 1k
 Ricp0 0 icp0 1k
 Ricp1 0 icp1 1k
@@ -240,13 +237,8 @@ Ricp5 0 icp5 1k
 
 xbgr en vbg vcm vt_lo vt_mid vt_hi ib_pfd ib_opa ib_vco ib_var ib_div ib_buf vdda 0 bgr
 xpfd ref div_clk ib_pfd up upb dn dnb wide vddd 0 pfd
-xcpf up upb dn dnb ref icp0 icp1 icp2 icp3 icp4 icp5 vt_sel0 vt_sel1 vt_lo vt_preset vt_hi vcm vbg ib_opa
+xcpf up upb dn dnb ref icp0 icp1 icp2 icp3 icp4 icp5 vt_sel0 vt_sel1 vt_lo vt_mid vt_hi vcm vbg ib_opa
 + vtune vt_low vt_high vdda vddd 0 cpf
-
-* The preset is the lock point of the measured table. It reaches the cpf's vt_mid
-* input through the 10 kOhm of a bgr ladder tap, and bgr's own vt_mid sees its wire.
-Vpreset preset_source 0 {v_lock:.5f}
-Rpreset preset_source vt_preset 10k
 
 * bias outputs of the absent oscillator, divider and buffer, into their diode loads
 XMload_vco ib_vco ib_vco 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=4
@@ -264,46 +256,48 @@ Cw_vbg vbg 0 60f
 Cw_vcm vcm 0 40f
 Cw_vt_lo vt_lo 0 40f
 Cw_vt_mid vt_mid 0 40f
-Cw_vt_preset vt_preset 0 40f
 Cw_vt_hi vt_hi 0 40f
 Cw_ib_pfd ib_pfd 0 40f
 Cw_ib_opa ib_opa 0 40f
 Cwide wide 0 5f"""
 
 BEHAVIOURAL_BLOCKS = """.include "{path}"
-Vpreset vt_mid 0 {v_lock:.5f}
+Vmid vt_mid 0 {middle}
 xpfd ref div_clk up dn vddd loop_behav_pfd
 xcpf up dn vt_sel0 vtune vt_mid loop_behav_cpf"""
 
 
-def settling_run(setup, blocks, table, kvco, trtol, probes=""):
-    """Write and start the settling run; the caller waits for it."""
+def settling_run(setup, blocks, table, kvco, preset, trtol, probes=""):
+    """Write the settling run and run it, with its plan."""
     folder = setup.folder / "settle"
     folder.mkdir(parents=True, exist_ok=True)
     ready = math.ceil((SETTLE_READY - ref_mid(0)) / TREF)
     closing, phi0, delay = phase_plan([25] + mash_sequence(FCW, ready + 8), ready)
     t_close = ref_mid(closing)
-    after = loop_length(kvco, max(abs(delay), PHASE_ERROR))
+    volts, hertz = table
+    offset = float(np.interp(preset, volts, hertz)) - TARGET
+    after = loop_length(kvco, max(abs(delay), PHASE_ERROR), offset)
     t_stop = t_close + after
     moduli = [25] + mash_sequence(FCW, int(t_stop * FREF) + 20)
     if not DIVIDER_OPEN + 0.5e-9 < (THETA0 - phi0) / TARGET < REF_DELAY + TREF:
         raise BenchError(f"the first divider edge would come at {(THETA0 - phi0) / TARGET * 1e9:.2f} ns")
     image = compile_mash(folder, "mash_settle", {"THETA0": THETA0, "LOG": '"mash_settle.txt"', "DITHER": 1,
                                                   "PRELOAD": 1, "FCW": FCW})
-    volts, hertz = table
     # The step comes between two edges and delays every divider edge from the closing edge on.
     step = f"-{TARGET * delay:.6f}*0.5*(1+tanh((time-{t_close - 3.5e-9:.6g})/0.1n))"
     fill("loop_phase_divider.sp", {
         "TABLE": ", ".join(f"{v:.4f}, {(f - TARGET) / 1e6:.6f}" for v, f in zip(volts, hertz)),
         "FTARGET": f"{TARGET:.6f}", "PHI0": f"{phi0:.6f}{step}", "OPEN": f"{DIVIDER_OPEN:g}", "WIDTH": EDGE_WIDTH,
-        "CLOAD": VTUNE_LOAD, "VVP": image.name}, folder)
+        "RUN": f"{t_close:.6g}", "RUNNING": f"{t_close + 10e-12:.6g}", "CLOAD": VTUNE_LOAD, "VVP": image.name},
+        folder)
     deck = fill("loop_settle.sp", {
         "HEADER": setup.header_path, "BLOCKS": blocks, "REF_DELAY": f"{REF_DELAY:.4g}", "REF_EDGE": f"{REF_EDGE:.4g}",
         "REF_HIGH": f"{TREF / 2 - REF_EDGE:.4g}", "RELEASE": f"{t_close - 2e-9:.6g}",
         "RELEASED": f"{t_close - 1.9e-9:.6g}", "TSTEP": f"{SETTLE_STEP:g}", "TSTOP": f"{t_stop:.6g}",
         "TMAX": f"{SETTLE_MAX_STEP:g}", "XTRTOL": trtol, "PROBES": probes}, folder)
-    return Run(deck, "settling run"), {"t_close": t_close, "t_stop": t_stop, "moduli": moduli, "after": after,
-                                       "step": delay}
+    plan = {"t_close": t_close, "t_stop": t_stop, "moduli": moduli, "after": after, "step": delay,
+            "preset": preset, "offset": offset, "table": table}
+    return simulate(deck, "settling run"), plan
 
 
 def settling_figures(setup, run, plan):
@@ -324,29 +318,37 @@ def settling_figures(setup, run, plan):
     inner = {net: [loop_measure.window_mean(t, data[f"v({net})"], max(at - TREF, t[0]), at)
                    for at in (TREF, release, t[-1])]
              for net in ("xcpf.vgp", "xcpf.cp") if f"v({net})" in data}
+    vtune_close = loop_measure.window_mean(t, data["v(vtune)"], release - TREF, release)
+    vtune_end = loop_measure.window_mean(t, data["v(vtune)"], t[-1] - TREF, t[-1])
     return {"lock_ppm": lock, "inner": inner, "error_closing": float(errors[closing]),
             "error_before": float(np.mean(errors[before])) if before.any() else math.nan,
+            "error_peak": float(np.max(np.abs(errors[ref_times > plan["t_close"]]))),
             "error_last": float(np.mean(errors[ref_times > t[-1] - LOCK_WINDOW])),
-            "vtune_close": loop_measure.window_mean(t, data["v(vtune)"], release - TREF, release),
-            "vtune_end": loop_measure.window_mean(t, data["v(vtune)"], t[-1] - TREF, t[-1])}
+            "vtune_close": vtune_close, "vtune_end": vtune_end,
+            "offset_close": float(np.interp(vtune_close, *plan["table"])) - TARGET,
+            "offset_end": float(np.interp(vtune_end, *plan["table"])) - TARGET}
 
 
 def report_settling(setup, run, plan, figures, v_lock, kvco, name):
-    print(f"# settling run at {setup.corner}: the divider's phase steps {plan['step'] * 1e12:.0f} ps late before the "
-          f"closing edge; the run goes on {plan['after'] * 1e6:.2f} us after closing, where model/loop.py with "
-          f"{kvco / 1e6:.1f} MHz/V has that step within {LOCK_LIMIT_PPM / 2:g} ppm over every later "
-          f"{LOCK_WINDOW * 1e6:.0f} us")
-    print(f"# settling run at {setup.corner}: preset {v_lock:.4f} V, vtune {figures['vtune_close']:.4f} V at closing "
-          f"{plan['t_close'] * 1e6:.3f} us and {figures['vtune_end']:.4f} V at the end {plan['t_stop'] * 1e6:.3f} us, "
-          f"mean phase error {figures['error_before'] * 1e12:.0f} ps over the last 0.2 us of preset, "
-          f"{figures['error_closing'] * 1e12:.0f} ps at the closing edge, {figures['error_last'] * 1e12:.1f} ps "
-          f"over the lock window")
+    print(f"# settling run at {setup.corner}: vt_mid {plan['preset']:.4f} V against the lock point {v_lock:.4f} V, "
+          f"where the table is {plan['offset'] / 1e6:+.3f} MHz from the target; the divider's phase steps "
+          f"{plan['step'] * 1e12:.0f} ps late before the closing edge; the run goes on {plan['after'] * 1e6:.2f} us "
+          f"after closing, where model/loop.py with {kvco / 1e6:.1f} MHz/V has that offset and step within "
+          f"{LOCK_LIMIT_PPM / 2:g} ppm over every later {LOCK_WINDOW * 1e6:.0f} us")
+    print(f"# settling run at {setup.corner}: vtune {figures['vtune_close']:.4f} V at closing "
+          f"{plan['t_close'] * 1e6:.3f} us ({figures['offset_close'] / 1e6:+.3f} MHz on the table) and "
+          f"{figures['vtune_end']:.4f} V at the end {plan['t_stop'] * 1e6:.3f} us "
+          f"({figures['offset_end'] / 1e6:+.3f} MHz), so "
+          f"{(figures['offset_close'] - figures['offset_end']) / 1e6:+.3f} MHz pulled in; mean phase error "
+          f"{figures['error_before'] * 1e12:.0f} ps over the last 0.2 us of preset, "
+          f"{figures['error_closing'] * 1e12:.0f} ps at the closing edge, {figures['error_peak'] * 1e12:.0f} ps at "
+          f"most after it, {figures['error_last'] * 1e12:.1f} ps over the lock window")
     for net, values in figures["inner"].items():
         print(f"# settling run at {setup.corner}: {net} " + " ".join(f"{v:.4f}" for v in values)
               + " V over the first cycle, the cycle before the release and the last cycle")
     print(f"# settling run at {setup.corner}: {effort(run, plan['t_stop'])}")
     print(f"# lock_ppm: settling run loop_settle.sp at {setup.corner}, {name}, last {LOCK_WINDOW * 1e6:.0f} us")
-    print(f"lock_ppm = {figures['lock_ppm']:.4g}")
+    print(f"lock_ppm = {figures['lock_ppm']:.4g}", flush=True)
 
 
 # STEP 3: TEN CYCLES ON TRANSISTORS
@@ -418,7 +420,7 @@ def ten_cycles(setup, band):
     # alignment: the same start with no reference edges and the preset held
     saves = "v(ref_in) v(div_clk) v(xtop.lp) v(xtop.ln) v(xtop.vtune)"
     align = ten_deck(setup, "align", band, FCW, "dc 0", "dc {vddd}", ALIGN_STOP, saves)
-    align_run = run_all([(align, "alignment run")])[0]
+    align_run = simulate(align, "alignment run")
     data = load_wrdata(setup.folder / "align.txt")
     t = data["time"]
     rises = crossings(t, data["v(div_clk)"], setup.vddd / 2, "rise")
@@ -440,7 +442,7 @@ def ten_cycles(setup, band):
             f"{TREF:g})")
     release = f"pwl(0 {{vddd}} {ref_first - RELEASE_LEAD:.6g} {{vddd}} {ref_first - RELEASE_LEAD + 0.1e-9:.6g} 0)"
     ten = ten_deck(setup, "ten", band, fcw, wave, release, t_stop, saves)
-    ten_run = run_all([(ten, "ten-cycle run")])[0]
+    ten_run = simulate(ten, "ten-cycle run")
 
     details = ten_figures(setup, load_wrdata(setup.folder / "ten.txt"),
                           loop_measure.read_mash_log(setup.folder / "mash_ten.txt"), npn, ref_first)
@@ -456,8 +458,7 @@ def ten_cycles(setup, band):
           f"{' '.join(f'{e * 1e12:.0f}' for e in errors)} ps; vtune change {measured * 1e3:.2f} mV against "
           f"{predicted * 1e3:.2f} mV from model/loop.py; VDDA {power_vdda * 1e3:.2f} mW, "
           f"VDDD {power_vddd * 1e3:.2f} mW; worst Vce at {worst_device} of {len(npn)} npn13G2")
-    print(f"# alignment run at {setup.corner}: {effort(align_run, ALIGN_STOP)}")
-    print(f"# ten-cycle run at {setup.corner}: {effort(ten_run, t_stop)}")
+    report_effort(setup, [(align_run, ALIGN_STOP), (ten_run, t_stop)])
     for key, value in figures.items():
         print(f"# {key}: {name}")
         print(f"{key} = {value}" if key == "count_error" else f"{key} = {value:.4g}")
@@ -480,37 +481,36 @@ class Setup:
             self.header_path.write_text(f'.include "{Path(header).resolve()}"\n.include "{self.netlist_path}"\n')
 
 
-def loop_length(kvco, error):
-    """Run length after closing: the model's settling of a phase step to half the limit."""
+def loop_length(kvco, error, offset):
+    """Run length after closing: the model's pull-in of the offset and the phase step to half the limit."""
     loop = Loop(kvco=kvco, n=TARGET / FREF)
-    return loop.settling_time(error, LOCK_WINDOW, LOCK_LIMIT_PPM / 2)
+    return loop.pull_in_time(error, offset, LOCK_WINDOW, LOCK_LIMIT_PPM / 2)
 
 
 def transistor():
     started = time.monotonic()
     setup = Setup(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                   float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"]), os.environ["SIGNOFF_CORNER"])
-    band, v_lock, kvco, table = oscillator(setup)
+    band, v_lock, kvco, table, preset = oscillator(setup)
     step_one = time.monotonic() - started
 
-    settle, plan = settling_run(setup, BLOCKS.format(v_lock=v_lock), extended(*table), kvco, 7,
-                                " v(xcpf.vgp) v(xcpf.cp)")
+    # The settling run's failure is raised after the ten cycles, so that their rows are read as well.
     failure = None
     try:
-        ten_cycles(setup, band)
+        settle, plan = settling_run(setup, BLOCKS, extended(*table), kvco, preset, 7, " v(xcpf.vgp) v(xcpf.cp)")
+        report_settling(setup, settle, plan, settling_figures(setup, settle, plan), v_lock, kvco,
+                        "transistor bgr, pfd and cpf with the phase-domain oscillator and divider fitted in step 1")
     except (BenchError, MeasureError) as error:
+        print(f"# settling run at {setup.corner} failed: {error}", flush=True)
         failure = error
-    except BaseException:
-        settle.stop()
-        raise
+    step_two = time.monotonic() - started - step_one
+
     try:
-        settle.wait()
+        ten_cycles(setup, band)
     finally:
-        settle.stop()
-    figures = settling_figures(setup, settle, plan)
-    report_settling(setup, settle, plan, figures, v_lock, kvco, "transistor bgr, pfd and cpf with the phase-domain "
-                    "oscillator and divider fitted in step 1")
-    print(f"# wall time {time.monotonic() - started:.0f} s, step 1 {step_one:.0f} s")
+        total = time.monotonic() - started
+        print(f"# loop bench at {setup.corner}: {total / 60:.1f} minutes, step 1 {step_one / 60:.1f}, settling run "
+              f"{step_two / 60:.1f}, ten cycles {(total - step_one - step_two) / 60:.1f}")
     if failure:
         raise failure
 
@@ -522,12 +522,8 @@ def behavioural(folder):
     setup = Setup(folder, Path(folder) / "header.spice", None, 3.3, 1.2, "behavioural")
     volts = np.round(np.arange(0.0, 3.31, 0.1), 2)
     kvco, v_lock = 45e6, 1.40
-    blocks = BEHAVIOURAL_BLOCKS.format(path=ROOT / "benches/loop_behav_blocks.sp", v_lock=v_lock)
-    settle, plan = settling_run(setup, blocks, (volts, TARGET + kvco * (volts - v_lock)), kvco, 1)
-    try:
-        settle.wait()
-    finally:
-        settle.stop()
+    blocks = BEHAVIOURAL_BLOCKS.format(path=ROOT / "benches/loop_behav_blocks.sp", middle=MIDDLE)
+    settle, plan = settling_run(setup, blocks, (volts, TARGET + kvco * (volts - v_lock)), kvco, MIDDLE, 1)
     report_settling(setup, settle, plan, settling_figures(setup, settle, plan), v_lock, kvco,
                     "behavioural pfd, pump and filter, linear oscillator 45 MHz/V")
 

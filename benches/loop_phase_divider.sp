@@ -6,7 +6,10 @@
 * near zero, and its charge is far above chgtol, so the time-step control keeps
 * it to a fraction of a picosecond. Its source is off at the operating point,
 * where the capacitor is open.
-Vrun run 0 pwl(0 0 1p 1)
+* The phase runs from the closing reference edge on. Until then the divider keeps
+* the target's timing, so the closing edge keeps its planned phase step whatever
+* the frequency at the preset, and that offset acts from closing on.
+Vrun run 0 pwl(0 0 @RUN@ 0 @RUNNING@ 1)
 Boffset offset 0 V = pwl(v(vtune), @TABLE@)
 Bphase 0 dphase I = 1e-3 * v(offset) * v(run)
 Cphase dphase 0 1p

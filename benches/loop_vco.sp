@@ -41,13 +41,13 @@ XMload_pfd ib_pfd ib_pfd 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=4
 XMload_opa ib_opa ib_opa 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=4
 
 .option method=trap klu
-.save v(lp) v(ln) v(div_clk) v(vtune)
+.save v(lp) v(ln) v(div_clk) v(vtune) v(vt_mid)
 .tran @TSTEP@ @TSTOP@ 0 @TSTEP@
 .control
 run
 rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata @WAVE@ v(lp) v(ln) v(div_clk) v(vtune)
+wrdata @WAVE@ v(lp) v(ln) v(div_clk) v(vtune) v(vt_mid)
 .endc
 .end

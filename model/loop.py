@@ -74,6 +74,30 @@ class Loop:
         error = error_s * self.phase_step_error(t)
         span = int(round(window_s / step_s))
         ppm = np.abs(error[span:] - error[:-span]) / window_s * 1e6
+        return self._settled(t, ppm, span, window_s, limit_ppm)
+
+    def offset_error(self, offset_hz, t):
+        """Divider lead in seconds at times t (from zero) after closing with the oscillator offset_hz above its target."""
+        # (1 - H) / s = k C1 s (1 + s Rsc C2) / D(s), stepped by the fractional offset
+        _, denominator = self._closed_loop_polynomials()
+        numerator = np.polymul([self.k * self.c1, 0], [self.rsc * self.c2, 1])
+        _, response = signal.step((numerator, denominator), T=t)
+        return offset_hz / (self.n * self.fref) * response
+
+    def pull_in_time(self, error_s, offset_hz, window_s, limit_ppm, step_s=5e-9, horizon_s=20e-6):
+        """Earliest run end after closing with a phase step and a frequency offset, as settling_time.
+
+        The two window errors are added in magnitude, so the result holds whichever way the
+        offset and the step point."""
+        t = np.arange(0, horizon_s, step_s)
+        span = int(round(window_s / step_s))
+        ppm = np.zeros(t.size - span)
+        for error in (error_s * self.phase_step_error(t), self.offset_error(offset_hz, t)):
+            ppm += np.abs(error[span:] - error[:-span]) / window_s * 1e6
+        return self._settled(t, ppm, span, window_s, limit_ppm)
+
+    @staticmethod
+    def _settled(t, ppm, span, window_s, limit_ppm):
         above = np.nonzero(ppm >= limit_ppm)[0]
         if above.size == 0:
             return window_s

@@ -224,6 +224,47 @@ def test_settling_time_short_horizon_raises():
         Loop().settling_time(200e-12, 2e-6, 5.0, horizon_s=3e-6)
 
 
+def test_offset_error_ramps_then_returns():
+    loop = Loop()
+    t = np.arange(0, 20e-6, 1e-9)
+    lead = loop.offset_error(3.2e6, t)
+    assert lead[10] == pytest.approx(1e-3 * 10e-9, rel=0.02)
+    assert 100e-12 < np.max(lead) < 2e-9
+    assert abs(lead[-1]) < 1e-12
+    assert loop.offset_error(-3.2e6, t)[10] == pytest.approx(-lead[10])
+
+
+def test_pull_in_time_without_offset_is_the_settling_time():
+    loop = Loop()
+    assert loop.pull_in_time(200e-12, 0.0, 1e-6, 5.0) == pytest.approx(loop.settling_time(200e-12, 1e-6, 5.0))
+
+
+def test_pull_in_time_holds_the_limit_after_it():
+    loop = Loop()
+    after = loop.pull_in_time(0.0, 16e6, 1e-6, 5.0)
+    assert 4e-6 < after < 8e-6
+    t = np.arange(0, after + 4e-6, 5e-9)
+    lead = loop.offset_error(16e6, t)
+    span = 200
+    ppm = np.abs(lead[span:] - lead[:-span]) / 1e-6 * 1e6
+    ends = t[span:]
+    assert np.max(ppm[ends >= after]) < 5.0
+    assert np.max(ppm[(ends > after - 0.5e-6) & (ends < after)]) > 4.5
+
+
+def test_pull_in_time_either_sign_and_growing():
+    loop = Loop()
+    up = loop.pull_in_time(200e-12, 16e6, 1e-6, 5.0)
+    down = loop.pull_in_time(200e-12, -16e6, 1e-6, 5.0)
+    assert up == pytest.approx(down)
+    assert up > loop.pull_in_time(200e-12, 2e6, 1e-6, 5.0) > loop.settling_time(200e-12, 1e-6, 5.0)
+
+
+def test_pull_in_time_short_horizon_raises():
+    with pytest.raises(ValueError):
+        Loop().pull_in_time(200e-12, 16e6, 1e-6, 5.0, horizon_s=4e-6)
+
+
 # MODULATOR MODEL
 def test_mash_sequence_mean_and_range():
     moduli = mash_sequence(1677722, 1 << 16, dither=False)
