@@ -136,3 +136,70 @@ A third review read what had been built and measured it. Its cases are below, ea
      - style
      - The .sch and .sp files are the sources, and the generators and their tests are gone. Every device note gives its own reason. The loop bench holds no inner state and parses no netlist.
      - The generators and their tests are removed. Nothing checks the wording of device notes.
+
+A fourth review read the netlists, benches and documents after the loop first locked on transistors at tt and ff, and reran the whole CI. Its cases are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - Static phase error in the pump bench read -14.0 to -52.2 ps at tt, -4.3 to -56.8 ps at ss and -12.7 to -31.3 ps at ff. A systematic part near -30 ps comes from the replica's switches being held on, and a spread of about 40 ps over ten samples has no known source.
+     - serious
+     - Left to the corners work: the replica is to be driven by the same up and dn pulses, and the spread broken down by family of devices at tt.
+     - Bench ``pump`` prints spe_ps for every sample. Nothing covers the balance yet (pending ``static_phase_error``).
+   * - R4-2
+     - A divider npn13G2 (xtop.xdiv.xq45) sees 1.433 V from collector to emitter at ff in the ten-cycle run, above the least BVCEO of 1.4 V. The divider's own bench is biased from an ideal 20 uA, while bgr gives 22.46 uA at ff.
+     - serious
+     - Left to the corners work: a collector resistor for the first cell's followers, and the div and pfd unit benches biased from transistor bgr.
+     - Bench ``loop`` row loop_vce at every corner. Not met yet (pending ``loop_vce``).
+   * - R4-3
+     - The specification names an sg13_hv accumulation-mode varactor, while the oscillator uses sg13_hv_pmos segments with the well on VDDA (an inversion-mode varactor), and the pending list and a test said sg13_hv_nmos.
+     - serious
+     - Every record now says what the netlist holds. The pending row kit/svaricap states the deviation and its measured cause (sg13_hv_svaricap stops every transient above 50 C, so ss at 125 C can't run), and the datasheet says it too.
+     - ``tests/test_kit_svaricap.py`` shows the stop at 60 C and the run at room temperature. Pending ``kit/svaricap``.
+   * - R4-4
+     - cpf can drive vtune from 0.05 to 3.00 V at ff, and below about 0.4 V the top varactor segment sees more than 3.3 V across its oxide. vtune rails whenever the loop is out of lock.
+     - serious
+     - Left to the corners work: an output clamp or a lower top tap, and the vco bench reading the oxide over the whole range that cpf can reach.
+     - Nothing yet (pending ``figure/var_oxide_range``).
+   * - R4-5
+     - The README's gain figure (within 15% from 0.7 to 2.4 V) came from decks outside the repository, while the vco bench read spreads of 32 to 64% at ff with 2.5 ns vtune steps.
+     - serious
+     - Left to the corners work: the vco bench measures local gain from settled points and prints its spread as a figure with a row.
+     - Nothing yet (pending ``figure/kvco_flat``).
+   * - R4-6
+     - The varactor taps divide VDDA, so the oscillator moves by -22 to -42 MHz/V of VDDA against a Kvco near 43 MHz/V, and no bench reports supply pushing.
+     - moderate
+     - Left to the corners work: the vco bench prints pushing at every corner and the datasheet states it.
+     - Nothing yet (pending ``figure/vco_pushing``).
+   * - R4-7
+     - The settling run preset vtune to the lock voltage of its own table, so the phase-domain oscillator started on frequency and lock_ppm read near zero even with the pump dead.
+     - serious
+     - The settling run now starts from the chip's own preset, bgr's vt_mid into cpf, so the loop must pull in frequency. A planted dead pump shows lock_ppm failing. The model's lock time and step comparison are still to come with the model.
+     - Bench ``loop`` (row lock_typical at tt, row lock at every corner) and ``make loop-dead-pump``, whose result is in doc/failures.md.
+   * - R4-8
+     - The divider's clock-absent detector, its kick capacitor, switched rest offsets, the 10 kOhm hold on its pump gate and the mirrored CML rail were added for the operating point, and no bench checks that the detector stays released on a weak running clock.
+     - moderate
+     - Left to the corners work: no more circuitry for the simulator's sake, and a divider bench row that shows the detector released at the lowest swing at ss and its release time after power-up.
+     - Nothing yet (pending ``figure/div_rest_detector``).
+   * - R4-9
+     - The clean-clone CI took 87 minutes (536 CPU-minutes), 333 of them in the pump bench's 30 samples, and the vco bench started four ngspice runs of its own at each corner.
+     - serious
+     - Every bench runs one ngspice at a time. The pump bench reads fewer cycles at each offset once its loops have settled.
+     - The README records the whole CI run's minutes.
+   * - R4-10
+     - The pfd and div benches read as generator output (a 40-line PWL with time going back, about 170 unrolled measures), xschem/div.sch carried 441 notes of templated phrases, and README and datasheet gave two pfd reset widths at tt.
+     - style
+     - Both benches drive from a few pulse sources and measure in loops. The divider's notes say what is particular to each device. One reset width is given.
+     - Benches ``pfd`` and ``div`` at tt before and after the change gave the same figures.
+   * - R4-11
+     - range_high read 3.3194 GHz at ss, 1.2% above 3.28 GHz, before any wiring between coil, bank and core.
+     - moderate
+     - Left to the corners work: the band plan is to keep at least 3% at both ends of the range at every corner and at the crossings.
+     - Nothing yet (pending ``figure/range_margin``).

@@ -16,8 +16,9 @@ def run_deck(name, folder):
     return result.returncode, result.stdout + result.stderr
 
 
-# The kit's svaricap stops every transient above 50 C, which is why the vco uses sg13_hv_nmos
-# varactors. This pair keeps the fault in view: the day the hot deck runs, kit/svaricap can close.
+# The kit's svaricap stops every transient above 50 C, so the ss corner at 125 C can't run with it,
+# and the vco uses inversion-mode sg13_hv_pmos varactors instead. This pair keeps the fault in view:
+# the day the hot deck runs, kit/svaricap can close.
 
 def test_svaricap_tank_runs_at_room(tmp_path):
     code, log = run_deck("svaricap_room.sp", tmp_path)

@@ -75,6 +75,8 @@ Each block's own testbench, on the schematic. Runs named `signoff sim BENCH` wer
 | obuf | duty at 3.0 to 3.45 GHz into 100 fF | 50.5 to 51.2% | 51.7 to 51.8% | 50.7 to 50.8% | signoff sim obuf |
 | obuf | power at 3.45 GHz | 5.48 mW | 4.75 mW | 6.16 mW | signoff sim obuf |
 
+The oscillator's varactor deviates from the specification, which names the kit's sg13_hv accumulation-mode MOS varactor (sg13_hv_svaricap). That model stops every transient above 50 C with a time step too small at the first point (tests/test_kit_svaricap.py, a bare tank at 60 C), so the ss corner at 125 C cannot run with it. The oscillator uses five inversion-mode varactors of sg13_hv_pmos (rfmode=1) instead, with the gate on vtune, source and drain AC-coupled to the tank through MIM capacitors and biased from staggered taps, and the n-well on VDDA. The deviation stays listed in `signoff/pending` (kit/svaricap).
+
 The blocks' power at tt adds up to 51.5 mW against the 90 mW limit. This sum is of separate block runs, not the loop's own.
 
 ## Not yet met
