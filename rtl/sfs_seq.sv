@@ -149,17 +149,24 @@ module sfs_seq (
     .arm(state == TRACK || state == LOCKED), .locked(state == LOCKED),
     .wide, .rail, .acquire(clean_run), .lose(wide_cycle_lose));
 
-  // SEQUENCER
-  logic calibrating, word_seen, restart;
+  // RECALIBRATION
+  // A new word, the reference back after a loss, or a railed loop sends the
+  // sequencer back to BAND. A loop still acquiring in TRACK may swing past a
+  // window comparator, so there the flag must persist for 128 cycles.
+  logic calibrating, word_seen, restart, recalibrate;
 
-  assign restart = word_toggle != word_seen;
+  assign restart     = word_toggle != word_seen;
+  assign calibrating = (state == BAND || state == TRIM) && phase != PARK;
+  assign recalibrate = (restart && state != START) ||
+                       (ref_return && (calibrating || state == TRACK || state == LOCKED)) ||
+                       (state == TRACK && rail && rail_count == RAIL_LAST) ||
+                       (state == LOCKED && rail);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) word_seen <= 1'b0;
     else        word_seen <= word_toggle;
 
-  assign calibrating = (state == BAND || state == TRIM) && phase != PARK;
-
+  // SEQUENCER
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state       <= OFF;
@@ -194,9 +201,7 @@ module sfs_seq (
       timer    <= START_LAST;
       en       <= 1'b1;
       cal_fail <= 1'b0;
-    end else if ((restart && state != START) || (ref_return && (calibrating || state == TRACK ||
-                                                                state == LOCKED))) begin
-      // a new word, or the reference back after a loss, recalibrates
+    end else if (recalibrate) begin
       state    <= BAND;
       phase    <= SETTLE;
       step     <= '0;
@@ -302,32 +307,16 @@ module sfs_seq (
             default: ;    // PARK until a new word or enable
           endcase
 
-        TRACK:
-          if (rail && rail_count == RAIL_LAST) begin
-            state <= BAND;
-            phase <= SETTLE;
-            step  <= '0;
-            timer <= SETTLE_LAST;
-            band  <= 3'b100;
-            vt_sel <= VT_MID;
-          end else begin
-            rail_count <= rail ? rail_count + 7'd1 : '0;
-            if (clean_run) begin
-              state <= LOCKED;
-              lock  <= 1'b1;
-            end
+        TRACK: begin
+          rail_count <= rail ? rail_count + 7'd1 : '0;
+          if (clean_run) begin
+            state <= LOCKED;
+            lock  <= 1'b1;
           end
+        end
 
         LOCKED:
-          if (rail) begin
-            state  <= BAND;
-            phase  <= SETTLE;
-            step   <= '0;
-            timer  <= SETTLE_LAST;
-            band   <= 3'b100;
-            vt_sel <= VT_MID;
-            lock   <= 1'b0;
-          end else if (wide_cycle_lose) begin
+          if (wide_cycle_lose) begin
             state      <= TRACK;
             lock       <= 1'b0;
             rail_count <= '0;
