@@ -205,15 +205,17 @@ module logic_tb;
 
   // CASE FRAME
   task automatic begin_case(input string name);
-    case_name     = name;
-    case_failures = 0;
-    apb_stalls    = 0;
-    u_div.p_late  = 0;
+    case_name       = name;
+    case_failures   = 0;
+    apb_stalls      = 0;
+    u_div.p_late    = 0;
+    u_div.p_unknown = 0;
   endtask
 
   task automatic end_case();
     check(apb_stalls == 0, "every APB transfer answered");
     check(u_div.p_late == 0, "p changes only within 2 ns of div_clk rising");
+    check(u_div.p_unknown == 0, "p known whenever the divider samples it");
     cases++;
     if (case_failures == 0) begin
       $display("case %s pass", case_name);

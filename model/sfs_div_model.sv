@@ -2,8 +2,14 @@
 `timescale 1ns/1fs
 
 module sfs_div_model #(
-  parameter real DELAY_NS      = 0.0,
-  parameter int  SAMPLE_CYCLES = 6,    // modulus register clocked six input cycles before div_clk
+  // The div bench's deck at tt on the schematic (7590b04), rerun for 32 ns at 3.2 GHz and
+  // P = 16: input crossing to div_clk through the stage clocks ck1 to ck4, whose stages take
+  // 29, 253, 235 and 717 ps.
+  parameter real DELAY_NS      = 1.24,
+  // div bench at tt on the schematic (signoff sim div --corner tt at 7590b04): the modulus
+  // register clocks 3.078 ns after div_clk at P = 16 and 3.45 GHz, 5.4 input cycles before
+  // the next div_clk edge.
+  parameter real SAMPLE_CYCLES = 5.4,
   parameter real P_WINDOW_NS   = 2.0
 ) (
   input  real        freq_ghz,
@@ -100,7 +106,8 @@ module sfs_div_model #(
         div_clk <= #(DELAY_NS) 1'b1;
         fall_at   = rise_at + modulus_next / 2.0;
         rise_at   = rise_at + modulus_next;
-        sample_at = rise_at - SAMPLE_CYCLES;
+        sample_at = rise_at - SAMPLE_CYCLES + DELAY_NS * freq;
+        if (sample_at > rise_at - 0.5) sample_at = rise_at - 0.5;
       end
       schedule();
     end

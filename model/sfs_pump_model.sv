@@ -11,6 +11,9 @@ module sfs_pump_model #(
   parameter real VT_LO         = 0.901,
   parameter real VT_MID        = 1.552,
   parameter real VT_HI         = 2.203,
+  // cpf bench at tt on the schematic (signoff sim cpf --corner tt at ae3d28a): 2.3 mV left 0.3 us
+  // after the vt_lo to vt_hi preset step and 1.5 mV after vt_hi to vt_mid
+  parameter real FOLLOW_NS     = 48.0,    // preset follower time constant
   // schematic values, as in model/loop.py
   parameter real C1_PF         = 22.0,
   parameter real K             = 4.0,
@@ -19,7 +22,6 @@ module sfs_pump_model #(
   // model values
   parameter real WIDE_NS       = 1.5,
   parameter real WIDE_CLEAR_NS = 0.1,     // ref rising to wide falling, after the logic has sampled it
-  parameter real FOLLOW_NS     = 50.0,    // preset follower time constant
   parameter real TICK_NS       = 1.0
 ) (
   input  logic       ref_clk,
