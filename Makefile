@@ -8,7 +8,7 @@ export PATH := $(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
-.PHONY: all setup netlist test pytest signoff main $(BENCHES)
+.PHONY: all setup netlist test pytest signoff main lint synth logic $(BENCHES)
 
 all: netlist
 
@@ -39,6 +39,22 @@ $(BENCHES): netlist
 main: netlist
 	signoff sim signoff/subfracsyn.toml loop --corner tt
 
+# LOGIC
+RTL := $(addprefix rtl/,sfs_sync.sv sfs_rst_sync.sv sfs_handshake.sv sfs_regs.sv sfs_icp.sv sfs_lockdet.sv \
+	sfs_count.sv sfs_watchdog.sv sfs_seq.sv sfs_mash.sv sfs_ctrl.sv)
+
+lint:
+	verilator --lint-only -Wall --top-module sfs_ctrl $(RTL)
+
+# Yosys does not expand $$PDK_ROOT inside a script, so a filled copy runs from build/.
+synth:
+	@mkdir -p build
+	sed 's|$$PDK_ROOT|$(PDK_ROOT)|g' rtl/synth.ys > build/sfs_ctrl_synth.ys
+	yosys -q -l build/sfs_ctrl_synth.log -s build/sfs_ctrl_synth.ys
+
+logic:
+	python3 benches/logic_bench.py --dir build/logic
+
 # TESTS AND SIGN-OFF
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -48,7 +64,7 @@ pytest:
 signoff: netlist
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: netlist pytest signoff
+test: netlist lint synth pytest signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 # LOOP TARGETS

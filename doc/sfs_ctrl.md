@@ -146,8 +146,8 @@ A testbench must drive rst_n from high to low after time zero. With en low there
 
 | Check | Command | Result |
 |---|---|---|
-| Lint | `verilator --lint-only -Wall --top-module sfs_ctrl rtl/sfs_sync.sv rtl/sfs_rst_sync.sv rtl/sfs_handshake.sv rtl/sfs_regs.sv rtl/sfs_icp.sv rtl/sfs_lockdet.sv rtl/sfs_count.sv rtl/sfs_watchdog.sv rtl/sfs_seq.sv rtl/sfs_mash.sv rtl/sfs_ctrl.sv` | no warnings, no waivers |
-| Synthesis | `envsubst '$PDK_ROOT' < rtl/synth.ys > build/sfs_ctrl_synth.ys && yosys -s build/sfs_ctrl_synth.ys` | 3189 cells, 51294 um2, no latch |
+| Lint | `make lint` (verilator --lint-only -Wall on the eleven files) | no warnings, no waivers |
+| Synthesis | `make synth` (rtl/synth.ys with PDK_ROOT filled in) | 3189 cells, 51294 um2, no latch |
 | Reset test | `iverilog -g2012 -o build/logic_reset_tb.vvp benches/logic_reset_tb.sv` with the same eleven files, then `vvp -n build/logic_reset_tb.vvp` | reset_unknown = 0 |
 
 The synthesis figures are for sg13g2_stdcell_typ_1p20V_25C. Of the 3189 cells, 505 are sg13g2_dfrbpq_1 flops (24739 um2, 48% of the area), and the netlist is written to build/sfs_ctrl_synth.v. rtl/synth.ys fails if a latch cell remains before or after mapping, and it runs `check -assert` before synthesis. read_slang turns an incomplete always_comb into a combinational loop rather than a latch cell, and only the check catches that form. Both forms were planted in a copy of the RTL and both stopped the script with an error.
