@@ -16,17 +16,17 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - A plain three-step binary band search keeps the last band whose count at vt_mid is at or above the target. With 20% overlap a target 79 to 126 MHz below that band's centre needs vtune above 2.6 V, so the loop rails although the next band would lock near 1.4 V. About 40% of words fail.
      - serious
      - BAND also counts the neighbouring band and keeps the nearer one. The bands are planned with 40% overlap. The vtune window comparators move the band if the loop still rails.
-     - Window comparators are in cpf (unit bench ``benches/cpf.sp``). The sequencer and the logic bench case with a word in the failing window are not built yet (pending ``cell/sfs_ctrl``), and no test covers the search yet.
+     - Window comparators are in cpf (unit bench ``benches/cpf.sp``). Logic bench (``benches/logic_tb.sv``, bench ``logic``, row logic_bench) cases window_b1 to window_b4, a word in the failing window of each band whose window holds an accepted word (bands 0, 5 and 6 have none), and rail_high and rail_low, which must move the band. The model bench's 33-word sweep is not built yet.
    * - DR-2
      - A 64-cycle frequency count resolves 15600 ppm, so a loop railed 1.2% off reads as locked, and a new word written while locked is never recalibrated.
      - serious
      - Lock is judged by phase (``wide`` from the pfd) over 256 cycles and dropped on 4 in 64. The window comparators drop lock. Every word write recalibrates from BAND.
-     - ``wide`` is in the pfd (unit bench ``benches/pfd.sp``, leads and lags). The lock detector and its logic bench cases are not built yet (pending ``cell/sfs_ctrl``).
+     - ``wide`` is in the pfd (unit bench ``benches/pfd.sp``, leads and lags). Logic bench cases rail_high and rail_low (a railed loop drops lock and recalibrates), jump_up and jump_down (a full-range word jump while locked relocks), and div_leads, div_leads_partly and div_lags (no lock claimed while wide fires).
    * - DR-3
      - The reference stops while locked. Logic on ref_clk freezes with lock high, the pump rails vtune within about 1 us, and a register read over a ref_clk bus stalls.
      - serious
      - A watchdog on div_clk clears lock after 16 cycles without a reference edge, sets ref_lost and holds vtune at vt_mid. Registers run on pclk.
-     - Not built yet (pending ``cell/sfs_ctrl``). No test covers it yet.
+     - Logic bench cases ref_stop_locked (lock clears within 20 div_clk cycles, ref_lost set, vt_sel at vt_mid, relock on return) and the register case, which reads STATUS over pclk while the reference is stopped.
    * - DR-4
      - The trim measures only Kvco, but loop gain also follows Icp Rsc, which the kit's corners move by 1.235 at ff and 0.826 at ss when Icp is resistor-defined.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - round(26.24 x 2^16) is 1719665, one above the accepted range, so a request for 3.28 GHz is refused.
      - minor
      - The register block accepts 1635778 to 1719665.
-     - Not built yet (pending ``cell/sfs_ctrl``). No test covers it yet.
+     - Logic bench cases low_end and high_end (1635778 and 1719665 accepted and locked) and below_low and above_high (one step outside, refused with PSLVERR, running word kept, word_error set).
 
 A second review of the plan found the cases below by reading the plan and the specification, with no simulation. Each held for the plan.
 
@@ -73,7 +73,7 @@ A second review of the plan found the cases below by reading the plan and the sp
      - wide was timed from the reference edge, so div_clk leading by up to 6.5 ns ended both pulses before the 1.5 ns check. An oscillator 1600 ppm fast would read as locked.
      - serious
      - wide is timed from each pulse's own rising edge and held to the next reference edge.
-     - Rows wide_lead, wide_lag and wide_quiet of bench ``pfd`` at every corner. The lock detector is not built yet (pending ``case/lock_on_lead``).
+     - Rows wide_lead, wide_lag and wide_quiet of bench ``pfd`` at every corner. Logic bench cases div_leads and div_lags, and the planted fault ``tests/faults/logic_clean_run.patch`` (a lock detector that does not clear its run on wide), which the logic bench catches in case div_leads_partly.
    * - R2-2
      - No bench switched en on with bgr on transistors, so the 2 us START budget was assumed. A slow or stuck bandgap would let BAND and TRIM count on moving presets.
      - serious
@@ -88,12 +88,12 @@ A second review of the plan found the cases below by reading the plan and the sp
      - A reference gap during TRIM adds about 400 edges to a count whose Kvco difference is about 30, so cal_fail is set for good although the reference returns.
      - serious
      - A returning reference discards any count in progress and restarts from BAND in every state.
-     - Not built yet (pending ``case/ref_gap_in_cal``). No test covers it yet.
+     - Logic bench cases ref_stop_band and ref_stop_trim: the reference stops during calibration, no cal_fail is set, and calibration restarts from BAND and locks.
    * - R2-5
      - A 64-cycle band count resolves 15.6 MHz, so a band up to 44 MHz away can be kept and vtune lands near 0.57 or 2.53 V, outside the varactor's linear range.
      - serious
      - The two final candidate bands are recounted over 256 reference cycles each (about 4 us more).
-     - Not built yet (pending ``case/band_recount``). No test covers it yet.
+     - Logic bench: every locking case checks that the kept band is the nearest at vt_mid, and cases window_b1 to window_b4 put the target between two bands.
 
 A third review read what had been built and measured it. Its cases are below, each measured on the schematic.
 

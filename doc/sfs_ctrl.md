@@ -105,7 +105,7 @@ TRIM checks two things before it loads icp. Either failure sets cal_fail, keeps 
 
 ## Reference watchdog
 
-A ref_clk flop toggles on every falling edge of the reference. It is toggled on the falling edge so that, in lock, where the rising edges of ref_clk and div_clk line up, div_clk samples it half a period away from its transition. On div_clk it passes a two-flop synchroniser, and 16 div_clk cycles without a change declare the reference lost.
+A ref_clk flop toggles on every falling edge of the reference. It is toggled on the falling edge so that, in lock, where the rising edges of ref_clk and div_clk line up, div_clk samples it half a period away from its transition. On div_clk it passes a two-flop synchroniser, and 16 div_clk cycles without a change declare the reference lost. With the synchroniser and the falling-edge toggle, lock clears 16 to 20 div_clk cycles after the last reference edge (logic bench, cases ref_stop_locked, ref_stop_band and ref_stop_trim).
 
 - The loss flips a toggle and raises hold. hold forces vt_sel to 1 and masks lock at the outputs, because everything on ref_clk is frozen with the reference.
 - On pclk the toggle sets the sticky ref_lost bit, and a synchronised copy of hold masks STATUS.lock.
