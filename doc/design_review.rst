@@ -26,7 +26,7 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - The reference stops while locked. Logic on ref_clk freezes with lock high, the pump rails vtune within about 1 us, and a register read over a ref_clk bus stalls.
      - serious
      - A watchdog on div_clk clears lock after 16 cycles without a reference edge, sets ref_lost and holds vtune at vt_mid. Registers run on pclk.
-     - Logic bench cases ref_stop_locked (lock clears within 20 div_clk cycles, ref_lost set, vt_sel at vt_mid, relock on return) and the register case, which reads STATUS over pclk while the reference is stopped.
+     - Logic bench cases ref_stop_locked (lock clears within 20 div_clk cycles, ref_lost set, vt_sel at vt_mid, relock on return), which also reads STATUS over pclk while the reference is stopped.
    * - DR-4
      - The trim measures only Kvco, but loop gain also follows Icp Rsc, which the kit's corners move by 1.235 at ff and 0.826 at ss when Icp is resistor-defined.
      - serious
