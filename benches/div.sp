@@ -65,7 +65,6 @@ set num_threads=1
 
 * MODULUS SWEEP AND ALTERNATION
 tran 8p 172n 12n 8p
-let points = 0
 let points = length(time)
 if points < 1000
   echo "div bench: transient failed"
@@ -152,349 +151,79 @@ echo "p_vddd_mw = $&p_vddd_mw"
 echo "power_mw = $&power_mw"
 
 * NPN STRESS
-* The follower collectors and the bases of the force transistors sit on the
-* CML supply vcml, 0.14 to 0.19 V under VDDA.
-let vce_max = 0
+* Collector to emitter and emitter to base of every npn13G2, cell by cell and
+* latch by latch. Diode-connected devices are left out of the reverse Vbe. The
+* followers and the set cascodes collect on the CML supply vcml, which runs
+* 0.14 to 0.19 V under VDDA.
+let vce_max = max(vecmax(v(xdut.vbd0) - v(xdut.vbd1)), vecmax(v(xdut.vbd1) - v(xdut.vckp)))
 let vbe_rev_max = -10
-let x = vecmax(v(xdut.vbd0) - v(xdut.vbd1))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.vbd1) - v(xdut.vckp))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_l1_s) - v(xdut.c1_l1_e))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_l1_h) - v(xdut.c1_l1_e))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_l1_t) - v(xdut.c1_l1_s))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_l1_u) - v(xdut.c1_l1_s))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_q1p) - v(xdut.c1_l1_u))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_q1n) - v(xdut.c1_l1_t))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_q1p) - v(xdut.c1_l1_t))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_l1_h2) - v(xdut.c1_l1_h))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_q1n) - v(xdut.c1_l1_h2))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_q1p) - v(xdut.c1_l1_h2))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_l2_s) - v(xdut.c1_l2_e))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_l2_h) - v(xdut.c1_l2_e))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_l2_t) - v(xdut.c1_l2_s))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_q2n) - v(xdut.c1_l2_t))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_q2p) - v(xdut.c1_l2_t))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_l2_h2) - v(xdut.c1_l2_h))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_q2n) - v(xdut.c1_l2_h2))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_q2p) - v(xdut.c1_l2_h2))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_l3_s) - v(xdut.c1_l3_e))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_l3_h) - v(xdut.c1_l3_e))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_l3_t) - v(xdut.c1_l3_s))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_l3_u) - v(xdut.c1_l3_s))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_q3p) - v(xdut.c1_l3_u))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_q3n) - v(xdut.c1_l3_t))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_q3p) - v(xdut.c1_l3_t))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_l3_h2) - v(xdut.c1_l3_h))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_q3n) - v(xdut.c1_l3_h2))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_q3p) - v(xdut.c1_l3_h2))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_l4_s) - v(xdut.c1_l4_e))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_l4_h) - v(xdut.c1_l4_e))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_l4_t) - v(xdut.c1_l4_s))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_l4_u) - v(xdut.c1_l4_s))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_q4p) - v(xdut.c1_l4_u))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_q4n) - v(xdut.c1_l4_t))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_q4p) - v(xdut.c1_l4_t))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_l4_h2) - v(xdut.c1_l4_h))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_q4n) - v(xdut.c1_l4_h2))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_q4p) - v(xdut.c1_l4_h2))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.vcml) - v(xdut.c1_q2pe))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.vcml) - v(xdut.c1_q2ne))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.vcml) - v(xdut.c1_q3pe))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.vcml) - v(xdut.c1_q3ne))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.vcml) - v(xdut.c1_q4pe))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.vcml) - v(xdut.c1_q4ne))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_l1_s) - v(xdut.c2_l1_e))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_l1_h) - v(xdut.c2_l1_e))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_l1_t) - v(xdut.c2_l1_s))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_l1_u) - v(xdut.c2_l1_s))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_q1p) - v(xdut.c2_l1_u))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_q1n) - v(xdut.c2_l1_t))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_q1p) - v(xdut.c2_l1_t))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_l1_h2) - v(xdut.c2_l1_h))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_q1n) - v(xdut.c2_l1_h2))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_q1p) - v(xdut.c2_l1_h2))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_l2_s) - v(xdut.c2_l2_e))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_l2_h) - v(xdut.c2_l2_e))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_l2_t) - v(xdut.c2_l2_s))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_q2n) - v(xdut.c2_l2_t))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_q2p) - v(xdut.c2_l2_t))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_l2_h2) - v(xdut.c2_l2_h))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_q2n) - v(xdut.c2_l2_h2))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_q2p) - v(xdut.c2_l2_h2))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_l3_s) - v(xdut.c2_l3_e))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_l3_h) - v(xdut.c2_l3_e))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_l3_t) - v(xdut.c2_l3_s))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_l3_u) - v(xdut.c2_l3_s))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_q3p) - v(xdut.c2_l3_u))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_q3n) - v(xdut.c2_l3_t))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_q3p) - v(xdut.c2_l3_t))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_l3_h2) - v(xdut.c2_l3_h))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_q3n) - v(xdut.c2_l3_h2))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_q3p) - v(xdut.c2_l3_h2))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_l4_s) - v(xdut.c2_l4_e))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_l4_h) - v(xdut.c2_l4_e))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_l4_t) - v(xdut.c2_l4_s))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_l4_u) - v(xdut.c2_l4_s))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_q4p) - v(xdut.c2_l4_u))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_q4n) - v(xdut.c2_l4_t))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_q4p) - v(xdut.c2_l4_t))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_l4_h2) - v(xdut.c2_l4_h))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_q4n) - v(xdut.c2_l4_h2))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c2_q4p) - v(xdut.c2_l4_h2))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.vcml) - v(xdut.c2_q2pe))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.vcml) - v(xdut.c2_q2ne))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.vcml) - v(xdut.c2_q3pe))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.vcml) - v(xdut.c2_q3ne))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.vcml) - v(xdut.c2_q4pe))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.vcml) - v(xdut.c2_q4ne))
-let vce_max = vce_max + pos(x - vce_max) * (x - vce_max)
-let x = vecmax(v(xdut.c1_l1_e) - v(xdut.ck1n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l1_e) - v(xdut.ck1p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l1_s) - v(xdut.c1_q4ne))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l1_s) - v(xdut.c1_q4pe))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l1_u) - v(xdut.vcml))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l1_t) - v(xdut.c1_q2n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l1_t) - v(xdut.c1_q2p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l1_h2) - v(xdut.c1_q1p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l1_h2) - v(xdut.c1_q1n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l2_e) - v(xdut.ck1p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l2_e) - v(xdut.ck1n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l2_t) - v(xdut.c1_q1p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l2_t) - v(xdut.c1_q1n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l2_h2) - v(xdut.c1_q2p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l2_h2) - v(xdut.c1_q2n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l3_e) - v(xdut.ck1n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l3_e) - v(xdut.ck1p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l3_s) - v(xdut.c1_q2pe))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l3_s) - v(xdut.c1_q2ne))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l3_u) - v(xdut.vcml))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l3_t) - v(xdut.c2_q3p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l3_t) - v(xdut.c2_q3n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l3_h2) - v(xdut.c1_q3p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l3_h2) - v(xdut.c1_q3n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l4_e) - v(xdut.ck1p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l4_e) - v(xdut.ck1n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l4_s) - v(xdut.c1_q3pe))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l4_s) - v(xdut.c1_q3ne))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l4_u) - v(xdut.vcml))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l4_t) - v(xdut.p0hp))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l4_t) - v(xdut.p0hn))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l4_h2) - v(xdut.c1_q4p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_l4_h2) - v(xdut.c1_q4n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_q2pe) - v(xdut.c1_q2p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_q2ne) - v(xdut.c1_q2n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_q3pe) - v(xdut.c1_q3p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_q3ne) - v(xdut.c1_q3n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_q4pe) - v(xdut.c1_q4p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c1_q4ne) - v(xdut.c1_q4n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l1_e) - v(xdut.ck2n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l1_e) - v(xdut.ck2p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l1_s) - v(xdut.c2_q4ne))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l1_s) - v(xdut.c2_q4pe))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l1_u) - v(xdut.vcml))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l1_t) - v(xdut.c2_q2n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l1_t) - v(xdut.c2_q2p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l1_h2) - v(xdut.c2_q1p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l1_h2) - v(xdut.c2_q1n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l2_e) - v(xdut.ck2p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l2_e) - v(xdut.ck2n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l2_t) - v(xdut.c2_q1p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l2_t) - v(xdut.c2_q1n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l2_h2) - v(xdut.c2_q2p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l2_h2) - v(xdut.c2_q2n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l3_e) - v(xdut.ck2n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l3_e) - v(xdut.ck2p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l3_s) - v(xdut.c2_q2pe))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l3_s) - v(xdut.c2_q2ne))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l3_u) - v(xdut.vcml))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l3_t) - v(xdut.m3hp))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l3_t) - v(xdut.m3hn))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l3_h2) - v(xdut.c2_q3p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l3_h2) - v(xdut.c2_q3n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l4_e) - v(xdut.ck2p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l4_e) - v(xdut.ck2n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l4_s) - v(xdut.c2_q3pe))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l4_s) - v(xdut.c2_q3ne))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l4_u) - v(xdut.vcml))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l4_t) - v(xdut.p1hp))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l4_t) - v(xdut.p1hn))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l4_h2) - v(xdut.c2_q4p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_l4_h2) - v(xdut.c2_q4n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_q2pe) - v(xdut.c2_q2p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_q2ne) - v(xdut.c2_q2n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_q3pe) - v(xdut.c2_q3p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_q3ne) - v(xdut.c2_q3n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_q4pe) - v(xdut.c2_q4p))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
-let x = vecmax(v(xdut.c2_q4ne) - v(xdut.c2_q4n))
-let vbe_rev_max = vbe_rev_max + pos(x - vbe_rev_max) * (x - vbe_rev_max)
+let vcml = v(xdut.vcml)
+foreach cell 1 2
+  set c = xdut.c{$cell}
+  set ck = xdut.ck{$cell}
+  if $cell = 1
+    set modin = xdut.c2_q3
+    set bit = xdut.p0h
+  else
+    set modin = xdut.m3h
+    set bit = xdut.p1h
+  end
+
+  foreach latch 1 2 3 4
+    set l = {$c}_l{$latch}
+    set q = {$c}_q{$latch}
+    if $latch = 1
+      set data = {$c}_q2
+      set select = {$c}_q4
+    end
+    if $latch = 2
+      set data = {$c}_q1
+    end
+    if $latch = 3
+      set data = $modin
+      set select = {$c}_q2
+    end
+    if $latch = 4
+      set data = $bit
+      set select = {$c}_q3
+    end
+
+    let ve = v({$l}_e)
+    let vs = v({$l}_s)
+    let vh = v({$l}_h)
+    let vt = v({$l}_t)
+    let vh2 = v({$l}_h2)
+    let vqp = v({$q}p)
+    let vqn = v({$q}n)
+    let vce = max(vecmax(vs - ve), vecmax(vh - ve))
+    let vce = max(vce, max(vecmax(vt - vs), vecmax(vh2 - vh)))
+    let vce = max(vce, max(vecmax(vqp - vt), vecmax(vqn - vt)))
+    let vce = max(vce, max(vecmax(vqp - vh2), vecmax(vqn - vh2)))
+    let vbr = max(vecmax(ve - v({$ck}p)), vecmax(ve - v({$ck}n)))
+    let vbr = max(vbr, max(vecmax(vh2 - vqp), vecmax(vh2 - vqn)))
+    let vbr = max(vbr, max(vecmax(vt - v({$data}p)), vecmax(vt - v({$data}n))))
+
+    * Latch 2 has a diode under its data pair where the others select.
+    if $latch ne 2
+      let vu = v({$l}_u)
+      let vce = max(vce, max(vecmax(vu - vs), vecmax(vqp - vu)))
+      let vbr = max(vbr, max(vecmax(vs - v({$select}pe)), vecmax(vs - v({$select}ne))))
+      let vbr = max(vbr, vecmax(vu - vcml))
+    end
+    let vce_max = max(vce_max, vce)
+    let vbe_rev_max = max(vbe_rev_max, vbr)
+  end
+
+  foreach output 2 3 4
+    foreach side p n
+      set follower = {$c}_q{$output}{$side}
+      let vce_max = max(vce_max, vecmax(vcml - v({$follower}e)))
+      let vbe_rev_max = max(vbe_rev_max, vecmax(v({$follower}e) - v($follower)))
+    end
+  end
+end
 echo "vce_max_v = $&vce_max"
 echo "vbe_rev_max_v = $&vbe_rev_max"
-set vce_max = "$&vce_max"
 
 * MARGIN IN INPUT FREQUENCY
 * P = 16 held by the counter reset at 4.0 GHz. Two periods after 21 ns must
