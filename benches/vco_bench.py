@@ -23,7 +23,6 @@ TIME_STEP = 8e-12      # about 40 points a cycle at 3.2 GHz
 R_TUNE = 1e3           # loop filter output at the step's time scale
 KVCO_LOW, KVCO_HIGH = 0.9, 2.2   # the trim's two points
 FLAT_LOW, FLAT_HIGH = 0.7, 2.4
-PARALLEL = int(os.environ.get("VCO_BENCH_PARALLEL", "4"))   # CI has 8 cores
 OUTPUTS = ["divp", "divn", "outp", "outn"]
 VCO_NETS = ["vtune", "band0", "band1", "band2", "en", "ib_vco", "ib_var", "lp", "ln", "lc",
             "divp", "divn", "outp", "outn", "vdda_vco", "vddd_vco", "0"]
@@ -306,34 +305,21 @@ def parse_oxide(text):
 
 # RUN
 def run_bands(folder, header, netlist, hbts, gates):
-    jobs = []
+    # One ngspice at a time. signoff already spreads benches and samples over every core.
+    logs = {}
     for band in range(BANDS):
         path = folder / f"vco_band{band}.sp"
         wave = folder / f"vco_band{band}.txt"
+        log = folder / f"vco_band{band}.log"
         if wave.exists():
             wave.unlink()
         path.write_text(deck(band, header, netlist, hbts, gates, wave.name))
-        jobs.append((band, path))
-    logs, running = {}, []
-    try:
-        while jobs or running:
-            while jobs and len(running) < PARALLEL:
-                band, path = jobs.pop(0)
-                log = open(folder / f"vco_band{band}.log", "w")
-                process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-                running.append((band, process, log))
-            band, process, log = running.pop(0)
-            process.wait()
-            log.close()
-            text = (folder / f"vco_band{band}.log").read_text(errors="replace")
-            if process.returncode != 0 or re.search(r"^\s*error|timestep too small", text, re.M | re.I):
-                raise BenchError(f"band {band}: ngspice failed, see vco_band{band}.log")
-            logs[band] = text
-    finally:
-        for _, process, log in running:
-            process.kill()
-            process.wait()
-            log.close()
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        if done.returncode != 0 or re.search(r"^\s*error|timestep too small", text, re.M | re.I):
+            raise BenchError(f"band {band}: ngspice failed, see {log.name}")
+        logs[band] = text
     return logs
 
 

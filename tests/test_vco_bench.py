@@ -273,3 +273,43 @@ def test_deck_saves_and_checks_every_gate():
     names = [line.split()[2] for line in text.splitlines() if line.startswith("meas tran gs")]
     assert len(names) == len(gates) == len(set(names))
     assert "Vb0 b0_src 0 {vddd * 1}" in text and "Vb2 b2_src 0 {vddd * 0}" in text
+
+
+# RUNS
+FAKE_NGSPICE = """#!/bin/sh
+# a stand-in that refuses to start beside another and fails where the deck asks
+[ -e ../running ] && echo "Error: another ngspice is running" && exit 1
+touch ../running
+sleep 0.05
+grep -q "^vco band {bad}$" "$2" && echo "Error: no convergence"
+echo "$2" >> ../order
+rm ../running
+echo "ngspice-45 done"
+"""
+
+
+def fake_ngspice(tmp_path, monkeypatch, bad=-1):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(FAKE_NGSPICE.replace("{bad}", str(bad)))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{Path('/usr/bin')}:{Path('/bin')}")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder
+
+
+def test_bands_run_one_at_a_time_in_order(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, monkeypatch)
+    logs = bench.run_bands(folder, "header.sp", "net.sp", bench.vco_hbts(NETLIST), bench.vco_varactors(NETLIST))
+    assert sorted(logs) == list(range(bench.BANDS))
+    order = (tmp_path / "order").read_text().split()
+    assert order == [f"vco_band{band}.sp" for band in range(bench.BANDS)]
+
+
+def test_failed_band_stops_the_run(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, monkeypatch, bad=2)
+    with pytest.raises(bench.BenchError, match="band 2"):
+        bench.run_bands(folder, "header.sp", "net.sp", bench.vco_hbts(NETLIST), bench.vco_varactors(NETLIST))
+    assert len((tmp_path / "order").read_text().split()) == 3
