@@ -138,3 +138,20 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Closing edge moved by the modulator.** The modulator's phase steps move the closing edge by up to about 200 ps. The loop closes on whichever of eight reference edges has the modulator offset nearest the mean.
 - **Band survey too short.** At 3 ns a band the survey read the bands 30 to 65 MHz off, because the bank switches' bias had not settled. Each band now gets 6 ns.
 - **Behavioural pfd jitter.** The bridges of the behavioural pfd move an edge by up to one time step, 24 to 44 ppm at trtol 7, so the behavioural reference loop keeps trtol 1.
+
+## Control logic and its bench
+
+- **div_clk side stuck at X.** With rst_n low from time zero and no div_clk while en is low, the div_clk flops saw no reset edge in simulation and stayed X. The benches now drive rst_n high and then low after time zero.
+- **Check blind to the kit's cells.** Yosys `check -assert` reported every mapped flop output as undriven because it did not know the kit's cells. The script reads the Liberty with `read_liberty -lib` first.
+- **Incomplete always_comb as a loop.** read_slang turns an incomplete always_comb into a combinational loop rather than a latch cell, so the latch-cell check missed it on a planted copy. The script runs `proc`, `flatten` and `check -assert` before synthesis.
+- **Kit path in the synthesis script.** Yosys does not expand `$PDK_ROOT` inside a script, and a first version piped a filled copy into yosys, so a missing tool would have ended with exit 0 and no netlist. `make synth` writes the filled copy to build/ and runs it, so any failing step stops the target.
+- **Bench waiting on a stopped oscillator.** The logic bench hung waiting for div_clk while en was low. Every wait is also bounded in reference periods.
+- **Lock judged too early.** The model's output was still 40 to 120 ppm off when lock was asserted, because the detector judges phase (wide at 1.5 ns), and the frequency reaches 10 ppm 2 to 4 us later. The bench judges 1 us averages from lock onward, within 30 us of the enable.
+- **Watchdog counted from the wrong edge.** The bench read 21 div_clk cycles to the loss of lock because it counted from the last rising reference edge, while the watchdog's flop toggles on the falling edge. The bench counts from the last edge of either polarity.
+
+## Unit benches
+
+- **PWL going back in time.** The pfd bench's feedback PWL went back in time at 245 ns (ngspice warned of non-increasing time points). The feedback edges are now built from a list of phase steps with a check that time keeps increasing.
+- **wide read while still held.** A tripped lead keeps wide set through the clear at the next reference edge, so the old pfd bench read wide_lead_4000_high while wide was still held from the 1800 ps lead, and that row could not fail. Each lead case now follows one cycle at a 500 ps lead, which trips nothing and lets wide clear (waveform of the new bench at tt: wide falls at 173.4 ns and is set again by the 4000 ps lead at 178.8 ns).
+- **Reset width with less history.** Running each pfd case as its own transient from the operating point read the reset width 0.8 ps low, because the bias had less switching history. The bench stays one transient in the original order of cases.
+- **Coarse numbers in the control language.** `$&` prints only six significant digits, too coarse for a PWL built in the control section past about 100 ns. The slip bench uses pulse sources with a pulse count.
