@@ -60,7 +60,7 @@ class Run:
         self.text = self.log.read_text(errors="replace")
         found = ERRORS.search(self.text)
         if code != 0 or found:
-            reason = self.text[found.start():].splitlines()[0].strip() if found else f"exit code {code}"
+            reason = self.text[found.start():].strip().splitlines()[0] if found else f"exit code {code}"
             raise BenchError(f"{self.label}: ngspice failed ({reason}), see {self.log}")
         return self
 
@@ -109,7 +109,7 @@ def effort(run, t_stop):
 
 def report_effort(setup, runs):
     for run, t_stop in runs:
-        print(f"# {run.label} at {setup.corner}: {effort(run, t_stop)}")
+        print(f"# {run.label} at {setup.corner}: {effort(run, t_stop)}", flush=True)
 
 
 def smooth_steps(levels, times, edge):
