@@ -69,6 +69,10 @@ test: netlist lint synth pytest signoff
 
 # LOOP TARGETS
 # loop-behav closes the reference loop on behavioural blocks and needs no PDK.
-.PHONY: loop-behav
+.PHONY: loop-behav loop-dead-pump
 loop-behav:
 	python3 benches/loop_bench.py --behavioural --dir build/loop_behav
+
+# The loop bench at tt on a copy of HEAD with a dead integral pump must miss lock.
+loop-dead-pump:
+	bash tests/faults/run_dead_pump.sh build/dead_pump
