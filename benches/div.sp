@@ -153,10 +153,14 @@ echo "power_mw = $&power_mw"
 * NPN STRESS
 * Collector to emitter and emitter to base of every npn13G2, cell by cell and
 * latch by latch. Diode-connected devices are left out of the reverse Vbe. The
-* followers and the set cascodes collect on the CML supply vcml, which runs
-* 0.14 to 0.19 V under VDDA.
+* set cascodes and the followers of cell 2 collect on the CML supply vcml, which
+* runs 0.14 to 0.19 V under VDDA. The followers of cell 1 collect on
+* vcml_follower behind their shared resistor, so their own Vce and forward
+* base-collector voltage are printed as well.
 let vce_max = max(vecmax(v(xdut.vbd0) - v(xdut.vbd1)), vecmax(v(xdut.vbd1) - v(xdut.vckp)))
 let vbe_rev_max = -10
+let vce_follower_max = -10
+let vbc_follower_max = -10
 let vcml = v(xdut.vcml)
 foreach cell 1 2
   set c = xdut.c{$cell}
@@ -164,9 +168,11 @@ foreach cell 1 2
   if $cell = 1
     set modin = xdut.c2_q3
     set bit = xdut.p0h
+    let vfc = v(xdut.vcml_follower)
   else
     set modin = xdut.m3h
     set bit = xdut.p1h
+    let vfc = v(xdut.vcml)
   end
 
   foreach latch 1 2 3 4
@@ -217,13 +223,20 @@ foreach cell 1 2
   foreach output 2 3 4
     foreach side p n
       set follower = {$c}_q{$output}{$side}
-      let vce_max = max(vce_max, vecmax(vcml - v({$follower}e)))
+      let vce = vecmax(vfc - v({$follower}e))
+      let vce_max = max(vce_max, vce)
       let vbe_rev_max = max(vbe_rev_max, vecmax(v({$follower}e) - v($follower)))
+      if $cell = 1
+        let vce_follower_max = max(vce_follower_max, vce)
+        let vbc_follower_max = max(vbc_follower_max, vecmax(v($follower) - vfc))
+      end
     end
   end
 end
 echo "vce_max_v = $&vce_max"
 echo "vbe_rev_max_v = $&vbe_rev_max"
+echo "vce_follower_max_v = $&vce_follower_max"
+echo "vbc_follower_max_v = $&vbc_follower_max"
 
 * MARGIN IN INPUT FREQUENCY
 * P = 16 held by the counter reset at 4.0 GHz. Two periods after 21 ns must
