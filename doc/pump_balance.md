@@ -51,7 +51,14 @@ The kit applies mismatch per instance. Every MOS model of the mismatch sections 
 
     python3 scripts/pump_breakdown.py --groups none,pfd,drivers,pump --samples 3
 
-The groups are the pfd, the pump's LV drivers in cpf (the D* inverters) and the rest of cpf's MOS (sources, switches, servo, opamp and bias).
+The groups are the pfd, the pump's LV drivers in cpf (the D* inverters) and the rest of cpf's MOS (sources, switches, servo, opamp and bias). Only a first check of the tree's cpf was run, with the pump bench as it stood:
+
+| Mismatch in | Run | spe_ps |
+|---|---|---|
+| nothing | bd/none_seed0 | -29.3 |
+| pfd only, seed 1 | bd/pfd_seed1 | -36.5 |
+
+The pfd alone moves the error by 7 ps in its first sample. The pfd's path from ref to up is about 270 ps long and built mostly of 0.13 um devices, so a pfd sigma of this size cannot be taken out in cpf. A replica switched by one pulse cannot null it either, because an up/dn skew in the pfd is a real phase offset to the pump.
 
 ## Open points
 
