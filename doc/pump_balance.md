@@ -58,7 +58,7 @@ The groups are the pfd, the pump's LV drivers in cpf (the D* inverters) and the 
 | nothing | bd/none_seed0 | -29.3 |
 | pfd only, seed 1 | bd/pfd_seed1 | -36.5 |
 
-The pfd alone moves the error by 7 ps in its first sample. The pfd's path from ref to up is about 270 ps long and built mostly of 0.13 um devices, so a pfd sigma of this size cannot be taken out in cpf. A replica switched by one pulse cannot null it either, because an up/dn skew in the pfd is a real phase offset to the pump.
+The pfd alone moves the error by 7 ps in its first sample. The pfd's path from ref to up is about 270 ps long and built mostly of 0.13 um devices, so if its sigma is of this size it cannot be taken out in cpf. A replica switched by one pulse cannot null it either, because an up/dn skew in the pfd is a real phase offset to the pump.
 
 ## Open points
 
