@@ -118,6 +118,11 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 
 - **Pump samples without an operating point, third attempt.** ss sample 3 and ff sample 10 still fold near 5e-6 to 8e-6 S. At the fold the trim servo's output ptrim and the unit-current servo's gate vgp are starved by the gmin of the many gates they drive (4.6 uA and 3.8 uA tails), vcmb sits 0.4 V above vcm with the follower's mirror nearly off, and a positive loop runs from ptrim through the dump trims into vcmb. Moving the trim servo's input to vcm, stronger servo tails, stronger pfd keepers, inverter pairs after the select shifters and a clock-absent clear in the pfd each passed some of the 30 samples and lost others. The result also depends on the gmin step factor (28, 26 and 24 of 30 pass at factors 10, 5 and 3 with the present schematics), so the DAC reference chain (vgp to dref), the trim servo's output and the thinly fed bias nets need a state of their own during the homotopy, which is a redesign.
 
+- **Replica helpers inside the replica.** A replica switched by dn with its DC helpers inside it put ptrim at its rail at the operating point, and the servo slewed 30 mV a cycle. Tying rep to vcmb and ptrim to the mirror gate rf_a while the clock is absent gave it a start (not in the schematic, doc/pump_balance.md).
+- **Servo on vcmb.** The servo compared the replica with vcmb while the integral pump works at cm, 12 to 15 mV higher, at about 40 fC/V of output voltage. The candidate servo reads cm.
+- **Pulsed replica.** A replica that conducts only during dn cut the servo's loop gain about 30 times, and the trim crept for over 40 cycles. A 0.4 to 0.6 pF replica node, a servo tail three times larger and the zero at 75 kOhm brought it back. A 0.2 pF node swung 10 mV inside each pulse and moved the replica's turn-off by 7 ps.
+- **Replica without pulses in the cpf bench.** The cpf bench has no dn pulses, so the candidate's trim ran to its rail (Icp Rsc read 12.2 V), and with ptrim tied to rf_a while dn is absent it read 2.58 V against 2.05 V. Holding the trim by opening the servo output lost the operating point at tt and, with a further switch, at ff. The candidate (-4.1 ps at tt, -5.6 ps at ff, -6.9 ps at ss with no mismatch) is therefore not in the schematic.
+
 ## Loop bench and modulator
 
 - **Modulator clocked twice a cycle.** An adc_bridge with in_low below in_high passes through X, and Verilog takes both 0 to X and X to 1 as rising edges, so the co-simulated modulator stepped twice per div_clk cycle. Every bridge has in_low equal to in_high at vddd/2.
