@@ -1,5 +1,5 @@
 * pump testbench: open-loop charge a cycle of pfd and cpf at fixed div_clk offsets
-.param tref=8n edge=80p start=2n lead=16 cycles=20
+.param tref=8n edge=80p start=2n lead=22 cycles=8 boost=8
 .param off1=-60p off2=-30p off3=0 off4=30p
 
 * SUPPLIES AND CODES
@@ -28,18 +28,24 @@ xlbuf ib_buf ib_buf 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=4
 
 * CLOCKS
 * ref runs steadily at 125 MHz. div_clk has the same period and holds each
-* offset from ref for 20 cycles, the first for 16 more while the bias and the
-* pump's replica loop settle from the operating point. cp settles through
-* the switched-capacitor resistor in about 8 cycles, so only the last 8 of
-* each offset are read.
-* One pulse source for each offset, in series, gives every edge an exact
-* breakpoint.
+* offset from ref for 8 cycles, the first for 22 more while the bias, the
+* unit-current reference and the replica servo settle from the operating point.
+* The first cycle of every later offset is a boost cycle: div_clk moves boost
+* times the step further, so the pump charges C2 to its new level at once. cp
+* settles through the switched-capacitor resistor with a time constant of
+* about 8 cycles otherwise, and boost is C2/Cs of the filter. The boost cycle
+* and the next 2 are left out and the last 5 of each offset are read.
+* One pulse source for each offset and boost cycle, in series, gives every
+* edge an exact breakpoint.
 vref ref_src 0 pulse(0 {vddd} {start-edge/2} {edge} {edge} {tref/2-edge} {tref})
 rref ref_src ref 100
 vdiv1 div_1 0 pulse(0 {vddd} {start-edge/2+off1} {edge} {edge} {tref/2-edge} {tref} {lead+cycles})
-vdiv2 div_2 div_1 pulse(0 {vddd} {start-edge/2+(lead+cycles)*tref+off2} {edge} {edge} {tref/2-edge} {tref} {cycles})
-vdiv3 div_3 div_2 pulse(0 {vddd} {start-edge/2+(lead+2*cycles)*tref+off3} {edge} {edge} {tref/2-edge} {tref} {cycles})
-vdiv4 div_src div_3 pulse(0 {vddd} {start-edge/2+(lead+3*cycles)*tref+off4} {edge} {edge} {tref/2-edge} {tref} {cycles})
+vboost2 div_2b div_1 pulse(0 {vddd} {start-edge/2+(lead+cycles)*tref+off2+boost*(off2-off1)} {edge} {edge} {tref/2-edge} {tref} 1)
+vdiv2 div_2 div_2b pulse(0 {vddd} {start-edge/2+(lead+cycles+1)*tref+off2} {edge} {edge} {tref/2-edge} {tref} {cycles-1})
+vboost3 div_3b div_2 pulse(0 {vddd} {start-edge/2+(lead+2*cycles)*tref+off3+boost*(off3-off2)} {edge} {edge} {tref/2-edge} {tref} 1)
+vdiv3 div_3 div_3b pulse(0 {vddd} {start-edge/2+(lead+2*cycles+1)*tref+off3} {edge} {edge} {tref/2-edge} {tref} {cycles-1})
+vboost4 div_4b div_3 pulse(0 {vddd} {start-edge/2+(lead+3*cycles)*tref+off4+boost*(off4-off3)} {edge} {edge} {tref/2-edge} {tref} 1)
+vdiv4 div_src div_4b pulse(0 {vddd} {start-edge/2+(lead+3*cycles+1)*tref+off4} {edge} {edge} {tref/2-edge} {tref} {cycles-1})
 rdiv div_src div_clk 100
 
 * PHASE DETECTOR, PUMP AND FILTER
@@ -73,23 +79,26 @@ cw_ib_var ib_var 0 40f
 cw_ib_div ib_div 0 60f
 cw_ib_buf ib_buf 0 60f
 
-.options method=trap reltol=1e-3 klu
+.options method=trap reltol=1e-3 chgtol=1e-16 trtol=4 klu
 
 * MEASUREMENT
 * scripts/pump_measure.py takes C1 times the change of v(vtune) - v(xcpf.cm),
-* sampled 1 ns before each ref edge, over the last 8 cycles of every offset.
+* sampled 1 ns before each ref edge, over the last 5 cycles of every offset.
 * spe_ps is the offset of div_clk behind ref at the pfd pins where that charge
 * a cycle rises through zero, so it is positive when div_clk lags in lock.
 
 * RUN
-* Keep the largest step at 25 ps. Near zero offset the net charge is the small
-* difference of two pump pulses, and 50 to 100 ps steps moved it by up to
-* 0.6 fC (about 10 ps). 25 ps agrees with 20 ps at reltol 2e-4 within 0.05 fC.
+* Near zero offset the net charge is the small difference of two pump pulses.
+* With the default truncation tolerances the steps through the pump and
+* switched-capacitor edges were too coarse, and a 25 ps largest step misread
+* the charge a cycle by up to 0.4 fC against a 10 ps step at reltol 1e-4.
+* chgtol 1e-16 and trtol 4 agree with that run within 0.03 fC and leave the
+* quiet part of each cycle to 200 ps steps.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(div_clk) v(vtune) v(xcpf.cm)
-tran 20p 770.2n 0 25p
+tran 20p 434.2n 0 200p
 rusage time totiter traniter accept rejected
 let c1 = 0 * time + @c.xcpf.xc1.c1[capacitance]
 wrdata pump.dat v(ref) v(div_clk) v(vtune) v(xcpf.cm) c1

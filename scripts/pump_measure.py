@@ -11,8 +11,8 @@ from scripts.measure import MeasureError, crossings, load_wrdata  # noqa: E402
 
 WAVEFORMS = "pump.dat"
 OFFSETS = 4  # div_clk offsets in benches/pump.sp
-MEASURED_CYCLES = 8
-SETTLE_CYCLES = 6
+MEASURED_CYCLES = 5
+SETTLE_CYCLES = 2
 SAMPLE_BEFORE_EDGE = 1e-9
 PAIR_LIMIT = 2e-9
 SEGMENT_STEP = 5e-12
@@ -161,9 +161,8 @@ def measure(data, figures=None, offsets_expected=None):
     figures["slope_fc_per_ps"] = slope * 1e15 * 1e-12
     figures["spe_ps"] = spe * 1e12
 
-    # A segment whose charge a cycle still moves has not settled. Its change
-    # between the two halves of the window is about half of what is left, and
-    # only the two segments around the crossing move spe.
+    # A segment whose charge a cycle still moves across its window has not
+    # settled. Only the two segments around the crossing move spe.
     order = np.argsort([p[0] for p in points])
     offsets_sorted = np.array([p[0] for p in points])[order]
     above = min(max(int(np.searchsorted(offsets_sorted, spe)), 1), len(points) - 1)

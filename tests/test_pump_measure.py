@@ -10,29 +10,37 @@ C1 = 22e-12
 DECK_OFFSETS = [-40 + 40 * number for number in range(pump_measure.OFFSETS)]
 
 
-def run(offsets_ps, gain_fc_per_ps=0.05, zero_ps=23.0, cycles=20, c1=C1, settle_fc=0.0, vtune_start=1.55,
-        drift_fc=0.0, drifting=None, div_high=0.5):
-    """An open-loop run: each cycle moves vtune - cm by gain (offset - zero) / C1 after the ref edge."""
+def run(offsets_ps, gain_fc_per_ps=0.05, zero_ps=23.0, cycles=8, lead=2, boost=8, c1=C1, settle_fc=0.0,
+        vtune_start=1.55, drift_fc=0.0, drifting=None, div_high=0.5):
+    """An open-loop run as the deck makes it: each cycle moves vtune - cm by gain (offset - zero) / C1 after
+    the ref edge, and every offset after the first opens with a boost cycle."""
+    plan = []  # offset, segment and cycle within the segment of every ref cycle
+    for segment, offset in enumerate(offsets_ps):
+        if segment == 0:
+            plan += [(offset, segment, number) for number in range(lead + cycles)]
+        else:
+            plan.append((offset + boost * (offset - offsets_ps[segment - 1]), segment, 0))
+            plan += [(offset, segment, number) for number in range(1, cycles)]
     step = 10e-12
     edge = 80e-12
-    t = np.arange(0, (len(offsets_ps) * cycles + 2) * T_REF, step)
+    t = np.arange(0, (len(plan) + 2) * T_REF, step)
     ref = np.zeros_like(t)
     div = np.zeros_like(t)
     held = np.zeros_like(t)
-    for number in range(len(offsets_ps) * cycles + 1):
+    for number in range(len(plan) + 1):
         rise = 2e-9 + number * T_REF
-        segment = min(number // cycles, len(offsets_ps) - 1)
-        offset = offsets_ps[segment] * 1e-12
         ref += np.clip((t - rise + edge / 2) / edge, 0, 1) - np.clip((t - rise - T_REF / 2 + edge / 2) / edge, 0, 1)
-        if number >= len(offsets_ps) * cycles:
+        if number == len(plan):
             continue
+        offset_ps, segment, within = plan[number]
+        offset = offset_ps * 1e-12
         div += (np.clip((t - rise - offset + edge / 2) / edge, 0, 1)
                 - np.clip((t - rise - offset - div_high * T_REF + edge / 2) / edge, 0, 1))
-        charge = gain_fc_per_ps * (offsets_ps[segment] - zero_ps) * 1e-15
-        if number % cycles < 8:
+        charge = gain_fc_per_ps * (offset_ps - zero_ps) * 1e-15
+        if within < 3 or (segment == 0 and within < lead + 3):
             charge += settle_fc * 1e-15
         if drifting is None or segment in drifting:
-            charge += drift_fc * 1e-15 * (number % cycles) / cycles
+            charge += drift_fc * 1e-15 * max(within - (lead if segment == 0 else 0), 0) / cycles
         held += charge / c1 * np.clip((t - rise - 0.3e-9) / 0.2e-9, 0, 1)
     return {
         "time": t,
@@ -91,9 +99,18 @@ def test_common_motion_of_vtune_and_cm_is_ignored():
     assert figures["q_p0_fc"] == pytest.approx(-1.15, rel=0.02)
 
 
-def test_first_cycles_after_a_step_are_left_out():
-    figures = measure(run([-40, 0, 40, 80], settle_fc=5.0, cycles=16))
+def test_boost_cycle_and_the_two_after_it_are_left_out():
+    figures = measure(run([-40, 0, 40, 80], settle_fc=5.0), offsets_expected=4)
     assert figures["spe_ps"] == pytest.approx(23.0, abs=0.3)
+    assert figures["q_p0_fc"] == pytest.approx(-1.15, rel=0.02)
+
+
+def test_a_third_unsettled_cycle_is_seen():
+    data = run([-40, 0, 40, 80], settle_fc=5.0, cycles=9)
+    assert measure(data)["q_p0_fc"] == pytest.approx(-1.15, rel=0.02)
+    shifted = run([-40, 0, 40, 80], settle_fc=5.0, cycles=7)
+    with pytest.raises(MeasureError):
+        measure(shifted, offsets_expected=4)
 
 
 # REFUSED RUNS
@@ -127,7 +144,7 @@ def test_unsettled_charge_is_printed_and_fails(tmp_path, monkeypatch, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert all(line.startswith("# refused: ") for line in lines)
     printed = dict(line.removeprefix("# refused: ").split(" = ") for line in lines)
-    assert float(printed["drift_ps"]) == pytest.approx(2.0 * 4 / 20 / 0.05, rel=0.05)
+    assert float(printed["drift_ps"]) == pytest.approx(3 * 2.0 / 8 / 0.05, rel=0.05)
     assert "spe_ps" in printed
 
 
@@ -145,6 +162,12 @@ def test_only_drift_next_to_the_crossing_counts():
 def test_short_segments_fail():
     with pytest.raises(MeasureError):
         measure(run([-40, 0, 40, 80], cycles=5))
+
+
+def test_boost_cycles_are_not_offsets():
+    figures = measure(run([-40, 0, 40, 80], boost=8), offsets_expected=4)
+    assert sorted(name for name in figures if name.startswith("q_")) == ["q_m40_fc", "q_p0_fc", "q_p40_fc", "q_p80_fc"]
+    assert measure(run([-40, 0, 40, 80], boost=0), offsets_expected=4)["spe_ps"] == pytest.approx(23.0, abs=0.3)
 
 
 # PIECES

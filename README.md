@@ -1,6 +1,6 @@
 # subfracsyn
 
-subfracsyn is a fractional-N sampling-clock synthesizer IP for data converters on IHP SG13G2. It takes a 125 MHz reference and delivers 3.12 to 3.28 GHz in steps of 125 MHz / 2^16 (1907 Hz). The loop is a third-order type-II charge-pump loop with a bandwidth of 1 MHz. Its pump is a differential pump whose tail current is set by feedback for zero offset, and it feeds an opamp filter that integrates one pump current and adds a switched-capacitor first-order pole sampled at the reference rate. A second-order MASH 1-1 modulator sets the modulus of a chain of four divide-by-2/3 cells every reference cycle.
+subfracsyn is a fractional-N sampling-clock synthesizer IP for data converters on IHP SG13G2. It takes a 125 MHz reference and delivers 3.12 to 3.28 GHz in steps of 125 MHz / 2^16 (1907 Hz). The loop is a third-order type-II charge-pump loop with a bandwidth of 1 MHz. Its pump is a differential pump whose tail current is set by feedback for zero offset, and it feeds an opamp filter that integrates one pump current and adds a switched-capacitor first-order pole sampled at the reference rate. A second-order MASH 1-1 modulator sets the modulus of a chain of four divide-by-2/3 cells every reference cycle. The control logic sfs_ctrl starts the synthesizer, searches the band, trims the pump current against the oscillator's gain, detects lock and its loss, watches the reference and takes the frequency word over APB3.
 
 ```
 ref_in ──► pfd ──up/dn──► cpf ──vtune──► vco ◄── coil (pi model, Q 10)
@@ -8,7 +8,8 @@ ref_in ──► pfd ──up/dn──► cpf ──vtune──► vco ◄──
             │                              ▼             ▼
             └──── div_clk ◄──────────── div            obuf ──► clk_out
                                             ▲ p[3:0]
-     MASH 1-1 (SystemVerilog, on div_clk)          bgr: bandgap, bias currents, tuning presets
+     sfs_ctrl (SystemVerilog): MASH 1-1, sequencer, band search, pump trim, lock detect, registers
+     bgr: bandgap, bias currents, tuning presets
 ```
 
 ## Results
@@ -30,7 +31,7 @@ The whole top reaches its DC operating point from a plain op at tt, ss and ff, a
 | Worst npn13G2 Vce, divider | 1.253 V tt, 1.237 V ss, 1.280 V ff | 1.4 V | `make div CORNER=X` |
 | Output duty into 100 fF, 3.0 to 3.45 GHz | 50.5 to 51.8% | 40 to 60% | `make obuf CORNER=X` |
 | Pump unit-current reference, start to 1% | 0.185 us tt, 0.297 us ss, 0.329 us ff | 0.5 us | `make cpf CORNER=X` |
-| pfd reset width | 234.7 ps tt | | `make pfd CORNER=tt` |
+| pfd reset width | 234.7 ps tt | | `make pfd CORNER=tt` (current schematic) |
 | wide on a 4 ns lead and lag | set at tt, ss, ff | set | CI run, bench `pfd` (rows wide_lead, wide_lag) |
 | Bandgap vbg | 1.2014 V tt, 1.1954 V ss, 1.2053 V ff | | `make bgr CORNER=X` |
 
