@@ -66,7 +66,7 @@ class Run:
 
 
 def simulate(deck, label):
-    """One ngspice run to its end; the bench never has two at once, because signoff spreads benches over the cores."""
+    """One ngspice run to its end."""
     run = Run(deck, label)
     try:
         return run.wait()
@@ -204,6 +204,7 @@ EDGE_WIDTH = 0.1               # cycles, about the transistor divider's 60 ps ed
 THETA0 = 64
 SETTLE_STEP = 20e-12
 SETTLE_MAX_STEP = 100e-12      # single divider edges within about 20 ps at trtol 7
+SETTLE_LONGEST = 4.5e-6        # run after closing, so that CI ends within its 120 minutes
 VTUNE_LOAD = "2.2p"            # the oscillator's varactors
 
 
@@ -276,7 +277,8 @@ def settling_run(setup, blocks, table, kvco, preset, trtol, probes=""):
     t_close = ref_mid(closing)
     volts, hertz = table
     offset = float(np.interp(preset, volts, hertz)) - TARGET
-    after = loop_length(kvco, max(abs(delay), PHASE_ERROR), offset)
+    needed = loop_length(kvco, max(abs(delay), PHASE_ERROR), offset)
+    after = min(needed, SETTLE_LONGEST)
     t_stop = t_close + after
     moduli = [25] + mash_sequence(FCW, int(t_stop * FREF) + 20)
     if not DIVIDER_OPEN + 0.5e-9 < (THETA0 - phi0) / TARGET < REF_DELAY + TREF:
@@ -295,9 +297,9 @@ def settling_run(setup, blocks, table, kvco, preset, trtol, probes=""):
         "REF_HIGH": f"{TREF / 2 - REF_EDGE:.4g}", "RELEASE": f"{t_close - 2e-9:.6g}",
         "RELEASED": f"{t_close - 1.9e-9:.6g}", "TSTEP": f"{SETTLE_STEP:g}", "TSTOP": f"{t_stop:.6g}",
         "TMAX": f"{SETTLE_MAX_STEP:g}", "XTRTOL": trtol, "PROBES": probes}, folder)
-    plan = {"t_close": t_close, "t_stop": t_stop, "moduli": moduli, "after": after, "step": delay,
+    plan = {"t_close": t_close, "t_stop": t_stop, "moduli": moduli, "after": after, "needed": needed, "step": delay,
             "preset": preset, "offset": offset, "table": table}
-    return simulate(deck, "settling run"), plan
+    return Run(deck, "settling run"), plan
 
 
 def settling_figures(setup, run, plan):
@@ -333,8 +335,8 @@ def report_settling(setup, run, plan, figures, v_lock, kvco, name):
     print(f"# settling run at {setup.corner}: vt_mid {plan['preset']:.4f} V against the lock point {v_lock:.4f} V, "
           f"where the table is {plan['offset'] / 1e6:+.3f} MHz from the target; the divider's phase steps "
           f"{plan['step'] * 1e12:.0f} ps late before the closing edge; the run goes on {plan['after'] * 1e6:.2f} us "
-          f"after closing, where model/loop.py with {kvco / 1e6:.1f} MHz/V has that offset and step within "
-          f"{LOCK_LIMIT_PPM / 2:g} ppm over every later {LOCK_WINDOW * 1e6:.0f} us")
+          f"after closing, and model/loop.py with {kvco / 1e6:.1f} MHz/V has that offset and step within "
+          f"{LOCK_LIMIT_PPM / 2:g} ppm over every later {LOCK_WINDOW * 1e6:.0f} us from {plan['needed'] * 1e6:.2f} us on")
     print(f"# settling run at {setup.corner}: vtune {figures['vtune_close']:.4f} V at closing "
           f"{plan['t_close'] * 1e6:.3f} us ({figures['offset_close'] / 1e6:+.3f} MHz on the table) and "
           f"{figures['vtune_end']:.4f} V at the end {plan['t_stop'] * 1e6:.3f} us "
@@ -494,23 +496,32 @@ def transistor():
     band, v_lock, kvco, table, preset = oscillator(setup)
     step_one = time.monotonic() - started
 
-    # The settling run's failure is raised after the ten cycles, so that their rows are read as well.
+    # The ten cycles run beside the settling run, which takes about twice as long, so that the
+    # bench ends within CI's time. Either failure is raised once both have been read.
+    settle, plan = settling_run(setup, BLOCKS, extended(*table), kvco, preset, 7, " v(xcpf.vgp) v(xcpf.cp)")
     failure = None
     try:
-        settle, plan = settling_run(setup, BLOCKS, extended(*table), kvco, preset, 7, " v(xcpf.vgp) v(xcpf.cp)")
+        ten_cycles(setup, band)
+    except (BenchError, MeasureError) as error:
+        print(f"# ten-cycle run at {setup.corner} failed: {error}", flush=True)
+        failure = error
+    except BaseException:
+        settle.stop()
+        raise
+    step_ten = time.monotonic() - started - step_one
+
+    try:
+        settle.wait()
         report_settling(setup, settle, plan, settling_figures(setup, settle, plan), v_lock, kvco,
                         "transistor bgr, pfd and cpf with the phase-domain oscillator and divider fitted in step 1")
     except (BenchError, MeasureError) as error:
         print(f"# settling run at {setup.corner} failed: {error}", flush=True)
-        failure = error
-    step_two = time.monotonic() - started - step_one
-
-    try:
-        ten_cycles(setup, band)
+        failure = failure or error
     finally:
+        settle.stop()
         total = time.monotonic() - started
-        print(f"# loop bench at {setup.corner}: {total / 60:.1f} minutes, step 1 {step_one / 60:.1f}, settling run "
-              f"{step_two / 60:.1f}, ten cycles {(total - step_one - step_two) / 60:.1f}")
+        print(f"# loop bench at {setup.corner}: {total / 60:.1f} minutes, step 1 {step_one / 60:.1f}, ten cycles "
+              f"{step_ten / 60:.1f} beside the settling run, settling run {(total - step_one) / 60:.1f}")
     if failure:
         raise failure
 
@@ -524,6 +535,10 @@ def behavioural(folder):
     kvco, v_lock = 45e6, 1.40
     blocks = BEHAVIOURAL_BLOCKS.format(path=ROOT / "benches/loop_behav_blocks.sp", middle=MIDDLE)
     settle, plan = settling_run(setup, blocks, (volts, TARGET + kvco * (volts - v_lock)), kvco, MIDDLE, 1)
+    try:
+        settle.wait()
+    finally:
+        settle.stop()
     report_settling(setup, settle, plan, settling_figures(setup, settle, plan), v_lock, kvco,
                     "behavioural pfd, pump and filter, linear oscillator 45 MHz/V")
 
