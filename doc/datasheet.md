@@ -79,6 +79,21 @@ The oscillator's varactor deviates from the specification, which names the kit's
 
 The blocks' power at tt adds up to 51.5 mW against the 90 mW limit. This sum is of separate block runs, not the loop's own.
 
+## Control logic
+
+sfs_ctrl is described in `doc/sfs_ctrl.md`, with its registers and ports. Its figures come from the RTL and the real-number block models, not from transistors.
+
+| Figure | Value | Run |
+|---|---|---|
+| Lint | no warnings, no waivers | `make lint` (Verilator -Wall) |
+| Synthesis to sg13g2_stdcell, typical 1.2 V 25 C | 3189 cells, 51294 um2, no latch | `make synth` |
+| Logic bench | 34 cases, 606 checks, 0 failures, 4 cases where calibration can't succeed caught | `signoff sim signoff/subfracsyn.toml logic` (model) |
+| Outputs unknown after reset | 0 | reset test of the logic bench, Icarus |
+| Enable to TRACK | 19.5 us (BAND 8.35 us with the two 256-cycle recounts, TRIM 9.22 us) | logic bench, default word (model) |
+| Enable to 10 ppm | 24.6 to 26.0 us | logic bench (model) |
+
+The block models take their parameters from bench runs at tt on the schematic (the oscillator table from the vco bench, Icp from the cpf bench, the presets and settling from the bgr bench, the divider's sampling point from the div bench). Fitting them at ss and ff is not done yet.
+
 ## Not yet met
 
 `signoff/pending` lists every row of the specification that is not met yet and every part not built yet: the calibration and control logic, the real-number models, the noise budget, the drawn pump and filter, and the four planted faults.
