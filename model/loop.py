@@ -77,7 +77,7 @@ class Loop:
         return self._settled(t, ppm, span, window_s, limit_ppm)
 
     def offset_error(self, offset_hz, t):
-        """Divider lead in seconds at times t (from zero) after closing with the oscillator offset_hz above its target."""
+        """Divider lead in seconds at times t (from zero) after closing, the oscillator offset_hz above its target."""
         # (1 - H) / s = k C1 s (1 + s Rsc C2) / D(s), stepped by the fractional offset
         _, denominator = self._closed_loop_polynomials()
         numerator = np.polymul([self.k * self.c1, 0], [self.rsc * self.c2, 1])
