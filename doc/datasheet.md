@@ -55,9 +55,9 @@ Each block's own testbench, on the schematic. Runs named `signoff sim BENCH` wer
 | bgr | each bias current | 20.03 uA | 17.82 uA | 22.46 uA | signoff sim bgr |
 | bgr | settling from en to 1% | 0.55 us | 0.68 us | 0.50 us | signoff sim bgr |
 | bgr | power with its loads | 1.51 mW | 1.27 mW | 1.78 mW | signoff sim bgr |
-| pfd | reset width | 234.7 ps | 268.2 ps | 225.7 ps | signoff sim pfd (tt rerun on the current schematic; ss and ff from an earlier schematic) |
-| pfd | worst gain error, 3 to 470 ps | 6.5% | 13.0% | 6.1% | signoff sim pfd |
-| pfd | power | 0.29 mW | 0.26 mW | 0.33 mW | signoff sim pfd |
+| pfd | reset width | 234.7 ps | 258.5 ps | 220.9 ps | signoff sim pfd |
+| pfd | worst gain error, 3 to 470 ps | 7.1% | 15.5% | 6.0% | signoff sim pfd |
+| pfd | power (VDDD) | 0.30 mW | 0.26 mW | 0.33 mW | signoff sim pfd |
 | cpf | Icp at code 24 | 196.4 uA | 213.6 uA | 178.7 uA | signoff sim cpf |
 | cpf | Icp Rsc | 2.046 V | 2.072 V | 2.070 V | as above |
 | cpf | unit-current reference, start to 1% | 0.185 us | 0.297 us | 0.329 us | as above |
