@@ -69,10 +69,14 @@ test: netlist lint synth pytest signoff
 
 # LOOP TARGETS
 # loop-behav closes the reference loop on behavioural blocks and needs no PDK.
-.PHONY: loop-behav loop-dead-pump
+.PHONY: loop-behav loop-dead-pump pump-breakdown
 loop-behav:
 	python3 benches/loop_bench.py --behavioural --dir build/loop_behav
 
 # The loop bench at tt on a copy of HEAD with a dead integral pump must miss lock.
 loop-dead-pump:
 	bash tests/faults/run_dead_pump.sh build/dead_pump
+
+# Static phase error at tt with mismatch in one group of devices at a time.
+pump-breakdown: netlist
+	python3 scripts/pump_breakdown.py --groups none,pfd,drivers,pump --samples 3
