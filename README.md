@@ -20,22 +20,25 @@ The whole top reaches its DC operating point from a plain op at tt, ss and ff, a
 |---|---|---|---|
 | Lock on transistors | 0.097 ppm at tt, 7.659 ppm at ff over the last 1 us | 10 ppm | CI run, bench `loop`, settling run (transistor bgr, pfd and cpf, phase-domain oscillator and divider fitted in the same run; tt band 3, lock point 1.521 V, 40.9 MHz/V; ff band 4, 1.222 V, 49.8 MHz/V) |
 | Ten cycles on transistors | counts equal to the moduli (count_error 0) at tt and ff, correction ratio 0.7192 tt and 0.9496 ff, 52.61 and 57.98 mW, duty 45.82 and 47.52%, worst npn13G2 Vce 1.321 V tt and 1.433 V ff | Vce 1.4 V | CI run, bench `loop`, ten-cycle run of the whole top started in lock |
-| Whole-top power at the operating point | 50.32 mW tt (14.90 mA VDDA, 0.97 mA VDDD), 46.66 mW ss, 56.07 mW ff | 35 to 90 mW | CI run, bench `op` |
-| Static phase error, 10 mismatch samples | -14.0 to -52.2 ps at tt, -4.3 to -56.8 ps at ss, -12.7 to -31.3 ps at ff (9 of 10; sample 10 has no operating point) | 15 ps | CI run, bench `pump` |
+| Whole-top power at the operating point | 50.32 mW tt (14.90 mA VDDA, 0.97 mA VDDD), 46.66 mW ss, 56.07 mW ff | 35 to 90 mW | `make op CORNER=X` with the divider's collector resistor |
+| Static phase error, 10 mismatch samples | -19.8 to -48.1 ps at tt (9 of 10, one refused as unsettled); at ff one sample at -14.7 ps, four refused and one without an operating point | 15 ps | whole-CI run at 7da98ef stopped after 42 minutes, bench `pump` (8 cycles an offset) |
 | Oscillator range, all bands | 2.9912 to 3.3951 GHz tt, 2.8689 to 3.3194 GHz ss, 3.0581 to 3.4502 GHz ff | 3.12 to 3.28 GHz | CI run, bench `vco` (bgr, oscillator, divider and output buffer) |
 | Least band overlap | 48.4% tt, 44.2% ss, 52.4% ff | 20% | CI run, bench `vco` |
 | Local gain from 0.7 to 2.4 V | 40 to 52 MHz/V, within 15% of the band's mean in every band that holds 3.2 GHz | 15% | the oscillator's own decks at 4 ps, tt, ss, ff |
 | Worst npn13G2 Vce, oscillator | 1.175 V tt, 1.094 V ss, 1.250 V ff | 1.4 V | CI run, bench `vco` |
 | Varactor oxide, gate to well and gate to channel | 2.84 and 3.05 V tt, 2.66 and 2.83 V ss, 3.01 and 3.24 V ff | 3.3 V | CI run, bench `vco`, from the end of the oscillator's start on |
 | Divider moduli 16 to 31 at 3.45 GHz, from the operating point | all right at tt, ss, ff | | `make div CORNER=X` |
-| Worst npn13G2 Vce, divider | 1.253 V tt, 1.237 V ss, 1.280 V ff | 1.4 V | `make div CORNER=X` |
+| Worst npn13G2 Vce, divider | 1.247 V tt, 1.262 V ss, 1.261 V ff, with a 400 Ohm collector resistor under the first cell's followers | 1.4 V | `make div CORNER=X` |
 | Output duty into 100 fF, 3.0 to 3.45 GHz | 50.5 to 51.8% | 40 to 60% | `make obuf CORNER=X` |
 | Pump unit-current reference, start to 1% | 0.185 us tt, 0.297 us ss, 0.329 us ff | 0.5 us | `make cpf CORNER=X` |
-| pfd reset width | 234.7 ps tt | | `make pfd CORNER=tt` (current schematic) |
+| pfd reset width | 234.7 ps tt, 258.5 ps ss, 220.9 ps ff | | `make pfd CORNER=X` |
 | wide on a 4 ns lead and lag | set at tt, ss, ff | set | CI run, bench `pfd` (rows wide_lead, wide_lag) |
 | Bandgap vbg | 1.2014 V tt, 1.1954 V ss, 1.2053 V ff | | `make bgr CORNER=X` |
+| Logic bench | 34 cases, 606 checks, 0 failures, cal_fail caught in 4 cases, 0 outputs unknown after reset | 0 failures, 50 checks, 1 cal_fail case | whole-CI run at 7da98ef, bench `logic` (model: sfs_ctrl around real-number block models in Icarus) |
+| Enable to 10 ppm | 24.6 to 26.0 us | 30 us | bench `logic` (model; the model bench's word sweep is not built) |
+| sfs_ctrl synthesis | 3189 cells, 51294 um2, no latch, lint clean | | `make lint`, `make synth` (typical 1.2 V Liberty) |
 
-Jitter, phase noise, spurs, bandwidth and lock time have not been estimated yet. `doc/datasheet.md` has the block figures in full.
+Jitter, phase noise, spurs and bandwidth have not been estimated yet. `doc/datasheet.md` has the block figures in full.
 
 ### Operating points
 
@@ -62,7 +65,7 @@ make setup test     # unit tests, then signoff run on each configuration in sign
 
 The project needs these tools on the machine: ngspice 45 with its XSPICE d_cosim and Icarus bridge, xschem, Icarus Verilog, the IHP SG13G2 kit, and `signoff`, the sign-off command. `signoff run signoff/subfracsyn.toml` runs every bench at the corners of the limits file and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`, which lists every figure not yet met and every part of the specification not built yet. `make test` prints that file at the end.
 
-While designing, one bench runs at one corner with `make vco CORNER=tt` (also `pump`, `loop`, `op` and the block benches `bgr`, `pfd`, `pfd_slip`, `cpf`, `div` and `obuf`). `make loop-behav` closes the reference loop on behavioural blocks. The schematics in `xschem/` and the decks in `benches/` are the sources and are edited directly.
+While designing, one bench runs at one corner with `make vco CORNER=tt` (also `pump`, `loop`, `op` and the block benches `bgr`, `pfd`, `pfd_slip`, `cpf`, `div` and `obuf`). `make logic` runs the logic bench, and `make lint` and `make synth` check and synthesise sfs_ctrl. `make loop-behav` closes the reference loop on behavioural blocks. `make loop-dead-pump` runs the loop bench at tt on a copy with a dead integral pump, which must miss lock, and `make pump-breakdown` breaks the static phase error down by the group of devices that carries mismatch. The schematics in `xschem/` and the decks in `benches/` are the sources and are edited directly.
 
 ## Layout of the repository
 
@@ -70,10 +73,10 @@ While designing, one bench runs at one corner with `make vco CORNER=tt` (also `p
 |---|---|
 | xschem/ | leaf blocks as xschem schematics (bgr, pfd, cpf, vco, div, obuf) |
 | spice/ | the coil's pi model and the top level that joins the blocks |
-| rtl/ | the MASH 1-1 modulator |
+| rtl/ | the control logic sfs_ctrl, the MASH 1-1 modulator among its modules |
 | benches/ | ngspice decks and bench scripts |
 | scripts/ | waveform measurements used by the benches |
-| model/ | the loop's linear model |
+| model/ | the loop's linear model and the real-number block models of the logic bench |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | block interfaces, datasheet, design review, design failures |
 | tests/ | unit tests; tests/cases holds inputs written here |
