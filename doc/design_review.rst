@@ -156,8 +156,8 @@ A fourth review read the netlists, benches and documents after the loop first lo
    * - R4-2
      - A divider npn13G2 (xtop.xdiv.xq45) sees 1.433 V from collector to emitter at ff in the ten-cycle run, above the least BVCEO of 1.4 V. The divider's own bench is biased from an ideal 20 uA, while bgr gives 22.46 uA at ff.
      - serious
-     - Left to the corners work: a collector resistor for the first cell's followers, and the div and pfd unit benches biased from transistor bgr.
-     - Bench ``loop`` row loop_vce at every corner. Not met yet (pending ``loop_vce``).
+     - A shared 400 Ohm rppd with 1.35 pF now feeds the collectors of the first cell's six followers from vcml. The div and pfd unit benches biased from transistor bgr are left to the corners work.
+     - Bench ``div`` reads 1.247 V at tt, 1.262 V at ss and 1.261 V at ff with every modulus right. Row loop_vce of bench ``loop`` at every corner is still pending (``loop_vce``).
    * - R4-3
      - The specification names an sg13_hv accumulation-mode varactor, while the oscillator uses sg13_hv_pmos segments with the well on VDDA (an inversion-mode varactor), and the pending list and a test said sg13_hv_nmos.
      - serious
@@ -181,8 +181,8 @@ A fourth review read the netlists, benches and documents after the loop first lo
    * - R4-7
      - The settling run preset vtune to the lock voltage of its own table, so the phase-domain oscillator started on frequency and lock_ppm read near zero even with the pump dead.
      - serious
-     - The settling run now starts from the chip's own preset, bgr's vt_mid into cpf, so the loop must pull in frequency. A planted dead pump shows lock_ppm failing. The model's lock time and step comparison are still to come with the model.
-     - Bench ``loop`` (row lock_typical at tt, row lock at every corner) and ``make loop-dead-pump``, whose result is in doc/failures.md.
+     - The settling run now starts from the chip's own preset, bgr's vt_mid into cpf, so the loop must pull in frequency (1.26 MHz at tt). A planted dead pump (``tests/faults/dead_pump.patch``, the integral pump's tail gate on VSS) shows lock_ppm failing. The model's lock time and step comparison are still to come with the model.
+     - Bench ``loop`` (row lock_typical at tt, row lock at every corner). With the chip's preset the bench read 12.53 ppm at tt (bench run, schematic), so lock_typical is pending again. ``make loop-dead-pump`` read 61.22 ppm at tt (bench run on the patched copy).
    * - R4-8
      - The divider's clock-absent detector, its kick capacitor, switched rest offsets, the 10 kOhm hold on its pump gate and the mirrored CML rail were added for the operating point, and no bench checks that the detector stays released on a weak running clock.
      - moderate
@@ -191,13 +191,13 @@ A fourth review read the netlists, benches and documents after the loop first lo
    * - R4-9
      - The clean-clone CI took 87 minutes (536 CPU-minutes), 333 of them in the pump bench's 30 samples, and the vco bench started four ngspice runs of its own at each corner.
      - serious
-     - Every bench runs one ngspice at a time. The pump bench reads fewer cycles at each offset once its loops have settled.
-     - The README records the whole CI run's minutes.
+     - The vco bench runs its band decks one at a time. The pump bench reads 8 cycles an offset after a boost cycle that charges C2 at once, with a 200 ps largest step and a tighter charge tolerance (about 540 s a sample at tt against 1,100 s). The loop bench still runs its ten cycles beside its settling run, because signoff starts it only after the vco and pump runs and a serial bench would end CI past 120 minutes, and its settling run is held to 4.5 us after closing.
+     - A whole-CI run at 7da98ef reached the loop bench after 37 minutes and was stopped at 42. The 45-minute aim is not met (pending ``figure/ci_minutes``).
    * - R4-10
      - The pfd and div benches read as generator output (a 40-line PWL with time going back, about 170 unrolled measures), xschem/div.sch carried 441 notes of templated phrases, and README and datasheet gave two pfd reset widths at tt.
      - style
      - Both benches drive from a few pulse sources and measure in loops. The divider's notes say what is particular to each device. One reset width is given.
-     - Benches ``pfd`` and ``div`` at tt before and after the change gave the same figures.
+     - Benches ``pfd``, ``pfd_slip`` and ``div`` at tt before and after the change gave the same figures, except wide_trip_dn_ps (-1.34 ps). The rewrite also found that the old pfd bench read wide_lead_4000_high while wide was still held from the previous case, so that row could not fail. Each lead case now follows a clearing cycle.
    * - R4-11
      - range_high read 3.3194 GHz at ss, 1.2% above 3.28 GHz, before any wiring between coil, bank and core.
      - moderate
