@@ -118,6 +118,9 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 
 - **Pump samples without an operating point, third attempt.** ss sample 3 and ff sample 10 still fold near 5e-6 to 8e-6 S. At the fold the trim servo's output ptrim and the unit-current servo's gate vgp are starved by the gmin of the many gates they drive (4.6 uA and 3.8 uA tails), vcmb sits 0.4 V above vcm with the follower's mirror nearly off, and a positive loop runs from ptrim through the dump trims into vcmb. Moving the trim servo's input to vcm, stronger servo tails, stronger pfd keepers, inverter pairs after the select shifters and a clock-absent clear in the pfd each passed some of the 30 samples and lost others. The result also depends on the gmin step factor (28, 26 and 24 of 30 pass at factors 10, 5 and 3 with the present schematics), so the DAC reference chain (vgp to dref), the trim servo's output and the thinly fed bias nets need a state of their own during the homotopy, which is a redesign.
 
+- **Pump bench numerics.** A 25 ps largest step at default truncation tolerances misread the charge a cycle by up to 0.41 fC against a 10 ps run at reltol 1e-4 (about 2 ps of spe at tt). A 100 ps step was off by 0.98 fC and no cheaper. chgtol 1e-16 and trtol 4 with a 200 ps largest step agree within 0.03 fC, at about 1.6 times the iterations a cycle.
+- **cp after an offset step.** C2 settles through the switched-capacitor resistor with an 8.6-cycle time constant. A boost cycle that moves div_clk C2/Cs times the step for one cycle settles it at once at tt; at ss about 30% of the step is left above -30 ps, where the proportional pump's up and down currents differ.
+- **Pump start-up sets the bench's cost.** After the operating point the unit-current reference node scx drops 60 to 90 mV while the clock-absent detector releases, and the replica servo rings with a period of about 46 cycles at tt, 60 at ss and 36 at ff. It settles after 60 to 75 cycles at tt and ff and after more than 100 at ss, so a sample cannot cost much under 300 s of CPU without reading an unsettled pump, and the shortened bench refuses some samples as still drifting. Not mended in the circuit yet.
 - **Replica helpers inside the replica.** A replica switched by dn with its DC helpers inside it put ptrim at its rail at the operating point, and the servo slewed 30 mV a cycle. Tying rep to vcmb and ptrim to the mirror gate rf_a while the clock is absent gave it a start (not in the schematic, doc/pump_balance.md).
 - **Servo on vcmb.** The servo compared the replica with vcmb while the integral pump works at cm, 12 to 15 mV higher, at about 40 fC/V of output voltage. The candidate servo reads cm.
 - **Pulsed replica.** A replica that conducts only during dn cut the servo's loop gain about 30 times, and the trim crept for over 40 cycles. A 0.4 to 0.6 pF replica node, a servo tail three times larger and the zero at 75 kOhm brought it back. A 0.2 pF node swung 10 mV inside each pulse and moved the replica's turn-off by 7 ps.
@@ -160,3 +163,4 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **wide read while still held.** A tripped lead keeps wide set through the clear at the next reference edge, so the old pfd bench read wide_lead_4000_high while wide was still held from the 1800 ps lead, and that row could not fail. Each lead case now follows one cycle at a 500 ps lead, which trips nothing and lets wide clear (waveform of the new bench at tt: wide falls at 173.4 ns and is set again by the 4000 ps lead at 178.8 ns).
 - **Reset width with less history.** Running each pfd case as its own transient from the operating point read the reset width 0.8 ps low, because the bias had less switching history. The bench stays one transient in the original order of cases.
 - **Coarse numbers in the control language.** `$&` prints only six significant digits, too coarse for a PWL built in the control section past about 100 ns. The slip bench uses pulse sources with a pulse count.
+- **Oscillator bench one deck at a time.** Run serially, the eight band decks ran past signoff's default 30 minutes at tt (about 35 minutes). The bench has its own limit of 60 minutes. A 2.0 ns tuning step in place of 2.5 ns shifted frequencies by up to 1.9 MHz and band 3's local-gain extremes by 4 to 6 MHz/V, so it was not taken.
