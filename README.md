@@ -14,7 +14,7 @@ ref_in ──► pfd ──up/dn──► cpf ──vtune──► vco ◄──
 
 ## Results
 
-The whole top reaches its DC operating point from a plain op at tt, ss and ff, and the loop locks on transistors at tt and ff in the CI bench run. At ss the loop bench's oscillator survey finds no operating point, and one pump mismatch sample at ff has none (see below). Every figure in this table comes from the schematic unless it says otherwise, and nothing is drawn yet. `signoff/pending` lists every row that is not met.
+The whole top reaches its DC operating point from a plain op at tt, ss and ff. The settling run now starts from the chip's own preset, bgr's vt_mid, so the loop must pull in frequency, and at tt it does not yet reach 10 ppm within its run. The control logic passes its own bench around real-number block models. Every figure in this table comes from the schematic unless it says model, and nothing is drawn yet. `signoff/pending` lists every row that is not met.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -44,11 +44,11 @@ Jitter, phase noise, spurs and bandwidth have not been estimated yet. `doc/datas
 
 Every block is meant to reach its DC operating point from a plain op, with no held state, so that every bench starts from it. ngspice tries direct Newton, then dynamic gmin stepping, then true gmin and source stepping, and a set of blocks converges only when one rung suits every block in it. The blocks are therefore designed to converge by dynamic gmin. The divider's CML cells run from a rail mirrored from their bias, so they cannot latch before the bias exists, and a clock-absent detector clears every CMOS hold node while the oscillator is still. The detector's pump gate is held at VDDD by 10 kOhm, so the gmin steps cannot release the clears while the latches decide. cpf drives its preset switches and its non-overlap latch hard, and pfd and cpf give every node held only by leakage a DC path. The npn13G2 of the divider and the oscillator run with self-heating off, because the kit model's thermal node returns NaN in the gmin path. Every multi-block deck runs with the KLU solver, because Sparse met singular pivots in the last gmin step.
 
-In the CI run the whole top, the oscillator bench in every band and the pump bench in 29 of 30 samples reached their operating points by dynamic gmin at every corner, and so did the loop bench's decks at tt and ff. The loop bench's oscillator survey at ss folds in the divider while the oscillator's band level shifters are still half resolved, and pump sample 10 at ff folds in the trim servo and the DAC reference.
+With the divider's collector resistor the whole top reaches its operating point by dynamic gmin at every corner (op bench runs), and so do the loop bench's survey and tables at ss. The alignment deck of the ten-cycle step has none at ss or ff, and pump samples 3 at ss and 10 at ff have none.
 
 ### Settling run
 
-The settling run joins transistor bgr, pfd and cpf with a phase-domain oscillator and divider, one element whose f(vtune) table is measured on the transistor oscillator in the same bench run, and the modulator co-simulated in Icarus. It starts from a plain op with the preset at the lock voltage, closes the loop at the first suitable reference edge after 0.5 us with a 200 ps phase error, and reads lock from the element's phase over the last 1 us. In the CI run at tt it reached its operating point by dynamic gmin in 3 s and ran 3.89 us in 753 s of wall time on a loaded machine (139 accepted and 22 rejected points a reference cycle, 3.9 iterations a point, 2,448 equations); at ff it took 754 s with 150 accepted and 28 rejected points a cycle. These figures come from the schematic.
+The settling run joins transistor bgr, pfd and cpf with a phase-domain oscillator and divider, one element whose f(vtune) table is measured on the transistor oscillator in the same bench run, and the modulator co-simulated in Icarus. It starts from a plain op with cpf's preset on bgr's own vt_mid, closes the loop at the first suitable reference edge after 0.5 us with a 200 ps phase error, runs for the time at which model/loop.py has the pull-in and the step within 5 ppm (held to 4.5 us after closing so that CI ends within its time), and reads lock from the element's phase over the last 1 us. In a bench run at tt it pulled in +1.26 MHz and read 12.53 ppm after 3.97 us, in 1842 s of wall time on a loaded machine (139 accepted and 22 rejected points a reference cycle, 3.9 iterations a point, 2,445 equations). With the integral pump's tail cut (`make loop-dead-pump`) it read 61.22 ppm. These figures come from the schematic.
 
 ## Running it
 
@@ -59,7 +59,7 @@ make setup main     # the whole loop at typical on the default word (fcw 1677722
 make setup test     # unit tests, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` builds the netlists, runs the unit tests and then `signoff run` on each configuration in `signoff/`. Its last whole run, on a clean clone with an empty HOME, took 2814 s (46.9 minutes) on 8 cores, while two other simulations shared the machine for part of it, and ended SIGNOFF OPEN: 113 tests passed, and the rows range_low, range_high, band_overlap, vco_vce, vco_vbe_reverse, lock_typical, power, op_power, wide_lead, wide_lag and wide_quiet passed; every other row is on `signoff/pending`. The loop bench took 995 s at tt and 1108 s at ff, and the pump bench's 30 samples took most of the rest.
+`.ci/run` builds the netlists, lints and synthesises sfs_ctrl, runs the unit tests and then `signoff run` on each configuration in `signoff/`. The last whole run that ended, on a clean clone of e62d3d5 with an empty HOME, took 2814 s (46.9 minutes) on 8 cores and ended SIGNOFF OPEN. A clean-clone run of 7da98ef was stopped after 42 minutes, once the loop bench had started: signoff runs the vco bench (about 35 to 45 minutes a corner, one deck at a time) and the 30 pump samples (about 540 s each at tt) ahead of the loop bench, which started after 37 minutes. The loop bench now runs its ten cycles beside its settling run and holds that run to 4.5 us after closing, which should bring the whole run to about 95 minutes. No whole run of the current tree has been timed (`signoff/pending`, figure/ci_minutes).
 
 `make setup` installs make, python3-venv and pip from Debian, and numpy, scipy, matplotlib and pytest from PyPI into `build/venv`. `.ci/run` calls `make setup test`.
 

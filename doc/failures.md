@@ -164,3 +164,5 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Reset width with less history.** Running each pfd case as its own transient from the operating point read the reset width 0.8 ps low, because the bias had less switching history. The bench stays one transient in the original order of cases.
 - **Coarse numbers in the control language.** `$&` prints only six significant digits, too coarse for a PWL built in the control section past about 100 ns. The slip bench uses pulse sources with a pulse count.
 - **Oscillator bench one deck at a time.** Run serially, the eight band decks ran past signoff's default 30 minutes at tt (about 35 minutes). The bench has its own limit of 60 minutes. A 2.0 ns tuning step in place of 2.5 ns shifted frequencies by up to 1.9 MHz and band 3's local-gain extremes by 4 to 6 MHz/V, so it was not taken.
+- **Alignment deck after the divider's collector resistor.** With the 400 Ohm resistor under the first cell's followers, the loop bench's survey and tables reach their operating points at ss, but the alignment deck of the ten-cycle step (the whole top with vt_sel at the preset and no reference) fails dynamic and true gmin stepping at ss and ff, with singular pivots in cpf and bgr nodes. Before the resistor it converged at ff. Not mended yet.
+- **Lock from the chip's own preset.** Started from bgr's vt_mid, the settling run at tt pulled in +1.26 MHz and read 12.53 ppm over the last 1 us after 3.97 us, the length at which model/loop.py has the pull-in within 5 ppm. vtune ended 3 mV below the lock point with a mean phase error of -62 ps, so the transistor loop has a slower tail than the model. The cause is not found yet.
