@@ -268,7 +268,7 @@ xpfd ref div_clk up dn vddd loop_behav_pfd
 xcpf up dn vt_sel0 vtune vt_mid loop_behav_cpf"""
 
 
-def settling_run(setup, blocks, table, kvco, preset, trtol, probes=""):
+def settling_run(setup, blocks, table, kvco, preset, trtol, probes="", longest=SETTLE_LONGEST):
     """Write the settling run and run it, with its plan."""
     folder = setup.folder / "settle"
     folder.mkdir(parents=True, exist_ok=True)
@@ -278,7 +278,7 @@ def settling_run(setup, blocks, table, kvco, preset, trtol, probes=""):
     volts, hertz = table
     offset = float(np.interp(preset, volts, hertz)) - TARGET
     needed = loop_length(kvco, max(abs(delay), PHASE_ERROR), offset)
-    after = min(needed, SETTLE_LONGEST)
+    after = min(needed, longest)
     t_stop = t_close + after
     moduli = [25] + mash_sequence(FCW, int(t_stop * FREF) + 20)
     if not DIVIDER_OPEN + 0.5e-9 < (THETA0 - phi0) / TARGET < REF_DELAY + TREF:
@@ -534,7 +534,7 @@ def behavioural(folder):
     volts = np.round(np.arange(0.0, 3.31, 0.1), 2)
     kvco, v_lock = 45e6, 1.40
     blocks = BEHAVIOURAL_BLOCKS.format(path=ROOT / "benches/loop_behav_blocks.sp", middle=MIDDLE)
-    settle, plan = settling_run(setup, blocks, (volts, TARGET + kvco * (volts - v_lock)), kvco, MIDDLE, 1)
+    settle, plan = settling_run(setup, blocks, (volts, TARGET + kvco * (volts - v_lock)), kvco, MIDDLE, 1, longest=math.inf)
     try:
         settle.wait()
     finally:

@@ -165,4 +165,6 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Coarse numbers in the control language.** `$&` prints only six significant digits, too coarse for a PWL built in the control section past about 100 ns. The slip bench uses pulse sources with a pulse count.
 - **Oscillator bench one deck at a time.** Run serially, the eight band decks ran past signoff's default 30 minutes at tt (about 35 minutes). The bench has its own limit of 60 minutes. A 2.0 ns tuning step in place of 2.5 ns shifted frequencies by up to 1.9 MHz and band 3's local-gain extremes by 4 to 6 MHz/V, so it was not taken.
 - **Alignment deck after the divider's collector resistor.** With the 400 Ohm resistor under the first cell's followers, the loop bench's survey and tables reach their operating points at ss, but the alignment deck of the ten-cycle step (the whole top with vt_sel at the preset and no reference) fails dynamic and true gmin stepping at ss and ff, with singular pivots in cpf and bgr nodes. Before the resistor it converged at ff. Not mended yet.
-- **Lock from the chip's own preset.** Started from bgr's vt_mid, the settling run at tt pulled in +1.26 MHz and read 12.53 ppm over the last 1 us after 3.97 us, the length at which model/loop.py has the pull-in within 5 ppm. vtune ended 3 mV below the lock point with a mean phase error of -62 ps, so the transistor loop has a slower tail than the model. The cause is not found yet.
+- **Lock from the chip's own preset.** Started from bgr's vt_mid, the settling run at tt pulled in +1.26 MHz and read 12.53 ppm over the last 1 us, 3.97 us after closing. The loop held 3.2 ppm or less over the window ending at 3.8 us. A later stretch of moduli spread over 24 to 27 (3.8 to 4.25 us) doubled the spread of the phase error and moved the oscillator by 0.05 cycles, while the linear model fed the same moduli stays within 3.5 ppm, so the transistor pfd and pump respond non-linearly around their -57 ps operating point. Not mended yet.
+- **Divider drift before closing.** Started from bgr's preset, the phase-domain divider drifted by about 2.5 ns at ff before the loop closed, and the closing step was lost. The element's phase now starts at the closing reference edge.
+- **Dead pump without an operating point.** Tying off the pump DAC's cascode left the trim servo and the tails with no DC state, so the planted bug could only stop the runs. The planted bug ties off the integral pump's tail instead, and the bench then reads 61.22 ppm at tt.
