@@ -18,7 +18,7 @@ The whole top reaches its DC operating point from a plain op at tt, ss and ff. T
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lock on transistors from bgr's vt_mid | 12.53 ppm at tt after pulling in 1.26 MHz, 7.19 ppm at ff after pulling in 14.5 MHz, over the last 1 us | 10 ppm | bench `loop` runs, settling run (transistor bgr, pfd and cpf, phase-domain oscillator and divider fitted in the same run; tt band 3, lock point 1.521 V, 40.9 MHz/V; ff band 4, 1.225 V, 52.8 MHz/V) |
+| Lock on transistors from bgr's vt_mid | 10.98 ppm at tt after pulling in 1.26 MHz (12.53 ppm with the earlier table), 7.19 ppm at ff after pulling in 14.5 MHz, over the last 1 us | 10 ppm | bench `loop` runs, settling run (transistor bgr, pfd and cpf, phase-domain oscillator and divider fitted in the same run; tt band 3, lock point 1.521 V, 40.9 MHz/V; ff band 4, 1.225 V, 52.8 MHz/V) |
 | Ten cycles on transistors | at tt counts equal to the moduli (count_error 0), correction ratio 0.7192, 52.61 mW, duty 45.82%, worst npn13G2 Vce 1.262 V; at ss and ff the alignment deck has no operating point | Vce 1.4 V, 90 mW | `make loop CORNER=X` at 5d60193, ten-cycle run of the whole top started in lock |
 | Whole-top power at the operating point | 50.32 mW tt (14.90 mA VDDA, 0.97 mA VDDD), 46.66 mW ss, 56.07 mW ff | 35 to 90 mW | `make op CORNER=X` with the divider's collector resistor |
 | Static phase error, 10 mismatch samples | -19.8 to -48.1 ps at tt (9 of 10, one refused as unsettled); at ff one sample at -14.7 ps, four refused and one without an operating point | 15 ps | whole-CI run at 7da98ef stopped after 42 minutes, bench `pump` (8 cycles an offset) |
