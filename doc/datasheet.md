@@ -70,7 +70,7 @@ Each block's own testbench, on the schematic. Runs named `signoff sim BENCH` wer
 | vco | varactor oxide from 8 ns on, gate to well and gate to channel | 2.84 V, 3.05 V | 2.66 V, 2.83 V | 3.01 V, 3.24 V | CI run, vco bench |
 | vco | power | 27.23 mW | 27.46 mW | 27.22 mW | CI run, vco bench |
 | div | moduli 16 to 31 and alternating 23/28 | all right | all right | all right | signoff sim div |
-| div | worst npn13G2 Vce | 1.253 V | 1.237 V | 1.280 V | signoff sim div |
+| div | worst npn13G2 Vce, with the 400 Ohm collector resistor of the first cell's followers | 1.247 V | 1.262 V | 1.261 V | signoff sim div |
 | div | power | 13.95 mW | 12.68 mW | 15.43 mW | signoff sim div |
 | obuf | duty at 3.0 to 3.45 GHz into 100 fF | 50.5 to 51.2% | 51.7 to 51.8% | 50.7 to 50.8% | signoff sim obuf |
 | obuf | power at 3.45 GHz | 5.48 mW | 4.75 mW | 6.16 mW | signoff sim obuf |
