@@ -1,6 +1,6 @@
 * pump testbench: open-loop charge a cycle of pfd and cpf at fixed div_clk offsets
-.param tref=8n edge=80p start=2n lead=22 cycles=8 boost=8
-.param off1=-60p off2=-30p off3=0 off4=30p
+.param tref=8n edge=80p start=2n lead=5 cycles=7 boost=8
+.param off1=30p off2=-15p off3=-60p
 
 * SUPPLIES AND CODES
 * icp 24 and vt_sel 0, their reset values, so the loop is closed through the opamp
@@ -28,13 +28,16 @@ xlbuf ib_buf ib_buf 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=4
 
 * CLOCKS
 * ref runs steadily at 125 MHz. div_clk has the same period and holds each
-* offset from ref for 8 cycles, the first for 22 more while the bias, the
-* unit-current reference and the replica servo settle from the operating point.
+* offset from ref for 7 cycles, the first for 5 more while the unit-current
+* reference and the replica servo recover from the clock's start.
 * The first cycle of every later offset is a boost cycle: div_clk moves boost
 * times the step further, so the pump charges C2 to its new level at once. cp
 * settles through the switched-capacitor resistor with a time constant of
 * about 8 cycles otherwise, and boost is C2/Cs of the filter. The boost cycle
-* and the next 2 are left out and the last 5 of each offset are read.
+* and the next 2 are left out and the last 4 of each offset are read.
+* The offsets fall, so the first one read, which still carries some of the
+* start-up, lies above the crossing of the present pump. It counts only for a
+* crossing above -15 ps, where the drift check guards it.
 * One pulse source for each offset and boost cycle, in series, gives every
 * edge an exact breakpoint.
 vref ref_src 0 pulse(0 {vddd} {start-edge/2} {edge} {edge} {tref/2-edge} {tref})
@@ -43,9 +46,7 @@ vdiv1 div_1 0 pulse(0 {vddd} {start-edge/2+off1} {edge} {edge} {tref/2-edge} {tr
 vboost2 div_2b div_1 pulse(0 {vddd} {start-edge/2+(lead+cycles)*tref+off2+boost*(off2-off1)} {edge} {edge} {tref/2-edge} {tref} 1)
 vdiv2 div_2 div_2b pulse(0 {vddd} {start-edge/2+(lead+cycles+1)*tref+off2} {edge} {edge} {tref/2-edge} {tref} {cycles-1})
 vboost3 div_3b div_2 pulse(0 {vddd} {start-edge/2+(lead+2*cycles)*tref+off3+boost*(off3-off2)} {edge} {edge} {tref/2-edge} {tref} 1)
-vdiv3 div_3 div_3b pulse(0 {vddd} {start-edge/2+(lead+2*cycles+1)*tref+off3} {edge} {edge} {tref/2-edge} {tref} {cycles-1})
-vboost4 div_4b div_3 pulse(0 {vddd} {start-edge/2+(lead+3*cycles)*tref+off4+boost*(off4-off3)} {edge} {edge} {tref/2-edge} {tref} 1)
-vdiv4 div_src div_4b pulse(0 {vddd} {start-edge/2+(lead+3*cycles+1)*tref+off4} {edge} {edge} {tref/2-edge} {tref} {cycles-1})
+vdiv3 div_src div_3b pulse(0 {vddd} {start-edge/2+(lead+2*cycles+1)*tref+off3} {edge} {edge} {tref/2-edge} {tref} {cycles-1})
 rdiv div_src div_clk 100
 
 * PHASE DETECTOR, PUMP AND FILTER
@@ -83,7 +84,7 @@ cw_ib_buf ib_buf 0 60f
 
 * MEASUREMENT
 * scripts/pump_measure.py takes C1 times the change of v(vtune) - v(xcpf.cm),
-* sampled 1 ns before each ref edge, over the last 5 cycles of every offset.
+* sampled 1 ns before each ref edge, over the last 4 cycles of every offset.
 * spe_ps is the offset of div_clk behind ref at the pfd pins where that charge
 * a cycle rises through zero, so it is positive when div_clk lags in lock.
 
@@ -98,7 +99,7 @@ cw_ib_buf ib_buf 0 60f
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(div_clk) v(vtune) v(xcpf.cm)
-tran 20p 434.2n 0 200p
+tran 20p 210.2n 0 200p
 rusage time totiter traniter accept rejected
 let c1 = 0 * time + @c.xcpf.xc1.c1[capacitance]
 wrdata pump.dat v(ref) v(div_clk) v(vtune) v(xcpf.cm) c1

@@ -10,8 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scripts.measure import MeasureError, crossings, load_wrdata  # noqa: E402
 
 WAVEFORMS = "pump.dat"
-OFFSETS = 4  # div_clk offsets in benches/pump.sp
-MEASURED_CYCLES = 5
+OFFSETS = 3  # div_clk offsets in benches/pump.sp
+MEASURED_CYCLES = 4
 SETTLE_CYCLES = 2
 SAMPLE_BEFORE_EDGE = 1e-9
 PAIR_LIMIT = 2e-9

@@ -78,6 +78,20 @@ def test_negative_error_and_descending_offsets():
     assert down["spe_ps"] == pytest.approx(-17.0, abs=0.3)
 
 
+def test_falling_offsets_of_the_deck():
+    figures = measure(run([30, -15, -60], zero_ps=-31.0, lead=5), offsets_expected=3)
+    assert figures["spe_ps"] == pytest.approx(-31.0, abs=0.3)
+    assert figures["q_p30_fc"] == pytest.approx(3.05, rel=0.02)
+    assert figures["q_m60_fc"] == pytest.approx(-1.45, rel=0.02)
+
+
+def test_first_offset_counts_only_beside_the_crossing():
+    far = measure(run([30, -15, -60], zero_ps=-31.0, lead=5, drift_fc=2.0, drifting={0}), offsets_expected=3)
+    assert far["spe_ps"] == pytest.approx(-31.0, abs=0.3)
+    with pytest.raises(MeasureError):
+        measure(run([30, -15, -60], zero_ps=4.0, lead=5, drift_fc=2.0, drifting={0}), offsets_expected=3)
+
+
 def test_charge_follows_c1():
     small = measure(run([-40, 0, 40, 80], c1=11e-12))
     large = measure(run([-40, 0, 40, 80], c1=22e-12))
@@ -106,9 +120,9 @@ def test_boost_cycle_and_the_two_after_it_are_left_out():
 
 
 def test_a_third_unsettled_cycle_is_seen():
-    data = run([-40, 0, 40, 80], settle_fc=5.0, cycles=9)
+    data = run([-40, 0, 40, 80], settle_fc=5.0, cycles=7)
     assert measure(data)["q_p0_fc"] == pytest.approx(-1.15, rel=0.02)
-    shifted = run([-40, 0, 40, 80], settle_fc=5.0, cycles=7)
+    shifted = run([-40, 0, 40, 80], settle_fc=5.0, cycles=6)
     with pytest.raises(MeasureError):
         measure(shifted, offsets_expected=4)
 
@@ -144,7 +158,7 @@ def test_unsettled_charge_is_printed_and_fails(tmp_path, monkeypatch, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert all(line.startswith("# refused: ") for line in lines)
     printed = dict(line.removeprefix("# refused: ").split(" = ") for line in lines)
-    assert float(printed["drift_ps"]) == pytest.approx(3 * 2.0 / 8 / 0.05, rel=0.05)
+    assert float(printed["drift_ps"]) == pytest.approx(2 * 2.0 / 8 / 0.05, rel=0.05)
     assert "spe_ps" in printed
 
 
