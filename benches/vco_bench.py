@@ -12,14 +12,17 @@ sys.path.insert(0, str(ROOT))
 from scripts.measure import MeasureError, frequency, load_wrdata, worst  # noqa: E402
 
 BANDS = 8
-VTUNE = np.round(np.arange(0.5, 2.61, 0.1), 2)
-T_START = 8e-9         # amplitude settles from the kick within 4 ns
-# Each varactor gate bias (8 kOhm, 0.4 pF) lags a step by a few mV. The lag is alike at every
-# point, so it shifts the curve by about 1 MHz and leaves the slopes alone.
-T_STEP = 2.5e-9        # each vtune step: settle 1 ns, then measure
+# The ends of the usable range, the trim's points, the flatness range and vt_mid
+VTUNE = np.array([0.5, 0.7, 0.9, 1.55, 2.2, 2.4, 2.6])
+T_START = 4e-9         # first window, within 0.4 MHz of an 8 ns start
+T_MEASURE = 1.25e-9    # at least three rising edges down to 2.5 GHz
 T_EDGE = 0.5e-9
-T_MEASURE = 1.5e-9     # five cycles
-TIME_STEP = 8e-12      # about 40 points a cycle at 3.2 GHz
+# vtune settles through R_TUNE to about 1% of a step in this time. The varactor channels and
+# their bias ladder follow over 3 to 20 ns, longer than any affordable step, so a point after
+# a step reads up to 7 MHz low against a run started there and the local gains carry that error.
+T_SETTLE = 2e-9
+T_STEP = T_MEASURE + T_EDGE + T_SETTLE
+TIME_STEP = 8e-12      # the trapezoidal rule reads 0.2% low here and 1.6 MHz lower a ps longer
 R_TUNE = 1e3           # loop filter output at the step's time scale
 KVCO_LOW, KVCO_HIGH = 0.9, 2.2   # the trim's two points
 FLAT_LOW, FLAT_HIGH = 0.7, 2.4
@@ -87,16 +90,15 @@ def stimulus():
     """Tuning voltage as a sum of tanh steps, with its stop time."""
     terms = []
     for index in range(1, len(VTUNE)):
-        centre = T_START + index * T_STEP + T_EDGE / 2
+        centre = T_START + (index - 1) * T_STEP + T_MEASURE + T_EDGE / 2
         half = (VTUNE[index] - VTUNE[index - 1]) / 2
-        terms.append(f"{half:.4f}*(1+tanh((time-{centre:.4g})/{T_EDGE / 4:.4g}))")
-    stop = T_START + len(VTUNE) * T_STEP
+        terms.append(f"{half:.4f}*(1+tanh((time-{centre:.6g})/{T_EDGE / 8:.4g}))")
+    stop = T_START + (len(VTUNE) - 1) * T_STEP + T_MEASURE
     return f"{VTUNE[0]:.3f}+" + "+".join(terms), stop
 
 
 def windows():
-    return [(T_START + (index + 1) * T_STEP - T_MEASURE, T_START + (index + 1) * T_STEP)
-            for index in range(len(VTUNE))]
+    return [(T_START + index * T_STEP, T_START + index * T_STEP + T_MEASURE) for index in range(len(VTUNE))]
 
 
 def deck(band, header, netlist, hbts, gates, wave):

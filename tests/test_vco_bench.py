@@ -10,7 +10,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import vco_bench as bench  # noqa: E402
 from scripts.measure import MeasureError, load_wrdata, worst  # noqa: E402
 
-VOLTS = np.round(np.arange(0.5, 2.61, 0.1), 2)
+VOLTS = np.array([0.5, 0.7, 0.9, 1.55, 2.2, 2.4, 2.6])
+
+
+def kinked(volts, knee, below, above):
+    volts = np.asarray(volts, dtype=float)
+    return 3.2e9 + below * (np.minimum(volts, knee) - 0.5) + above * np.maximum(volts - knee, 0.0)
 
 
 # SLOPE
@@ -26,6 +31,7 @@ def test_kvco_keeps_its_sign():
 
 def test_kvco_uses_the_trim_points():
     freqs = np.where(VOLTS <= 0.9, 3.1e9, 3.1e9 + 100e6 * (VOLTS - 0.9))
+    freqs[VOLTS > 2.2] = 3.1e9 + 130e6
     assert bench.kvco(VOLTS, freqs) == pytest.approx(100e6, rel=1e-9)
 
 
@@ -35,18 +41,19 @@ def test_kvco_outside_the_table_raises():
 
 
 def test_spread_of_a_kink():
-    slope = np.where(VOLTS < 1.5, 40e6, 60e6)
-    freqs = 3.2e9 + np.concatenate(([0.0], np.cumsum(slope[:-1] * 0.1)))
-    spread = bench.kvco_spread_pct(VOLTS, freqs)
-    mean = (freqs[VOLTS == 2.4][0] - freqs[VOLTS == 0.7][0]) / 1.7
-    assert spread == pytest.approx(100 * max(mean - 40e6, 60e6 - mean) / mean, rel=1e-6)
-    assert spread == pytest.approx(20.93, abs=0.01)
+    freqs = kinked(VOLTS, 1.55, 40e6, 60e6)
+    assert bench.kvco_spread_pct(VOLTS, freqs) == pytest.approx(20.0, rel=1e-9)
+
+
+def test_spread_ignores_points_outside_the_range():
+    freqs = 3.2e9 + 50e6 * VOLTS
+    freqs[VOLTS == 0.5] -= 20e6
+    freqs[VOLTS == 2.6] += 20e6
+    assert bench.kvco_spread_pct(VOLTS, freqs) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_local_gains_of_a_kink():
-    slope = np.where(VOLTS < 1.5, 40e6, 60e6)
-    freqs = 3.2e9 + np.concatenate(([0.0], np.cumsum(slope[:-1] * 0.1)))
-    least, largest = bench.local_gains(VOLTS, freqs)
+    least, largest = bench.local_gains(VOLTS, kinked(VOLTS, 1.55, 40e6, 60e6))
     assert least == pytest.approx(40e6, rel=1e-9)
     assert largest == pytest.approx(60e6, rel=1e-9)
 
@@ -59,8 +66,7 @@ def test_local_gains_ignore_steps_outside_the_range():
 
 
 def test_local_gains_in_either_order():
-    slope = np.where(VOLTS < 1.2, 70e6, 20e6)
-    freqs = 3.2e9 + np.concatenate(([0.0], np.cumsum(slope[:-1] * 0.1)))
+    freqs = kinked(VOLTS, 1.55, 70e6, 20e6)
     forward = bench.local_gains(VOLTS, freqs)
     backward = bench.local_gains(VOLTS[::-1], freqs[::-1])
     assert forward == pytest.approx((20e6, 70e6), rel=1e-9)
@@ -69,9 +75,9 @@ def test_local_gains_in_either_order():
 
 def test_local_gains_keep_a_negative_slope():
     freqs = 3.2e9 + 30e6 * VOLTS
-    freqs[VOLTS >= 2.2] = freqs[VOLTS == 2.1][0] - 5e6
+    freqs[VOLTS >= 2.2] = freqs[VOLTS == 1.55][0] - 13e6
     least, largest = bench.local_gains(VOLTS, freqs)
-    assert least == pytest.approx(-50e6, rel=1e-6)
+    assert least == pytest.approx(-20e6, rel=1e-6)
     assert largest == pytest.approx(30e6, rel=1e-6)
 
 
@@ -79,11 +85,19 @@ def test_local_gains_refuse_short_or_garbled_tables():
     with pytest.raises(MeasureError):
         bench.local_gains(VOLTS[VOLTS < 1.5], 3.2e9 + 40e6 * VOLTS[VOLTS < 1.5])
     freqs = 3.2e9 + 40e6 * VOLTS
-    freqs[8] = float("nan")
+    freqs[3] = float("nan")
     with pytest.raises(MeasureError):
         bench.local_gains(VOLTS, freqs)
     with pytest.raises(MeasureError):
         bench.local_gains(VOLTS, freqs[:-1])
+
+
+def test_points_hold_the_range_trim_and_flatness_ends():
+    for volts in (0.5, 2.6, bench.KVCO_LOW, bench.KVCO_HIGH, bench.FLAT_LOW, bench.FLAT_HIGH):
+        assert np.any(np.isclose(bench.VTUNE, volts))
+    assert np.all(np.diff(bench.VTUNE) > 0)
+    inside = (bench.VTUNE >= bench.FLAT_LOW) & (bench.VTUNE <= bench.FLAT_HIGH)
+    assert inside.sum() >= 3
 
 
 # BANDS
@@ -208,12 +222,17 @@ def test_hbts_without_the_cell_raises():
         bench.vco_hbts(NETLIST.replace(".subckt vco", ".subckt other"))
 
 
+def tuning_at(expression, time):
+    return eval(expression.replace("tanh", "np.tanh"), {"np": np, "time": time})
+
+
 def test_stimulus_settles_on_every_point():
     expression, stop = bench.stimulus()
-    assert stop == pytest.approx(bench.T_START + len(bench.VTUNE) * bench.T_STEP)
-    levels = [eval(expression.replace("tanh", "np.tanh"), {"np": np, "time": start}) for start, _ in bench.windows()]
-    assert levels == pytest.approx(list(bench.VTUNE), abs=1e-3)
-    assert eval(expression.replace("tanh", "np.tanh"), {"np": np, "time": 0.0}) == pytest.approx(bench.VTUNE[0], abs=1e-6)
+    assert stop == pytest.approx(bench.windows()[-1][1])
+    for (start, end), volts in zip(bench.windows(), bench.VTUNE):
+        levels = [tuning_at(expression, time) for time in np.linspace(start - bench.T_SETTLE, end, 20)]
+        assert levels == pytest.approx([volts] * 20, abs=1e-3)
+    assert tuning_at(expression, 0.0) == pytest.approx(bench.VTUNE[0], abs=1e-6)
 
 
 def test_varactor_gates_of_every_segment():
@@ -226,13 +245,21 @@ def test_varactors_missing_raise():
         bench.vco_varactors(NETLIST.replace("vco_var", "vco_bit"))
 
 
-def test_windows_end_each_step_and_last_one_measure_long():
+def test_windows_one_a_point_after_the_start():
     spans = bench.windows()
     assert len(spans) == len(bench.VTUNE)
-    for index, (start, stop) in enumerate(spans):
-        assert stop == pytest.approx(bench.T_START + (index + 1) * bench.T_STEP)
+    assert spans[0][0] == pytest.approx(bench.T_START)
+    for start, stop in spans:
         assert stop - start == pytest.approx(bench.T_MEASURE)
-        assert start > bench.T_START + index * bench.T_STEP + bench.T_EDGE
+    for (_, stop), (following, _) in zip(spans[:-1], spans[1:]):
+        assert following - stop == pytest.approx(bench.T_EDGE + bench.T_SETTLE)
+
+
+def test_windows_read_the_lowest_and_highest_band():
+    _, stop = bench.stimulus()
+    for f_hz in (2.5e9, 3.45e9):
+        data = sine_data(f_hz, stop=stop)
+        assert bench.band_frequencies(data, 0.0, bench.windows()) == pytest.approx([f_hz] * len(bench.VTUNE), rel=1e-3)
 
 
 # OXIDE
@@ -269,7 +296,7 @@ def test_deck_saves_and_checks_every_gate():
     for gate in gates:
         assert f"v({gate})" in text.split("save", 1)[1].splitlines()[0]
         assert f'echo "OXIDE {gate} ' in text
-    assert "meas tran gb max gbv from=8e-09" in text
+    assert f"meas tran gb max gbv from={bench.T_START:.6g}" in text
     names = [line.split()[2] for line in text.splitlines() if line.startswith("meas tran gs")]
     assert len(names) == len(gates) == len(set(names))
     assert "Vb0 b0_src 0 {vddd * 1}" in text and "Vb2 b2_src 0 {vddd * 0}" in text
