@@ -152,7 +152,7 @@ def survey(setup):
 
 
 def tables(setup, bands):
-    """f(vtune) of each band in 0.1 V steps, one transient a band."""
+    """f(vtune) of each band at the oscillator bench's tuning points, one transient a band."""
     tune, stop = stimulus()
     found, runs = {}, []
     for band in bands:
@@ -184,8 +184,8 @@ def oscillator(setup):
     print(f"# step 1 at {setup.corner}: band frequencies at {MIDDLE} V "
           + " ".join(f"{code}:{centres[code] / 1e9:.4f}" for code in range(8)) + " GHz")
     for code in candidates:
-        print(f"# step 1 at {setup.corner}: band {code} f(vtune) from {volts[0]:.1f} to {volts[-1]:.1f} V in 0.1 V "
-              "steps " + " ".join(f"{f / 1e9:.4f}" for f in found[code][1]) + " GHz")
+        print(f"# step 1 at {setup.corner}: band {code} f(vtune) at " + " ".join(f"{v:g}" for v in found[code][0]) + " V "
+              + " ".join(f"{f / 1e9:.4f}" for f in found[code][1]) + " GHz")
     kvco = loop_measure.local_gain(volts, hertz, v_lock)
     print(f"# step 1 at {setup.corner}: band {band}, lock point {v_lock:.4f} V, local gain {kvco / 1e6:.1f} MHz/V, "
           f"bgr's vt_mid {preset:.4f} V")
@@ -357,8 +357,11 @@ def report_settling(setup, run, plan, figures, v_lock, kvco, name):
 CYCLES = 10
 OFFSET = 500e-12               # reference ahead of the divider
 RELEASE_LEAD = 3e-9            # vt_sel released before the first reference edge
-ALIGN_STOP = 26e-9
+ALIGN_STOP = 20e-9
 FIRST_AFTER = 4e-9             # earliest divider edge that the reference may meet
+# A 10 ps step reads the oscillator low (trapezoidal warping), which moves the word
+# and the phase errors, and saves only a quarter of the time because each point
+# then needs more Newton iterations.
 TEN_STEP = 5e-12
 TOP_NETS = ["ref_in", "clk_out", "div_clk", "wide", "vt_low", "vt_high", "en", "band0", "band1", "band2",
             "icp0", "icp1", "icp2", "icp3", "icp4", "icp5", "vt_sel0", "vt_sel1", "p0", "p1", "p2", "p3",
@@ -494,22 +497,21 @@ def transistor():
     setup = Setup(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                   float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"]), os.environ["SIGNOFF_CORNER"])
     band, v_lock, kvco, table, preset = oscillator(setup)
-    step_one = time.monotonic() - started
+    seconds = {"step 1": time.monotonic() - started}
 
-    # The ten cycles run beside the settling run, which takes about twice as long, so that the
-    # bench ends within CI's time. Either failure is raised once both have been read.
-    settle, plan = settling_run(setup, BLOCKS, extended(*table), kvco, preset, 7, " v(xcpf.vgp) v(xcpf.cp)")
+    # One ngspice at a time, as signoff spreads the benches over the cores. Either
+    # failure is raised once both runs have been read.
     failure = None
+    mark = time.monotonic()
     try:
         ten_cycles(setup, band)
     except (BenchError, MeasureError) as error:
         print(f"# ten-cycle run at {setup.corner} failed: {error}", flush=True)
         failure = error
-    except BaseException:
-        settle.stop()
-        raise
-    step_ten = time.monotonic() - started - step_one
+    seconds["ten cycles"] = time.monotonic() - mark
 
+    mark = time.monotonic()
+    settle, plan = settling_run(setup, BLOCKS, extended(*table), kvco, preset, 7, " v(xcpf.vgp) v(xcpf.cp)")
     try:
         settle.wait()
         report_settling(setup, settle, plan, settling_figures(setup, settle, plan), v_lock, kvco,
@@ -519,9 +521,10 @@ def transistor():
         failure = failure or error
     finally:
         settle.stop()
+        seconds["settling run"] = time.monotonic() - mark
         total = time.monotonic() - started
-        print(f"# loop bench at {setup.corner}: {total / 60:.1f} minutes, step 1 {step_one / 60:.1f}, ten cycles "
-              f"{step_ten / 60:.1f} beside the settling run, settling run {(total - step_one) / 60:.1f}")
+        print(f"# loop bench at {setup.corner}: {total / 60:.1f} minutes, "
+              + ", ".join(f"{step} {spent / 60:.1f}" for step, spent in seconds.items()), flush=True)
     if failure:
         raise failure
 

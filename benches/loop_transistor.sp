@@ -3,9 +3,12 @@
 @TOP@
 
 * SUPPLIES
+* The modulator's drivers and reset come up with their own supply by 1.5 ns. At ss
+* and ff the op does not converge while the co-simulated modulator is clocked by
+* div_clk and drives p, so the unpowered drivers hold p low through the op.
 Vvdda vdda 0 {vdd}
 Vvddd vddd 0 {vddd}
-Vlogic logic 0 {vddd}
+Vlogic logic 0 pwl(0 0 0.5n 0 1.5n {vddd})
 
 * REFERENCE
 Vref_source ref_source 0 @REF_WAVE@

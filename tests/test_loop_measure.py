@@ -3,7 +3,7 @@ import pytest
 
 from model.loop import Loop, mash_sequence
 from scripts import loop_measure
-from benches import op_bench
+from benches import loop_bench, op_bench
 from scripts.measure import MeasureError
 
 
@@ -191,6 +191,91 @@ def test_worst_vce_both_orders():
     with pytest.raises(MeasureError):
         loop_measure.worst_vce({"q1": float("nan")})
 
+
+
+# TEN-CYCLE FIGURES
+TEN_MODULI = [25, 25, 27, 25, 25, 27, 25, 25, 27, 25]
+TEN_F = 3.2e9                  # mean modulus 25.6 at 3.2 GHz keeps the divider on the reference
+REF_FIRST = 10e-9
+LAG = 0.5e-9
+SLOPE = -2e6                   # V/s of vtune after the first reference edge
+
+
+class TenSetup:
+    vdd, vddd = 3.3, 1.2
+
+
+def pulses(t, rises, width, high):
+    """Logic high for width after each rise, with 10 ps ramps."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        v += np.clip((t - rise) / 10e-12, 0, 1) - np.clip((t - rise - width) / 10e-12, 0, 1)
+    return high * v
+
+
+def ten_case(logged=TEN_MODULI):
+    t = np.arange(0, REF_FIRST + 10 * loop_bench.TREF + 1.5e-9, 1e-12)
+    div_first = REF_FIRST + LAG
+    div_edges = div_first + np.concatenate(([0], np.cumsum(TEN_MODULI))) / TEN_F
+    ref_edges = REF_FIRST + np.arange(11) * loop_bench.TREF
+    phase = 2 * np.pi * TEN_F * (t - div_first) - np.pi / 2
+    clock = pulses(t, np.arange(1e-9, t[-1], 2e-9), 0.8e-9, 1.2)
+    data = {"time": t, "v(ref_in)": pulses(t, ref_edges, 3e-9, 1.2), "v(div_clk)": pulses(t, div_edges, 3e-9, 1.2),
+            "v(xtop.lp)": 0.5 * np.sin(phase), "v(xtop.ln)": -0.5 * np.sin(phase),
+            "v(xtop.vtune)": 1.5 + SLOPE * np.clip(t - REF_FIRST, 0, None), "v(clk_out)": clock,
+            "i(vvdda)": np.full_like(t, -10e-3), "vvddd#branch": np.full_like(t, -2e-3),
+            "v(c1)": 2.0 + 3.0 * (t < 5e-9), "v(e1)": 0.8 - 0.2 * np.sin(2 * np.pi * 1e8 * t), "v(c2)": np.full_like(t, 1.3)}
+    log = np.array([[edge + 5e-12, modulus] for edge, modulus in zip(div_edges, logged)], dtype=object)
+    return data, log, ref_edges, div_edges
+
+
+def test_ten_figures_known():
+    data, log, ref_edges, div_edges = ten_case()
+    npn = {"xq1": ("c1", "b", "e1"), "xq2": ("c2", "b", "0")}
+    details = loop_bench.ten_figures(TenSetup(), data, log, npn, REF_FIRST)
+    figures = details["figures"]
+    assert figures["count_error"] == 0
+    assert list(details["counts"]) == TEN_MODULI
+    errors = div_edges[:10] - ref_edges[:10]
+    assert details["errors"] == pytest.approx(errors, abs=1e-12)
+    assert details["errors"][0] == pytest.approx(LAG, abs=1e-12)
+    assert details["measured"] == pytest.approx(SLOPE * 9.5 * loop_bench.TREF, rel=1e-3)
+    last = (REF_FIRST + 9 * loop_bench.TREF, REF_FIRST + 10 * loop_bench.TREF)
+    predicted = Loop().vtune_change(errors, ref_edges[:10], *last)
+    assert predicted > 0
+    assert figures["correction_ratio"] == pytest.approx(SLOPE * 9.5 * loop_bench.TREF / predicted, rel=1e-3)
+    assert figures["correction_ratio"] < 0
+    assert figures["power_mw"] == pytest.approx(33.0 + 2.4, rel=1e-6)
+    assert figures["duty_pct"] == pytest.approx(40.0, abs=0.1)
+    assert (details["worst_device"], figures["vce_max_v"]) == ("xq1", pytest.approx(1.4, abs=1e-3))
+
+
+def test_ten_figures_worst_vce_both_orders():
+    data, log, _, _ = ten_case()
+    data["v(c2)"] = np.full_like(data["time"], 1.6)
+    for npn in ({"xq1": ("c1", "b", "e1"), "xq2": ("c2", "b", "0")}, {"xq2": ("c2", "b", "0"), "xq1": ("c1", "b", "e1")}):
+        details = loop_bench.ten_figures(TenSetup(), data, log, npn, REF_FIRST)
+        assert (details["worst_device"], details["figures"]["vce_max_v"]) == ("xq2", pytest.approx(1.6))
+
+
+def test_ten_figures_miscount():
+    data, log, _, _ = ten_case(logged=[25, 25, 25, 25, 25, 27, 25, 25, 27, 25])
+    figures = loop_bench.ten_figures(TenSetup(), data, log, {"xq2": ("c2", "b", "0")}, REF_FIRST)["figures"]
+    assert figures["count_error"] == 2
+
+
+def test_ten_figures_missing_inputs_fail():
+    data, log, _, _ = ten_case()
+    del data["vvddd#branch"]
+    with pytest.raises(MeasureError):
+        loop_bench.ten_figures(TenSetup(), data, log, {"xq2": ("c2", "b", "0")}, REF_FIRST)
+    data, log, _, _ = ten_case()
+    data["v(div_clk)"] = np.where(data["time"] < 60e-9, data["v(div_clk)"], 0.0)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.ten_figures(TenSetup(), data, log, {"xq2": ("c2", "b", "0")}, REF_FIRST)
+    data, log, _, _ = ten_case()
+    with pytest.raises(MeasureError):
+        loop_bench.ten_figures(TenSetup(), data, log[:3], {"xq2": ("c2", "b", "0")}, REF_FIRST)
 
 
 # RUN LENGTH
