@@ -60,9 +60,46 @@ The groups are the pfd, the pump's LV drivers in cpf (the D* inverters) and the 
 
 The pfd alone moves the error by 7 ps in its first sample. The pfd's path from ref to up is about 270 ps long and built mostly of 0.13 um devices, so if its sigma is of this size it cannot be taken out in cpf. A replica switched by one pulse cannot null it either, because an up/dn skew in the pfd is a real phase offset to the pump.
 
+## Start-up and the bench's length
+
+The pump bench starts from a plain operating point, at which the clock-absent detector holds RST in place of the switched-capacitor resistor on scx. When ref starts, the bias is already settled: vbg and ib_opa did not move in a 1.2 us run at tt with typical models and zero offset (run diag, tree's cpf, looser step control than the bench). Three things move:
+
+- scx falls from 1.2016 V to 1.141 V within 3 cycles, because Cref first takes its charge, and returns to its clocked level (1.1875 V, sampled 1 ns before the ref edge) in about 25 cycles.
+- vgp follows, from 2.3419 V at the operating point to 2.3245 V and back to 2.3370 V, within 0.5 mV after about 27 cycles. In tt mismatch sample 1 RST and Cref differ more, and vgp falls from 2.350 V to 2.328 V and creeps back to 2.333 V over about 50 cycles (run new22_tt).
+- The replica servo rings. In run diag ptrim fell by 22 mV and rep swung between 1.478 and 1.519 V with a period of about 45 cycles, and in tt sample 1 the charge a cycle of the first offset swung between -1.30 and -2.17 fC between cycles 8 and 25 (run base_tt), which is 12 ps.
+
+The ringing is a fault of the servo and not of the bench. Its zero (RZR 2.6 um of rhigh, about 7 kOhm, with CCR 3.9 pF) sat near the natural frequency of its two integrators, CCR and CREP (2 pF), so the loop had little damping. A step of 0.5 uA into rep, with the clock stopped so that nothing else moves, settled ptrim to 2% in 98 cycles at tt, 115 at ss and 54 at ff (step runs, schematic with corner models and no mismatch). CREP is now 0.15 pF. With the same zero this raises the natural frequency and the damping together, and the same step settles in 11.8 cycles at tt, 15.1 at ss and 8.7 at ff.
+
+Only a capacitor changed, so the operating point and its convergence are those of the tree. A longer RZR (10 or 11 um, about 30 kOhm, with CCR 0.94 pF and CREP 1 pF) damped the servo as well, but it changed which samples reach an operating point, although RZR carries no DC current. With 11 um, 24 of the 30 pump samples reached one in op-only runs of the bench deck, against 28 with the tree's cpf (tt 7 of 10 against 10, ss 10 against 9, ff 7 against 9), and 9 and 10 um lost the op bench at tt.
+
+With the replica settled, what is left of the start-up is the slow return of vgp, which moved the charge a cycle by about 0.15 fC (2 ps) between cycles 9 and 30 in tt sample 1 (run new22_tt, with the 10 um variant). The bench therefore runs three offsets (+30, -15 and -60 ps) in falling order. The first offset holds 5 more cycles and carries what is left of the start-up, but it lies on the far side of the present crossing and counts only for a crossing above -15 ps, where the drift check guards it. Each offset opens with its boost cycle and is read over its last 4 cycles after 2 settling cycles. Reading 4 cycles instead of 5 moved spe_ps by under 0.04 ps on the runs base_tt and new_tt. The run is 26 cycles (210 ns) against 54 (434 ns), and the accepted and rejected time points at tt fall from 26,031 to about 12,800 (runs base_tt and cap_tt), which puts a sample near 150 s on a quiet core. That is an estimate from the time points, since no run was made on a quiet machine.
+
+| Run | cpf | Bench | Corner, sample | spe_ps | drift_ps | Analysis time |
+|---|---|---|---|---|---|---|
+| base_tt | tree | 4 offsets, 22 lead cycles | tt 1 | -31.60 | 0.34 | 487 s |
+| base_tt | tree | 4 offsets, 22 lead cycles | tt 2 | -31.61 | 0.56 | 452 s |
+| new22_tt | RZR 10 um variant | 4 offsets, 22 lead cycles | tt 1 | -32.34 | 0.15 | 583 s |
+| new_tt | RZR 10 um variant | 3 offsets, 8 cycles each | tt 1 | -31.96 | 0.14 | 346 s |
+| new_ss | RZR 10 um variant | final bench | ss 1 | -28.42 | 0.66 | 265 s |
+| new_ss | RZR 10 um variant | final bench | ss 2 | -31.58 | 0.42 | 276 s |
+| fin_tt | RZR 11 um variant | final bench | tt 1 | -31.83 | 0.16 | 201 s |
+| fin_tt | RZR 11 um variant | final bench | tt 2 | no operating point | | |
+| fin_ss | RZR 11 um variant | final bench | ss 1 | -28.67 | 0.90 | 212 s |
+| fin_ss | RZR 11 um variant | final bench | ss 2 | -31.79 | 0.48 | 249 s |
+| fin_ss | RZR 11 um variant | final bench | ss 3 | refused, -48.00 | 6.32 | 174 s |
+| fin_ff | RZR 11 um variant | final bench | ff 1 | no operating point | | |
+| fin_ff | RZR 11 um variant | final bench | ff 2 | -22.71 | 0.69 | 208 s |
+| cap_tt | CREP 0.15 pF | final bench | tt 1 | -31.57 | 0.62 | 205 s |
+| cap_tt | CREP 0.15 pF | final bench | tt 2 | -30.59 | 0.82 | 295 s |
+| cap_ff | CREP 0.15 pF | final bench | ff 1 | -25.14 | 1.00 | 316 s |
+| cap_ff | CREP 0.15 pF | final bench | ff 2 | -22.77 | 1.26 | 322 s |
+
+Every run above is a schematic run of `signoff sim signoff/subfracsyn.toml pump` or a hand-run copy of its deck, on a machine shared with other ngspice runs (load average 2 to 7). The analysis times are therefore well above those of a quiet core, where the 434 ns bench took about 300 s.
+
 ## Open points
 
 - The dn-absent hold of the trim, with a DC state at every corner.
 - The residual of +0.14 to +0.35 fC, which needs the replica's NMOS edges matched to the pump's at ss.
 - The trim follows the dn width when div_clk leads and settles in about 30 cycles. A pump bench that reads an offset after a few cycles sees it still moving on the leading side.
+- vgp still creeps back for about 50 cycles after the clock starts, because RST and the switched-capacitor resistor differ by several percent in a mismatch sample (vgp moved by 17 mV in tt sample 1). A faster unit-current servo would let the first offset of the pump bench be read settled as well.
 - The mismatch breakdown of the candidate, and the ten samples of the static phase error row at tt, ss and ff.
