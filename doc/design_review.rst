@@ -171,7 +171,7 @@ A fourth review read the netlists, benches and documents after the loop first lo
    * - R4-5
      - The README's gain figure (within 15% from 0.7 to 2.4 V) came from decks outside the repository, while the vco bench read spreads of 32 to 64% at ff with 2.5 ns vtune steps.
      - serious
-     - Left to the corners work: the vco bench measures local gain from settled points and prints its spread as a figure with a row.
+     - Left to the corners work: the vco bench measures local gain from settled points and prints its spread as a figure with a row. To fit CI the bench now reads seven points a band, which a vtune step leaves up to 7.4 MHz low (the varactors' bias ladder takes 15 to 20 ns), so its spreads are not settled either.
      - Nothing yet (pending ``figure/kvco_flat``).
    * - R4-6
      - The varactor taps divide VDDA, so the oscillator moves by -22 to -42 MHz/V of VDDA against a Kvco near 43 MHz/V, and no bench reports supply pushing.
@@ -191,8 +191,8 @@ A fourth review read the netlists, benches and documents after the loop first lo
    * - R4-9
      - The clean-clone CI took 87 minutes (536 CPU-minutes), 333 of them in the pump bench's 30 samples, and the vco bench started four ngspice runs of its own at each corner.
      - serious
-     - The vco bench runs its band decks one at a time. The pump bench reads 8 cycles an offset after a boost cycle that charges C2 at once, with a 200 ps largest step and a tighter charge tolerance (about 540 s a sample at tt against 1,100 s). The loop bench still runs its ten cycles beside its settling run, because signoff starts it only after the vco and pump runs and a serial bench would end CI past 120 minutes, and its settling run is held to 4.5 us after closing.
-     - A whole-CI run at 7da98ef reached the loop bench after 37 minutes and was stopped at 42. The 45-minute aim is not met (pending ``figure/ci_minutes``).
+     - Every bench runs one ngspice at a time, the loop bench too (step 1, then the ten cycles, then the settling run). The replica servo of cpf rang for about 100 cycles and now settles in 9 to 15 (CREP 0.15 pF), so the pump bench runs three offsets of 7 cycles after 5 lead cycles, 26 cycles against 54 and about half the time points. The vco bench reads seven tuning points a band deck, 28 ns against 63 ns.
+     - Measured on a shared machine (schematic): pump samples 205 to 322 s against 450 to 490 s, vco bench 21.6 minutes at tt against 47.2, loop bench 62.1 minutes at tt. The whole run is timed in the README. The 45-minute aim is not met (pending ``figure/ci_minutes``).
    * - R4-10
      - The pfd and div benches read as generator output (a 40-line PWL with time going back, about 170 unrolled measures), xschem/div.sch carried 441 notes of templated phrases, and README and datasheet gave two pfd reset widths at tt.
      - style

@@ -63,7 +63,7 @@ make setup test     # unit tests, then signoff run on each configuration in sign
 
 `make setup` installs make, python3-venv and pip from Debian, and numpy, scipy, matplotlib and pytest from PyPI into `build/venv`. `.ci/run` calls `make setup test`.
 
-The project needs these tools on the machine: ngspice 45 with its XSPICE d_cosim and Icarus bridge, xschem, Icarus Verilog, the IHP SG13G2 kit, and `signoff`, the sign-off command. `signoff run signoff/subfracsyn.toml` runs every bench at the corners of the limits file and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`, which lists every figure not yet met and every part of the specification not built yet. `make test` prints that file at the end.
+The project needs these tools on the machine: ngspice 45 with its XSPICE d_cosim and Icarus bridge, xschem, Icarus Verilog, Verilator, Yosys, the IHP SG13G2 kit, and `signoff`, the sign-off command. `signoff run signoff/subfracsyn.toml` runs every bench at the corners of the limits file and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`, which lists every figure not yet met and every part of the specification not built yet. `make test` prints that file at the end.
 
 While designing, one bench runs at one corner with `make vco CORNER=tt` (also `pump`, `loop`, `op` and the block benches `bgr`, `pfd`, `pfd_slip`, `cpf`, `div` and `obuf`). `make logic` runs the logic bench, and `make lint` and `make synth` check and synthesise sfs_ctrl. `make loop-behav` closes the reference loop on behavioural blocks. `make loop-dead-pump` runs the loop bench at tt on a copy with a dead integral pump, which must miss lock, and `make pump-breakdown` breaks the static phase error down by the group of devices that carries mismatch. The schematics in `xschem/` and the decks in `benches/` are the sources and are edited directly.
 

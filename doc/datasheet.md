@@ -36,11 +36,11 @@ The port order of the SPICE top level is that of `spice/subfracsyn.sp`. Block po
 
 ## Loop
 
-The pump drives both inputs of the filter opamp, which holds them at the same voltage. A quarter of the pump current charges C1 in the opamp's feedback, and the full current flows into the switched-capacitor resistor Rsc = 1 / (fref Cs) in parallel with C2. The pump's unit current is Iu = vbg fref Cu / 8 from a switched-capacitor reference, so Icp Rsc = (16 + icp) vbg Cu / (8 Cs) is a ratio of capacitors and holds over process.
+The pump drives both inputs of the filter opamp, which holds them at the same voltage. A quarter of the pump current charges C1 in the opamp's feedback, and the full current flows into the switched-capacitor resistor Rsc = 1 / (fref Cs) in parallel with C2. The pump's unit current is Iu = vbg fref Cu / 8 from a switched-capacitor reference, so Icp Rsc = (16 + icp) vbg Cu / (8 Cs) is a ratio of capacitors and holds over process. In lock the pump fires at every reference edge, and its tail nodes then switch about 0.3 pF between cp and vcmb in parallel with Cs, so the drawn Cs is 0.42 pF for an effective 0.71 pF. That part is a junction and gate capacitance and does not track the MIM capacitors over process.
 
 | Quantity | Value | Source |
 |---|---|---|
-| C1, C2, Cs | 22 pF, 5.7 pF, 0.71 pF | schematic values |
+| C1, C2, Cs | 22 pF, 5.7 pF, 0.42 pF | schematic values; the proportional pump's tail nodes switch about 0.3 pF more with Cs at every pulse (fit of the settling run at tt) |
 | Rsc | 11.27 kOhm | 1 / (fref Cs) |
 | Zero, pole | 0.160 MHz, 2.48 MHz | model/loop.py with the schematic values |
 | Bandwidth, phase margin at Kvco 45 MHz/V | 1.03 MHz, 62 deg | model/loop.py |
@@ -59,7 +59,7 @@ Each block's own testbench, on the schematic. Runs named `signoff sim BENCH` wer
 | pfd | worst gain error, 3 to 470 ps | 7.1% | 15.5% | 6.0% | signoff sim pfd |
 | pfd | power (VDDD) | 0.30 mW | 0.26 mW | 0.33 mW | signoff sim pfd |
 | cpf | Icp at code 24 | 196.4 uA | 213.6 uA | 178.7 uA | signoff sim cpf |
-| cpf | Icp Rsc | 2.046 V | 2.072 V | 2.070 V | as above |
+| cpf | Icp Rsc, one isolated pulse | 2.046 V | 2.072 V | 2.070 V | as above, with Cs at 0.71 pF; not rerun with 0.42 pF |
 | cpf | unit-current reference, start to 1% | 0.185 us | 0.297 us | 0.329 us | as above |
 | cpf | vtune range | 0.09 to 2.96 V | 0.14 to 2.90 V | 0.05 to 3.00 V | as above |
 | cpf | power (VDDA, bench window) | 4.12 mW | 4.12 mW | 4.11 mW | as above |

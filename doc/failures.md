@@ -121,6 +121,7 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Pump bench numerics.** A 25 ps largest step at default truncation tolerances misread the charge a cycle by up to 0.41 fC against a 10 ps run at reltol 1e-4 (about 2 ps of spe at tt). A 100 ps step was off by 0.98 fC and no cheaper. chgtol 1e-16 and trtol 4 with a 200 ps largest step agree within 0.03 fC, at about 1.6 times the iterations a cycle.
 - **cp after an offset step.** C2 settles through the switched-capacitor resistor with an 8.6-cycle time constant. A boost cycle that moves div_clk C2/Cs times the step for one cycle settles it at once at tt; at ss about 30% of the step is left above -30 ps, where the proportional pump's up and down currents differ.
 - **Pump start-up sets the bench's cost.** After the operating point the unit-current reference node scx drops 60 to 90 mV while the clock-absent detector releases, and the replica servo rings with a period of about 46 cycles at tt, 60 at ss and 36 at ff. It settles after 60 to 75 cycles at tt and ff and after more than 100 at ss, so a sample cannot cost much under 300 s of CPU without reading an unsettled pump, and the shortened bench refuses some samples as still drifting. Not mended in the circuit yet.
+- **Replica servo rang for about 100 cycles.** Its zero (RZR about 7 kOhm with CCR 3.9 pF) sat near the natural frequency of its two integrators, CCR and CREP (2 pF), so the loop had little damping. A 0.5 uA step into rep with the clock stopped settled ptrim to 2% in 98, 115 and 54 cycles at tt, ss and ff. CREP is now 0.15 pF, and the same step settles in 11.8, 15.1 and 8.7 cycles. A longer RZR damped the servo too but changed which pump samples reach an operating point, although it carries no DC current, so only the capacitor changed. The pump bench now runs 26 cycles (three offsets after 5 lead cycles) in place of 54.
 - **Replica helpers inside the replica.** A replica switched by dn with its DC helpers inside it put ptrim at its rail at the operating point, and the servo slewed 30 mV a cycle. Tying rep to vcmb and ptrim to the mirror gate rf_a while the clock is absent gave it a start (not in the schematic, doc/pump_balance.md).
 - **Servo on vcmb.** The servo compared the replica with vcmb while the integral pump works at cm, 12 to 15 mV higher, at about 40 fC/V of output voltage. The candidate servo reads cm.
 - **Pulsed replica.** A replica that conducts only during dn cut the servo's loop gain about 30 times, and the trim crept for over 40 cycles. A 0.4 to 0.6 pF replica node, a servo tail three times larger and the zero at 75 kOhm brought it back. A 0.2 pF node swung 10 mV inside each pulse and moved the replica's turn-off by 7 ps.
@@ -164,7 +165,11 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Reset width with less history.** Running each pfd case as its own transient from the operating point read the reset width 0.8 ps low, because the bias had less switching history. The bench stays one transient in the original order of cases.
 - **Coarse numbers in the control language.** `$&` prints only six significant digits, too coarse for a PWL built in the control section past about 100 ns. The slip bench uses pulse sources with a pulse count.
 - **Oscillator bench one deck at a time.** Run serially, the eight band decks ran past signoff's default 30 minutes at tt (about 35 minutes). The bench has its own limit of 60 minutes. A 2.0 ns tuning step in place of 2.5 ns shifted frequencies by up to 1.9 MHz and band 3's local-gain extremes by 4 to 6 MHz/V, so it was not taken.
-- **Alignment deck after the divider's collector resistor.** With the 400 Ohm resistor under the first cell's followers, the loop bench's survey and tables reach their operating points at ss, but the alignment deck of the ten-cycle step (the whole top with vt_sel at the preset and no reference) fails dynamic and true gmin stepping at ss and ff, with singular pivots in cpf and bgr nodes. Before the resistor it converged at ff. Not mended yet.
-- **Lock from the chip's own preset.** Started from bgr's vt_mid, the settling run at tt pulled in +1.26 MHz and read 12.53 ppm over the last 1 us, 3.97 us after closing. The loop held 3.2 ppm or less over the window ending at 3.8 us. A later stretch of moduli spread over 24 to 27 (3.8 to 4.25 us) doubled the spread of the phase error and moved the oscillator by 0.05 cycles, while the linear model fed the same moduli stays within 3.5 ppm, so the transistor pfd and pump respond non-linearly around their -57 ps operating point. Not mended yet.
+- **Alignment deck after the divider's collector resistor.** With the 400 Ohm resistor under the first cell's followers, the loop bench's survey and tables reach their operating points at ss, but the alignment deck of the ten-cycle step (the whole top with vt_sel at the preset and no reference) failed dynamic and true gmin stepping at ss and ff, with singular pivots named in cpf and bgr. Op-only decks at ff converged with the modulator's clock tied low, or with p from fixed sources, so the cause was the co-simulated modulator clocked by div_clk and driving p during the op. The modulator's drivers and reset now come up on their own supply over the first 1.5 ns, so p stays low through the op, and the deck converges at tt, ss and ff. The tt figures moved by under 0.1% (correction ratio 0.7191 against 0.7192).
+- **10 ps largest step in the ten-cycle run.** Trapezoidal integration read the oscillator 0.27% low (3.200170 against 3.208769 GHz at tt), which changed the word and moved the correction ratio by 6%, and it saved only a quarter of the iterations. The run keeps 5 ps.
+- **Divider still at ss in the loop decks.** At ss div_clk has no edge in the loop bench's survey, table and alignment decks, although divp and divn swing 0.75 V peak to peak a side. bgr delivers 17.0 uA of ib_div at the ss operating point against 19.3 uA at tt, while the div bench feeds an ideal 20 uA and divides at ss. The count, correction, duty and Vce rows therefore have no figure at ss. Not mended yet.
+- **Unsettled tuning points in the oscillator bench.** A vtune step pushes charge through the varactor gates into their channel nodes and the vk bias ladder, which takes 15 to 20 ns to recover, so every point after a step reads low. The old 0.1 V staircase at 2.5 ns a step read up to 3.1 MHz low, and the seven-point staircase that replaced it to fit CI reads up to 7.4 MHz low (band 3 at tt, against decks started from their own operating point), so its local gains and spreads carry this error. The range and overlap rows read exactly at 0.5 V and on the safe side elsewhere. Settled points need one deck a point from its operating point, about 30 minutes a corner.
+- **Step edge inside the measuring window.** The oscillator bench's tanh edges used a time scale of a quarter of the edge, so an edge had reached about 1.8% of its step inside the end of the previous window, and the test looked only at window starts. The scale is now an eighth of the edge, and the test checks the whole window.
+- **Lock window in the loop's slow tail.** Started from bgr's vt_mid, the settling run at tt read 12.53 ppm, and 10.98 ppm at 5d60193, over the last 1 us. A stretch of moduli spread over 24 to 27 near the end was first blamed, with the pfd and pump working around their -57 ps operating point. A linear loop with no modulator, fitted to the run's phase from 1.5 us on, reproduced the whole trajectory within 1.5 ps rms and gave 11.0 ppm for the same window, with the integral gain 1.03 and the proportional gain 0.61 of model/loop.py's (the same fit on the behavioural loop gives 1.03 and 1.005). The cause was cpf's proportional path: in lock the loop saw Icp Rsc of 1.30 V against 2.26 V, because cp lost 15.8% of its deviation each cycle against the 11% of the drawn Cs and C2, as if about 0.3 pF more were switched between cp and vcmb, most likely the proportional pump's tail nodes, which move between cp and vcmb at every pulse. The loop crossed over near 0.42 MHz against 0.62 MHz, and model/loop.py's run length put the window on the tail's overshoot. With the pump's offset removed on a copy the same window still read 6.10 ppm, so the offset is secondary. Cs is now 0.42 pF in place of 0.71 pF, and the settling run at tt reads 8.74 ppm with the run's own table (run lock_verify at 4d5367c's cpf with the new Cs, seven-point table of the loop bench run at fcfe7de, schematic). The cpf bench, which fires one isolated pulse, does not see the extra switched charge.
 - **Divider drift before closing.** Started from bgr's preset, the phase-domain divider drifted by about 2.5 ns at ff before the loop closed, and the closing step was lost. The element's phase now starts at the closing reference edge.
 - **Dead pump without an operating point.** Tying off the pump DAC's cascode left the trim servo and the tails with no DC state, so the planted bug could only stop the runs. The planted bug ties off the integral pump's tail instead, and the bench then reads 61.22 ppm at tt.
