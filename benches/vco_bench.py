@@ -22,7 +22,7 @@ T_EDGE = 0.5e-9
 # a step reads up to 7 MHz low against a run started there and the local gains carry that error.
 T_SETTLE = 2e-9
 T_STEP = T_MEASURE + T_EDGE + T_SETTLE
-TIME_STEP = 8e-12      # the trapezoidal rule reads 0.2% low here and 1.6 MHz lower a ps longer
+TIME_STEP = 7e-12      # 8 ps stopped band 0 at ff with a time step too small in an npn13G2; about 1.6 MHz a ps
 R_TUNE = 1e3           # loop filter output at the step's time scale
 KVCO_LOW, KVCO_HIGH = 0.9, 2.2   # the trim's two points
 FLAT_LOW, FLAT_HIGH = 0.7, 2.4

@@ -169,6 +169,7 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **10 ps largest step in the ten-cycle run.** Trapezoidal integration read the oscillator 0.27% low (3.200170 against 3.208769 GHz at tt), which changed the word and moved the correction ratio by 6%, and it saved only a quarter of the iterations. The run keeps 5 ps.
 - **Divider still at ss in the loop decks.** At ss div_clk has no edge in the loop bench's survey, table and alignment decks, although divp and divn swing 0.75 V peak to peak a side. bgr delivers 17.0 uA of ib_div at the ss operating point against 19.3 uA at tt, while the div bench feeds an ideal 20 uA and divides at ss. The count, correction, duty and Vce rows therefore have no figure at ss. Not mended yet.
 - **Unsettled tuning points in the oscillator bench.** A vtune step pushes charge through the varactor gates into their channel nodes and the vk bias ladder, which takes 15 to 20 ns to recover, so every point after a step reads low. The old 0.1 V staircase at 2.5 ns a step read up to 3.1 MHz low, and the seven-point staircase that replaced it to fit CI reads up to 7.4 MHz low (band 3 at tt, against decks started from their own operating point), so its local gains and spreads carry this error. The range and overlap rows read exactly at 0.5 V and on the safe side elsewhere. Settled points need one deck a point from its operating point, about 30 minutes a corner.
+- **Oscillator bench stopped at ff.** With the seven-point staircase and an 8 ps largest step, band 0 at ff stopped with a time step too small in the oscillator's npn13G2 (xvco.xq1) at 22.2 ns, 1.7 ns after the step from 2.2 to 2.4 V, in a clean-clone CI run at 57a1bfe, so the oscillator rows had no figure at ff. The same deck ran through with a 7 ps largest step, and also with edges twice as slow. The bench now runs at 7 ps, which also reads frequencies about 1.6 MHz closer to those of a 6 ps run, and leaves the edges alone because the loop bench's tables share them.
 - **Step edge inside the measuring window.** The oscillator bench's tanh edges used a time scale of a quarter of the edge, so an edge had reached about 1.8% of its step inside the end of the previous window, and the test looked only at window starts. The scale is now an eighth of the edge, and the test checks the whole window.
 - **Lock window in the loop's slow tail.** Started from bgr's vt_mid, the settling run at tt read 12.53 ppm, and 10.98 ppm at 5d60193, over the last 1 us. A stretch of moduli spread over 24 to 27 near the end was first blamed, with the pfd and pump working around their -57 ps operating point. A linear loop with no modulator, fitted to the run's phase from 1.5 us on, reproduced the whole trajectory within 1.5 ps rms and gave 11.0 ppm for the same window, with the integral gain 1.03 and the proportional gain 0.61 of model/loop.py's (the same fit on the behavioural loop gives 1.03 and 1.005). The cause was cpf's proportional path: in lock the loop saw Icp Rsc of 1.30 V against 2.26 V, because cp lost 15.8% of its deviation each cycle against the 11% of the drawn Cs and C2, as if about 0.3 pF more were switched between cp and vcmb, most likely the proportional pump's tail nodes, which move between cp and vcmb at every pulse. The loop crossed over near 0.42 MHz against 0.62 MHz, and model/loop.py's run length put the window on the tail's overshoot. With the pump's offset removed on a copy the same window still read 6.10 ppm, so the offset is secondary. Cs is now 0.42 pF in place of 0.71 pF, and the settling run at tt reads 8.74 ppm with the run's own table (run lock_verify at 4d5367c's cpf with the new Cs, seven-point table of the loop bench run at fcfe7de, schematic). The cpf bench, which fires one isolated pulse, does not see the extra switched charge.
 - **Divider drift before closing.** Started from bgr's preset, the phase-domain divider drifted by about 2.5 ns at ff before the loop closed, and the closing step was lost. The element's phase now starts at the closing reference edge.
