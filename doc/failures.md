@@ -167,7 +167,7 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Oscillator bench one deck at a time.** Run serially, the eight band decks ran past signoff's default 30 minutes at tt (about 35 minutes). The bench has its own limit of 60 minutes. A 2.0 ns tuning step in place of 2.5 ns shifted frequencies by up to 1.9 MHz and band 3's local-gain extremes by 4 to 6 MHz/V, so it was not taken.
 - **Alignment deck after the divider's collector resistor.** With the 400 Ohm resistor under the first cell's followers, the loop bench's survey and tables reach their operating points at ss, but the alignment deck of the ten-cycle step (the whole top with vt_sel at the preset and no reference) failed dynamic and true gmin stepping at ss and ff, with singular pivots named in cpf and bgr. Op-only decks at ff converged with the modulator's clock tied low, or with p from fixed sources, so the cause was the co-simulated modulator clocked by div_clk and driving p during the op. The modulator's drivers and reset now come up on their own supply over the first 1.5 ns, so p stays low through the op, and the deck converges at tt, ss and ff. The tt figures moved by under 0.1% (correction ratio 0.7191 against 0.7192).
 - **10 ps largest step in the ten-cycle run.** Trapezoidal integration read the oscillator 0.27% low (3.200170 against 3.208769 GHz at tt), which changed the word and moved the correction ratio by 6%, and it saved only a quarter of the iterations. The run keeps 5 ps.
-- **Divider still at ss in the loop decks.** At ss div_clk has no edge in the loop bench's survey, table and alignment decks, although divp and divn swing 0.75 V peak to peak a side. bgr delivers 17.0 uA of ib_div at the ss operating point against 19.3 uA at tt, while the div bench feeds an ideal 20 uA and divides at ss. The count, correction, duty and Vce rows therefore have no figure at ss. Not mended yet.
+- **Divider held by its own rest state at ss.** At ss div_clk has no edge in the loop bench's survey, table and alignment decks, although divp and divn swing 0.75 V peak to peak a side. The second CML cell's rest pull (R51) and rest clock offset (R49) are fixed currents through rhigh, and with bgr's 17.0 to 17.8 uA of ib_div at ss the cell's clock reaches only -0.13 V on its low side, so the cell cannot leave its held state. The clock-absent detector hears only that cell's output, so it never releases the offsets (pg dips to 0.92 V against the 0.6 V its note expects). With run tied high on a copy the divider divided at 17.0 uA. The divider needs 19 to 20 uA to leave rest at ss, and the div bench hid it with an ideal 20 uA. Doubling R51 (10 to 20 um) and R49 (93 to 186 um) released it at 17.0 and 15.3 uA, and the div bench biased from transistor bgr then divided with every modulus right at tt, ss and ff (diagnosis runs on a copy at 57a1bfe, schematic). Halving R51 alone, removing R49 or halving cell 1's rest pull (R50) did not serve. The mend is not in the schematic yet, and the release still depends on cell 2 escaping its held state.
 - **Unsettled tuning points in the oscillator bench.** A vtune step pushes charge through the varactor gates into their channel nodes and the vk bias ladder, which takes 15 to 20 ns to recover, so every point after a step reads low. The old 0.1 V staircase at 2.5 ns a step read up to 3.1 MHz low, and the seven-point staircase that replaced it to fit CI reads up to 7.4 MHz low (band 3 at tt, against decks started from their own operating point), so its local gains and spreads carry this error. The range and overlap rows read exactly at 0.5 V and on the safe side elsewhere. Settled points need one deck a point from its operating point, about 30 minutes a corner.
 - **Oscillator bench stopped at ff.** With the seven-point staircase and an 8 ps largest step, band 0 at ff stopped with a time step too small in the oscillator's npn13G2 (xvco.xq1) at 22.2 ns, 1.7 ns after the step from 2.2 to 2.4 V, in a clean-clone CI run at 57a1bfe, so the oscillator rows had no figure at ff. The same deck ran through with a 7 ps largest step, and also with edges twice as slow. The bench now runs at 7 ps, which also reads frequencies about 1.6 MHz closer to those of a 6 ps run, and leaves the edges alone because the loop bench's tables share them.
 - **Step edge inside the measuring window.** The oscillator bench's tanh edges used a time scale of a quarter of the edge, so an edge had reached about 1.8% of its step inside the end of the previous window, and the test looked only at window starts. The scale is now an eighth of the edge, and the test checks the whole window.
