@@ -33,7 +33,8 @@ xlbuf ib_buf ib_buf 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=4
 * The first cycle of every later offset is a boost cycle: div_clk moves boost
 * times the step further, so the pump charges C2 to its new level at once. cp
 * settles through the switched-capacitor resistor with a time constant of
-* about 8 cycles otherwise, and boost is C2/Cs of the filter. The boost cycle
+* about 8 cycles otherwise, and boost is C2 over Cs with the 0.3 pF that the
+* pump's tail nodes switch beside it. The boost cycle
 * and the next 2 are left out and the last 4 of each offset are read.
 * The offsets fall, so the first one read, which still carries some of the
 * start-up, lies above the crossing of the present pump. It counts only for a

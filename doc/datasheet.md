@@ -63,12 +63,12 @@ Each block's own testbench, on the schematic. Runs named `signoff sim BENCH` wer
 | cpf | unit-current reference, start to 1% | 0.185 us | 0.297 us | 0.329 us | as above |
 | cpf | vtune range | 0.09 to 2.96 V | 0.14 to 2.90 V | 0.05 to 3.00 V | as above |
 | cpf | power (VDDA, bench window) | 4.12 mW | 4.12 mW | 4.11 mW | as above |
-| vco | range over all bands | 2.9912 to 3.3951 GHz | 2.8689 to 3.3194 GHz | 3.0581 to 3.4502 GHz | CI run, vco bench with bgr, divider and obuf |
+| vco | range over all bands | 2.9925 to 3.3953 GHz | 2.8698 to 3.3197 GHz | 3.0600 to 3.4465 GHz | signoff sim vco at 872e49d, with bgr, divider and obuf |
 | vco | local gain 0.7 to 2.4 V, band 0 to band 7 (mean) | 49.3 to 40.4 MHz/V | 50.6 to 41.8 MHz/V | 52.5 to 41.7 MHz/V | own transient decks at 4 ps, PMOS varactor |
-| vco | least band overlap | 48.4% | 44.2% | 52.4% | CI run, vco bench |
-| vco | worst npn13G2 Vce | 1.175 V | 1.094 V | 1.250 V | CI run, vco bench |
-| vco | varactor oxide from 8 ns on, gate to well and gate to channel | 2.84 V, 3.05 V | 2.66 V, 2.83 V | 3.01 V, 3.24 V | CI run, vco bench |
-| vco | power | 27.23 mW | 27.46 mW | 27.22 mW | CI run, vco bench |
+| vco | least band overlap | 47.0% | 43.2% | 50.9% | signoff sim vco at 872e49d |
+| vco | worst npn13G2 Vce | 1.186 V | 1.101 V | 1.263 V | signoff sim vco at 872e49d |
+| vco | varactor oxide from 4 ns on, gate to well and gate to channel | 2.84 V, 3.05 V | 2.66 V, 2.83 V | 3.01 V, 3.23 V | signoff sim vco at 872e49d |
+| vco | power | 27.23 mW | 27.45 mW | 27.27 mW | signoff sim vco at 872e49d |
 | div | moduli 16 to 31 and alternating 23/28 | all right | all right | all right | signoff sim div |
 | div | worst npn13G2 Vce, with the 400 Ohm collector resistor of the first cell's followers | 1.247 V | 1.262 V | 1.261 V | signoff sim div |
 | div | power | 13.95 mW | 12.68 mW | 15.43 mW | signoff sim div |
