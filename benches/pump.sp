@@ -1,9 +1,17 @@
 * pump testbench: open-loop charge a cycle of pfd and cpf at fixed div_clk offsets
-.param tref=8n edge=80p start=2n lead=5 cycles=7 boost=8
+.param tref=8n edge=80p start=1.5u lead=5 cycles=8 boost=8
 .param off1=30p off2=-15p off3=-60p
 
 * SUPPLIES AND CODES
-* icp 24 and vt_sel 0, their reset values, so the loop is closed through the opamp
+* icp 24 at its reset value. vt_sel is 0 (the loop closed through the opamp) at the
+* operating point, 1 (preset, the sequencer's reset value) from 0.5 ns, and 0 again
+* from 1 ns before the first ref edge. At the operating point C1 is open and its left
+* plate cm is held by leakage alone: it sat at 2.2 V against 1.50 V of vcmb in tt
+* samples 5 and 7, and the integrator then took over 40 cycles to pull it back. The
+* preset holds cm at cp, which the clock-absent detector ties to vcmb through a
+* 1 um switch, with a time constant of about 0.12 us at tt and 0.34 us at ss, so the
+* clocks start 1.5 us after the operating point. With the preset already on at the
+* operating point, the op failed in 5 of 30 samples.
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
 ven en_src 0 {vddd}
@@ -14,7 +22,8 @@ ricp2 0 icp2 1k
 ricp3 VDDD icp3 1k
 ricp4 VDDD icp4 1k
 ricp5 0 icp5 1k
-rsel0 0 vt_sel0 1k
+vsel0 sel0_src 0 pwl(0 0 0.5n 0 0.6n {vddd} {start-1n} {vddd} {start-0.9n} 0)
+rsel0 sel0_src vt_sel0 1k
 rsel1 0 vt_sel1 1k
 
 * BIAS
@@ -28,14 +37,14 @@ xlbuf ib_buf ib_buf 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=4
 
 * CLOCKS
 * ref runs steadily at 125 MHz. div_clk has the same period and holds each
-* offset from ref for 7 cycles, the first for 5 more while the unit-current
+* offset from ref for 8 cycles, the first for 5 more while the unit-current
 * reference and the replica servo recover from the clock's start.
 * The first cycle of every later offset is a boost cycle: div_clk moves boost
 * times the step further, so the pump charges C2 to its new level at once. cp
 * settles through the switched-capacitor resistor with a time constant of
 * about 8 cycles otherwise, and boost is C2 over Cs with the 0.3 pF that the
 * pump's tail nodes switch beside it. The boost cycle
-* and the next 2 are left out and the last 4 of each offset are read.
+* and the next 3 are left out and the last 4 of each offset are read.
 * The offsets fall, so the first one read, which still carries some of the
 * start-up, lies above the crossing of the present pump. It counts only for a
 * crossing above -15 ps, where the drift check guards it.
@@ -94,13 +103,22 @@ cw_ib_buf ib_buf 0 60f
 * With the default truncation tolerances the steps through the pump and
 * switched-capacitor edges were too coarse, and a 25 ps largest step misread
 * the charge a cycle by up to 0.4 fC against a 10 ps step at reltol 1e-4.
-* chgtol 1e-16 and trtol 4 agree with that run within 0.03 fC and leave the
-* quiet part of each cycle to 200 ps steps.
+* chgtol 1e-16 and trtol 4 agree with that run within 0.03 fC. The largest step
+* of 1 ns, against 200 ps, moved spe_ps by under 0.1 ps in four samples at tt and
+* ss and makes the 1.5 us of preset cheap. KLU reaches the operating point in 29
+* of the 30 samples by gmin and source stepping. In ss sample 3 and ff sample 10
+* both fail, and ngspice's last resort is a transient from rest that it keeps as the
+* operating point. At its default 100 ns step over 10 us that stopped in ff sample 10
+* with a time step too small, and 2 ns over 10 us left cp at 0.78 V in ss sample 3,
+* where the pump's drivers had settled with the pump on; 5 ns over 5 us puts cm and
+* cp within 1 mV of vcmb in both (op-only runs). Sparse 1.3 in place of KLU reached
+* ff sample 10 in an op-only run but lost 10 others.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(div_clk) v(vtune) v(xcpf.cm)
-tran 20p 210.2n 0 200p
+optran 1 1 1 5n 5u 0
+tran 20p 1.7322u 0 1n
 rusage time totiter traniter accept rejected
 let c1 = 0 * time + @c.xcpf.xc1.c1[capacitance]
 wrdata pump.dat v(ref) v(div_clk) v(vtune) v(xcpf.cm) c1
