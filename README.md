@@ -21,7 +21,7 @@ The whole top reaches its DC operating point from a plain op at tt, ss and ff. T
 | Lock on transistors from bgr's vt_mid | 4.309 ppm at tt over the last 1 us, 3.46 us after closing (the table puts vt_mid 0.02 MHz from the lock point); at ss 3.332 ppm after pulling in 11.7 MHz, not judged because the bench stops on its ten-cycle step there; at ff 18.99 ppm after pulling in 12.6 MHz within the 4.5 us held after closing | 10 ppm | clean-clone CI run at 57a1bfe, bench `loop`, settling run (transistor bgr, pfd and cpf, phase-domain oscillator and divider fitted in the same run; tt band 3, lock point 1.552 V, 38.3 MHz/V) |
 | Ten cycles on transistors | at tt counts equal to the moduli (count_error 0), correction ratio 0.8367, 52.62 mW, duty 45.82%, worst npn13G2 Vce 1.262 V; at ff 0, 1.156, 57.99 mW, 47.52%, 1.352 V; at ss no divider edge | Vce 1.4 V, 90 mW | clean-clone CI run at 57a1bfe, bench `loop`, ten-cycle run of the whole top started in lock |
 | Whole-top power at the operating point | 50.32 mW tt (14.90 mA VDDA, 0.97 mA VDDD), 46.66 mW ss, 56.07 mW ff | 35 to 90 mW | `make op CORNER=X` with the divider's collector resistor |
-| Static phase error, 10 mismatch samples | -19.8 to -49.2 ps at tt (8 of 10), -6.8 to -60.1 ps at ss (7 of 10), -11.8 to -39.2 ps at ff (8 of 10); the rest refused as still drifting or, for ss sample 3 and ff sample 10, without an operating point | 15 ps | clean-clone CI run at 57a1bfe, bench `pump` |
+| Static phase error, 10 mismatch samples | -17.2 to -49.6 ps at tt, -7.6 to -59.5 ps at ss, -12.7 to -39.9 ps at ff, every sample read | 15 ps | `signoff sim signoff/subfracsyn.toml pump --samples 10` at d546694 (schematic) |
 | Oscillator range, all bands | 2.9925 to 3.3953 GHz tt, 2.8698 to 3.3197 GHz ss, 3.0600 to 3.4465 GHz ff | 3.12 to 3.28 GHz | `make vco CORNER=X` at 872e49d (bgr, oscillator, divider and output buffer) |
 | Least band overlap | 47.0% tt, 43.2% ss, 50.9% ff | 20% | `make vco CORNER=X` at 872e49d |
 | Local gain from 0.7 to 2.4 V | 40 to 52 MHz/V, within 15% of the band's mean in every band that holds 3.2 GHz | 15% | earlier own decks at 4 ps, tt, ss, ff; the vco bench's seven points are not settled (`signoff/pending`, figure/kvco_flat) |
@@ -44,11 +44,11 @@ Jitter, phase noise, spurs and bandwidth have not been estimated yet. `doc/datas
 
 Every block is meant to reach its DC operating point from a plain op, with no held state, so that every bench starts from it. ngspice tries direct Newton, then dynamic gmin stepping, then true gmin and source stepping, and a set of blocks converges only when one rung suits every block in it. The blocks are therefore designed to converge by dynamic gmin. The divider's CML cells run from a rail mirrored from their bias, so they cannot latch before the bias exists, and a clock-absent detector clears every CMOS hold node while the oscillator is still. The detector's pump gate is held at VDDD by 10 kOhm, so the gmin steps cannot release the clears while the latches decide. cpf drives its preset switches and its non-overlap latch hard, and pfd and cpf give every node held only by leakage a DC path. The npn13G2 of the divider and the oscillator run with self-heating off, because the kit model's thermal node returns NaN in the gmin path. Every multi-block deck runs with the KLU solver, because Sparse met singular pivots in the last gmin step.
 
-With the divider's collector resistor the whole top reaches its operating point by dynamic gmin at every corner (op bench in the clean-clone CI run at 57a1bfe: 50.32, 46.66 and 56.07 mW). The ten-cycle decks ramp the modulator's drivers and reset up over their first 1.5 ns, because a modulator clocked by div_clk and driving p during the op stopped gmin stepping at ss and ff. Pump samples 3 at ss and 10 at ff still have no operating point.
+With the divider's collector resistor the whole top reaches its operating point by dynamic gmin at every corner (op bench in the clean-clone CI run at 57a1bfe: 50.32, 46.66 and 56.07 mW). The ten-cycle decks ramp the modulator's drivers and reset up over their first 1.5 ns, because a modulator clocked by div_clk and driving p during the op stopped gmin stepping at ss and ff. In two of the 30 pump samples (ss 3, ff 10) gmin and source stepping fail, and the operating point comes from ngspice's transient op, which the pump bench runs at a 5 ns step over 5 us.
 
 ### Settling run
 
-The settling run joins transistor bgr, pfd and cpf with a phase-domain oscillator and divider, one element whose f(vtune) table is measured on the transistor oscillator in the same bench run, and the modulator co-simulated in Icarus. It starts from a plain op with cpf's preset on bgr's own vt_mid, closes the loop at the first suitable reference edge after 0.5 us with a 200 ps phase error, runs for the time at which model/loop.py has the pull-in and the step within 5 ppm (held to 4.5 us after closing so that CI ends within its time), and reads lock from the element's phase over the last 1 us. In the clean-clone CI run at 57a1bfe it read 4.309 ppm at tt, 3.46 us after closing, in 1590 s of wall time on a loaded machine (139 accepted and 23 rejected points a reference cycle, 3.9 iterations a point, 2,445 equations), and at ss it pulled in 11.7 MHz and read 3.332 ppm in 2170 s. With the table of that run, bgr's vt_mid lies 0.02 MHz from the lock point at tt, so the tt run pulls in almost no frequency. With the integral pump's tail cut (`make loop-dead-pump`) the bench read 61.22 ppm at 5d60193, when the table put vt_mid 1.26 MHz away, and it has not been rerun since. Until Cs was reduced to 0.42 pF the loop's proportional path saw only 0.6 of its designed Icp Rsc, and the same run read 10.98 ppm (doc/failures.md). These figures come from the schematic.
+The settling run joins transistor bgr, pfd and cpf with a phase-domain oscillator and divider, one element whose f(vtune) table is measured on the transistor oscillator in the same bench run, and the modulator co-simulated in Icarus. It starts from a plain op with cpf's preset on bgr's own vt_mid, closes the loop at the first suitable reference edge after 0.5 us with a 200 ps phase error, runs for the time at which model/loop.py has the pull-in and the step within 5 ppm (held to 4.5 us after closing so that CI ends within its time), and reads lock from the element's phase over the last 1 us. In the clean-clone CI run at 57a1bfe it read 4.309 ppm at tt, 3.46 us after closing, in 1590 s of wall time on a loaded machine (139 accepted and 23 rejected points a reference cycle, 3.9 iterations a point, 2,445 equations), and at ss it pulled in 11.7 MHz and read 3.332 ppm in 2170 s. With the table of that run, bgr's vt_mid lies 0.02 MHz from the lock point at tt, so the tt run pulls in almost no frequency. With the integral pump's tail cut (`make loop-dead-pump`, on a copy of 682cb4e) the tt settling run read 40.72 ppm: the mean phase error over the lock window was 254.5 ps, and the output stayed 0.13 MHz off. Until Cs was reduced to 0.42 pF the loop's proportional path saw only 0.6 of its designed Icp Rsc, and the same run read 10.98 ppm (doc/failures.md). These figures come from the schematic.
 
 The loop bench runs one ngspice at a time: step 1 (band survey and two f(vtune) tables), the ten cycles and the settling run took 12.2, 23.6 and 26.5 minutes at tt in that CI run, 62.2 minutes in all.
 

@@ -127,6 +127,12 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Pulsed replica.** A replica that conducts only during dn cut the servo's loop gain about 30 times, and the trim crept for over 40 cycles. A 0.4 to 0.6 pF replica node, a servo tail three times larger and the zero at 75 kOhm brought it back. A 0.2 pF node swung 10 mV inside each pulse and moved the replica's turn-off by 7 ps.
 - **Replica without pulses in the cpf bench.** The cpf bench has no dn pulses, so the candidate's trim ran to its rail (Icp Rsc read 12.2 V), and with ptrim tied to rf_a while dn is absent it read 2.58 V against 2.05 V. Holding the trim by opening the servo output lost the operating point at tt and, with a further switch, at ff. The candidate (-4.1 ps at tt, -5.6 ps at ff, -6.9 ps at ss with no mismatch) is therefore not in the schematic.
 
+- **cm where leakage put it.** The pump bench started with vt_sel at 0, so C1 was open at the operating point and cm sat where the switches' leakage left it, 2.2 V against 1.50 V of vcmb in tt samples 5 and 7. The integrator then took over 40 cycles to pull it back, and those samples were refused or crossed below -60 ps. The bench now holds the preset for 1.5 us before the clocks start, which ties cm to cp and lets the clock-absent switch pull cp to vcmb (a time constant of about 0.12 us at tt and 0.34 us at ss through the 1 um switch). With the preset already on at the operating point, 5 of the 30 samples lost their op, and an 8 um tie switch lost 9 (runs p30a and p30c).
+- **pfd at a mid-rail operating point.** In tt sample 5 the op put the pfd's latches and reset chain at mid-rail (n1 0.77 V, rst 0.62 V, upb and dnb 0.29 V). The state resolves within a nanosecond of transient, but the pump's drivers came out of it with the pump on, so cp and cm started near 2.2 V. The preset window above returns them.
+- **Transient operating point.** In ss sample 3 and ff sample 10 gmin and source stepping fail. ngspice's transient op at its default 100 ns step over 10 us stopped with a time step too small in ff sample 10, and 2 ns over 10 us left cp at 0.78 V in ss sample 3 with the drivers settled pump on. 5 ns over 5 us puts cm and cp within 1 mV of vcmb in both. Sparse 1.3 reached ff sample 10 but lost 10 other samples.
+- **Largest step with the tighter tolerances.** With chgtol 1e-16 and trtol 4, a 1 ns largest step moved spe_ps by under 0.1 ps against 200 ps in four samples at tt and ss, and cut a sample's time points by about a third. The 0.6 fC error noted above was at default tolerances.
+- **A wider offset range drifts at ss.** A third offset at -90 ps (a -690 ps boost cycle) raised the drift at ss above the 2 ps check in samples 3 and 4. The bench keeps -60 ps, and 8 cycles an offset (the boost cycle and 3 more left out) bring the drift at ss to 0.6 to 1.7 ps.
+
 ## Loop bench and modulator
 
 - **Modulator clocked twice a cycle.** An adc_bridge with in_low below in_high passes through X, and Verilog takes both 0 to X and X to 1 as rising edges, so the co-simulated modulator stepped twice per div_clk cycle. Every bridge has in_low equal to in_high at vddd/2.
