@@ -204,7 +204,7 @@ EDGE_WIDTH = 0.1               # cycles, about the transistor divider's 60 ps ed
 THETA0 = 64
 SETTLE_STEP = 20e-12
 SETTLE_MAX_STEP = 100e-12      # single divider edges within about 20 ps at trtol 7
-SETTLE_LONGEST = 4.5e-6        # run after closing, so that CI ends within its 120 minutes
+SETTLE_LONGEST = 8e-6          # run after closing, a bound on the model's length
 VTUNE_LOAD = "2.2p"            # the oscillator's varactors
 
 

@@ -48,7 +48,7 @@ With the divider's collector resistor the whole top reaches its operating point 
 
 ### Settling run
 
-The settling run joins transistor bgr, pfd and cpf with a phase-domain oscillator and divider, one element whose f(vtune) table is measured on the transistor oscillator in the same bench run, and the modulator co-simulated in Icarus. It starts from a plain op with cpf's preset on bgr's own vt_mid, closes the loop at the first suitable reference edge after 0.5 us with a 200 ps phase error, runs for the time at which model/loop.py has the pull-in and the step within 5 ppm (held to 4.5 us after closing so that CI ends within its time), and reads lock from the element's phase over the last 1 us. In the clean-clone CI run at 57a1bfe it read 4.309 ppm at tt, 3.46 us after closing, in 1590 s of wall time on a loaded machine (139 accepted and 23 rejected points a reference cycle, 3.9 iterations a point, 2,445 equations), and at ss it pulled in 11.7 MHz and read 3.332 ppm in 2170 s. With the table of that run, bgr's vt_mid lies 0.02 MHz from the lock point at tt, so the tt run pulls in almost no frequency. With the integral pump's tail cut (`make loop-dead-pump`, on a copy of 682cb4e) the tt settling run read 40.72 ppm: the mean phase error over the lock window was 254.5 ps, and the output stayed 0.13 MHz off. Until Cs was reduced to 0.42 pF the loop's proportional path saw only 0.6 of its designed Icp Rsc, and the same run read 10.98 ppm (doc/failures.md). These figures come from the schematic.
+The settling run joins transistor bgr, pfd and cpf with a phase-domain oscillator and divider, one element whose f(vtune) table is measured on the transistor oscillator in the same bench run, and the modulator co-simulated in Icarus. It starts from a plain op with cpf's preset on bgr's own vt_mid, closes the loop at the first suitable reference edge after 0.5 us with a 200 ps phase error, runs for the time at which model/loop.py has the pull-in and the step within 5 ppm (at most 8 us after closing), and reads lock from the element's phase over the last 1 us. In the clean-clone CI run at 57a1bfe it read 4.309 ppm at tt, 3.46 us after closing, in 1590 s of wall time on a loaded machine (139 accepted and 23 rejected points a reference cycle, 3.9 iterations a point, 2,445 equations), and at ss it pulled in 11.7 MHz and read 3.332 ppm in 2170 s. With the table of that run, bgr's vt_mid lies 0.02 MHz from the lock point at tt, so the tt run pulls in almost no frequency. With the integral pump's tail cut (`make loop-dead-pump`, on a copy of 682cb4e) the tt settling run read 40.72 ppm: the mean phase error over the lock window was 254.5 ps, and the output stayed 0.13 MHz off. Until Cs was reduced to 0.42 pF the loop's proportional path saw only 0.6 of its designed Icp Rsc, and the same run read 10.98 ppm (doc/failures.md). These figures come from the schematic.
 
 The loop bench runs one ngspice at a time: step 1 (band survey and two f(vtune) tables), the ten cycles and the settling run took 12.2, 23.6 and 26.5 minutes at tt in that CI run, 62.2 minutes in all.
 
