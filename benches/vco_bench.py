@@ -12,23 +12,30 @@ sys.path.insert(0, str(ROOT))
 from scripts.measure import MeasureError, frequency, load_wrdata, worst  # noqa: E402
 
 BANDS = 8
-# The ends of the usable range, the trim's points, the flatness range and vt_mid
+# The ends of the usable range, the trim's points and the flatness range
 VTUNE = np.array([0.5, 0.7, 0.9, 1.55, 2.2, 2.4, 2.6])
-T_START = 4e-9         # first window, within 0.4 MHz of an 8 ns start
+RAILS = (0.05, 3.0)    # what cpf can drive vtune to at ff, read for the oxide
+RAIL_BANDS = (0,)
+PUSH_VTUNE = (0.5, 2.6)
+PUSH_BANDS = (0, 7)
+PUSH_STEP = 0.1        # VDDA above the corner's supply
+T_START = 4e-9         # first window, within 0.7 MHz of a 38 ns start
 T_MEASURE = 1.25e-9    # at least three rising edges down to 2.5 GHz
-T_EDGE = 0.5e-9
-# vtune settles through R_TUNE to about 1% of a step in this time. The varactor channels and
-# their bias ladder follow over 3 to 20 ns, longer than any affordable step, so a point after
-# a step reads up to 7 MHz low against a run started there and the local gains carry that error.
-T_SETTLE = 2e-9
-T_STEP = T_MEASURE + T_EDGE + T_SETTLE
 TIME_STEP = 7e-12      # 8 ps stopped band 0 at ff with a time step too small in an npn13G2; about 1.6 MHz a ps
 R_TUNE = 1e3           # loop filter output at the step's time scale
-KVCO_LOW, KVCO_HIGH = 0.9, 2.2   # the trim's two points
-FLAT_LOW, FLAT_HIGH = 0.7, 2.4
+KVCO_LOW, KVCO_HIGH = 0.9, 2.2   # the trim's two points, vt_lo and vt_hi
+FLAT_LOW, FLAT_HIGH = KVCO_LOW, KVCO_HIGH
 OUTPUTS = ["divp", "divn", "outp", "outn"]
 VCO_NETS = ["vtune", "band0", "band1", "band2", "en", "ib_vco", "ib_var", "lp", "ln", "lc",
             "divp", "divn", "outp", "outn", "vdda_vco", "vddd_vco", "0"]
+
+# STEPPED TUNING FOR THE LOOP BENCH
+# The loop bench reads its f(vtune) tables from one transient a band through VTUNE. A step leaves the
+# varactors' vk ladder moving for 15 to 20 ns, so each point after a step reads up to 7 MHz low
+# against a run from its own operating point, which this bench uses.
+T_EDGE = 0.5e-9
+T_SETTLE = 2e-9
+T_STEP = T_MEASURE + T_EDGE + T_SETTLE
 
 
 class BenchError(Exception):
@@ -101,44 +108,57 @@ def windows():
     return [(T_START + index * T_STEP, T_START + index * T_STEP + T_MEASURE) for index in range(len(VTUNE))]
 
 
-def deck(band, header, netlist, hbts, gates, wave):
-    tuning, stop = stimulus()
+def points(band):
+    """Tuning voltage and VDDA offset of every run of a band: the table, the rails, then pushing."""
+    runs = [(float(volts), 0.0) for volts in VTUNE]
+    if band in RAIL_BANDS:
+        runs += [(volts, 0.0) for volts in RAILS]
+    if band in PUSH_BANDS:
+        runs += [(volts, PUSH_STEP) for volts in PUSH_VTUNE]
+    return runs
+
+
+def run_name(band, run):
+    return f"vco_band{band}_{run}"
+
+
+def deck(band, volts, supply, header, netlist, hbts, gates, wave):
+    """One transient from its own operating point at one tuning voltage and VDDA."""
     bits = [(band >> bit) & 1 for bit in range(3)]
+    stop = T_START + T_MEASURE
+    window = f"from={T_START:.6g} to={stop:.6g}"
     nodes = {node for terminals in hbts.values() for node in terminals} | set(gates)
     nodes |= {"vtune", "divp", "divn", "outp", "outn", "vdda_vco"}
     nodes.discard("0")
     saves = " ".join(f"v({node})" for node in sorted(nodes)) + " vdda_vco#branch vddd_vco#branch"
     stress = []
     for name, (collector, base, emitter) in hbts.items():
-        stress.append(f"let vce_{name} = v({collector}) - v({emitter})")
-        stress.append(f"let vbr_{name} = v({emitter}) - v({base})")
-        stress.append(f"let vce_max = vecmax(vce_{name})")
-        stress.append(f"let vbr_max = vecmax(vbr_{name})")
+        stress.append(f"let vce_max = vecmax(v({collector}) - v({emitter}))")
+        stress.append(f"let vbr_max = vecmax(v({emitter}) - v({base}))")
         stress.append(f'echo "STRESS {name} $&vce_max $&vbr_max"')
-    # Oxide stress from T_START on. The kick start at vtune 0.5 V pulls vtune
-    # through its 1 kOhm source to about -0.35 V for the first nanosecond, and
-    # the product starts its oscillator with vtune preset to vt_mid.
-    # The whole run, start included, is printed beside them and judged by no row.
+    # Oxide from T_START on. In the first picoseconds after the operating point the kick pulls
+    # vtune through its 1 kOhm source down by up to 1.4 V, and the product starts its oscillator
+    # with vtune at vt_mid. The whole run, start included, is printed beside them and judged by no row.
     stress.append("let gbv = abs(v(vdda_vco) - v(vtune))")
-    stress.append(f"meas tran gb max gbv from={T_START:.6g} to={stop:.6g}")
+    stress.append(f"meas tran gb max gbv {window}")
     stress.append("let gball = vecmax(gbv)")
     # One measure name a gate, so that a failed measure leaves no earlier value
     for number, gate in enumerate(gates):
         stress.append(f"let gsv = abs(v({gate}) - v(vtune))")
-        stress.append(f"meas tran gs{number} max gsv from={T_START:.6g} to={stop:.6g}")
+        stress.append(f"meas tran gs{number} max gsv {window}")
         stress.append(f"let gsall{number} = vecmax(gsv)")
         stress.append(f'echo "OXIDE {gate} $&gb $&gs{number} $&gball $&gsall{number}"')
     stress_lines = "\n".join(stress)
     code_lines = "\n".join(f"Vb{bit} b{bit}_src 0 {{vddd * {value}}}\nRb{bit} b{bit}_src band{bit} 1k"
                            for bit, value in enumerate(bits))
-    return f"""vco band {band}
+    return f"""vco band {band} at vtune {volts:.4f} V and VDDA {supply:.4f} V
 .include {header}
 .include {netlist}
 
 * SUPPLIES
-Vdda vdda 0 {{vdd}}
+Vdda vdda 0 {supply:.4f}
 Vddd vddd 0 {{vddd}}
-Vdda_vco vdda_vco 0 {{vdd}}
+Vdda_vco vdda_vco 0 {supply:.4f}
 Vddd_vco vddd_vco 0 {{vddd}}
 
 * ENABLE AND CODES
@@ -146,8 +166,7 @@ Ven en_src 0 {{vddd}}
 Ren en_src en 1k
 Ikick 0 lp pwl(0 0 0.1n 0 0.15n 50u 0.35n 50u 0.4n 0)
 {code_lines}
-* smooth steps: the breakpoints of a PWL stop the cold core with "Timestep too small"
-Bvtune vt_src 0 V={tuning}
+Vtune vt_src 0 {volts:.4f}
 Rtune vt_src vtune {R_TUNE:g}
 
 * BIAS
@@ -171,8 +190,8 @@ tran {TIME_STEP:g} {stop:.6g} 0 {TIME_STEP:g}
 {stress_lines}
 let supply_vdda = -i(vdda_vco)
 let supply_vddd = -i(vddd_vco)
-meas tran idda avg supply_vdda from={T_START:.6g} to={stop:.6g}
-meas tran iddd avg supply_vddd from={T_START:.6g} to={stop:.6g}
+meas tran idda avg supply_vdda {window}
+meas tran iddd avg supply_vddd {window}
 echo "SUPPLY $&idda $&iddd"
 set wr_singlescale
 set wr_vecnames
@@ -266,8 +285,23 @@ def local_gains(volts, freqs, low=FLAT_LOW, high=FLAT_HIGH):
     return float(slopes.min()), float(slopes.max())
 
 
+def pushing(nominal, raised, step=PUSH_STEP):
+    """Frequency change per volt of VDDA from runs at the corner's supply and step above it."""
+    if not (np.isfinite(nominal) and np.isfinite(raised)) or step <= 0:
+        raise MeasureError("pushing needs two finite frequencies and a positive step")
+    return (raised - nominal) / step
+
+
+def largest_magnitude(named):
+    """Name and value of the entry farthest from zero, sign kept."""
+    if not named:
+        raise MeasureError("nothing to compare")
+    name = max(named, key=lambda key: abs(named[key]))
+    return name, named[name]
+
+
 def parse_log(text):
-    """Per-device stress maxima and the supply currents from a band's log."""
+    """Per-device stress maxima and the supply currents from a run's log."""
     vce, vbr, supply = {}, {}, None
     for line in text.splitlines():
         fields = line.split()
@@ -286,7 +320,7 @@ def parse_log(text):
 
 
 def parse_oxide(text):
-    """Worst gate-to-well and gate-to-channel voltage of each varactor segment, from a band's log:
+    """Worst gate-to-well and gate-to-channel voltage of each varactor segment, from a run's log:
     from the end of the start on, and over the whole run."""
     bulk, channel, bulk_all, channel_all = {}, {}, {}, {}
     for line in text.splitlines():
@@ -306,22 +340,26 @@ def parse_oxide(text):
 
 
 # RUN
-def run_bands(folder, header, netlist, hbts, gates):
+def run_bands(folder, header, netlist, hbts, gates, vdd):
     # One ngspice at a time. signoff already spreads benches and samples over every core.
+    # Every point is a deck of its own, because an operating point searched from the end of
+    # an earlier transient fails in the divider or lands the level shifters in another state.
     logs = {}
     for band in range(BANDS):
-        path = folder / f"vco_band{band}.sp"
-        wave = folder / f"vco_band{band}.txt"
-        log = folder / f"vco_band{band}.log"
-        if wave.exists():
-            wave.unlink()
-        path.write_text(deck(band, header, netlist, hbts, gates, wave.name))
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if done.returncode != 0 or re.search(r"^\s*error|timestep too small", text, re.M | re.I):
-            raise BenchError(f"band {band}: ngspice failed, see {log.name}")
-        logs[band] = text
+        for run, (volts, offset) in enumerate(points(band)):
+            name = run_name(band, run)
+            path = folder / f"{name}.sp"
+            wave = folder / f"{name}.txt"
+            log = folder / f"{name}.log"
+            wave.unlink(missing_ok=True)
+            path.write_text(deck(band, volts, vdd + offset, header, netlist, hbts, gates, wave.name))
+            with open(log, "w") as handle:
+                done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                                      stderr=subprocess.STDOUT)
+            text = log.read_text(errors="replace")
+            if done.returncode != 0 or re.search(r"^\s*error|timestep too small", text, re.M | re.I):
+                raise BenchError(f"band {band} at {volts:g} V: ngspice failed, see {log.name}")
+            logs[(band, run)] = text
     return logs
 
 
@@ -333,30 +371,50 @@ def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
     folder.mkdir(parents=True, exist_ok=True)
     text = netlist_text(netlist)
-    logs = run_bands(folder, header, netlist, vco_hbts(text), vco_varactors(text))
+    logs = run_bands(folder, header, netlist, vco_hbts(text), vco_varactors(text), vdd)
     report(folder, logs, vdd, vddd)
 
 
+def read_band(folder, band, logs):
+    """Frequency, output levels and log entries of every run of a band, keyed by its point."""
+    window = [(T_START, T_START + T_MEASURE)]
+    found = {}
+    for run, point in enumerate(points(band)):
+        if (band, run) not in logs:
+            raise MeasureError(f"band {band}: run {run} has no log")
+        text = logs[(band, run)]
+        data = load_wrdata(folder / f"{run_name(band, run)}.txt")
+        hertz = band_frequencies(data, 0.0, window)[0]
+        found[point] = (hertz, output_levels(data, window), parse_log(text), parse_oxide(text))
+    return found
+
+
 def report(folder, logs, vdd, vddd):
-    spans = windows()
-    bands, vce, vbr, bulk, channel, bulk_all, channel_all = {}, {}, {}, {}, {}, {}, {}
+    bands, rails, pushes = {}, {}, {}
+    vce, vbr, bulk, channel, bulk_all, channel_all = {}, {}, {}, {}, {}, {}
     peaks, modes, power_vdda, power_vddd = [], [], [], []
-    for band in sorted(logs):
-        data = load_wrdata(folder / f"vco_band{band}.txt")
-        bands[band] = band_frequencies(data, 0.0, spans)
-        peak, mode_low, mode_high = output_levels(data, spans)
-        peaks.append(peak)
-        modes += [mode_low, mode_high]
-        device_vce, device_vbr, (idda, iddd) = parse_log(logs[band])
-        vce.update({f"band{band}.{name}": value for name, value in device_vce.items()})
-        vbr.update({f"band{band}.{name}": value for name, value in device_vbr.items()})
-        device_bulk, device_channel, device_bulk_all, device_channel_all = parse_oxide(logs[band])
-        bulk.update({f"band{band}.{name}": value for name, value in device_bulk.items()})
-        channel.update({f"band{band}.{name}": value for name, value in device_channel.items()})
-        bulk_all.update({f"band{band}.{name}": value for name, value in device_bulk_all.items()})
-        channel_all.update({f"band{band}.{name}": value for name, value in device_channel_all.items()})
-        power_vdda.append(idda * vdd)
-        power_vddd.append(iddd * vddd)
+    usable = {float(volts) for volts in VTUNE}
+    for band in range(BANDS):
+        found = read_band(folder, band, logs)
+        bands[band] = [found[(float(volts), 0.0)][0] for volts in VTUNE]
+        for volts in RAILS if band in RAIL_BANDS else ():
+            rails[(band, volts)] = found[(volts, 0.0)][0]
+        for volts in PUSH_VTUNE if band in PUSH_BANDS else ():
+            pushes[(band, volts)] = pushing(found[(volts, 0.0)][0], found[(volts, PUSH_STEP)][0])
+        for (volts, offset), (_, (peak, mode_low, mode_high), stress, oxide) in found.items():
+            if offset != 0.0:
+                continue
+            point = f"band{band}@{volts:g}V"
+            for table, values in zip((vce, vbr), stress[:2]):
+                table.update({f"{point}.{name}": value for name, value in values.items()})
+            for table, values in zip((bulk, channel, bulk_all, channel_all), oxide):
+                table.update({f"{point}.{name}": value for name, value in values.items()})
+            if volts in usable:
+                peaks.append(peak)
+                modes += [mode_low, mode_high]
+                idda, iddd = stress[2]
+                power_vdda.append(idda * vdd)
+                power_vddd.append(iddd * vddd)
 
     with open(folder / "vco_table.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -370,6 +428,9 @@ def report(folder, logs, vdd, vddd):
     vbr_name, vbr_max = worst(vbr)
     bulk_name, bulk_max = worst(bulk)
     channel_name, channel_max = worst(channel)
+    gains = {band: local_gains(VTUNE, freqs, KVCO_LOW, KVCO_HIGH) for band, freqs in bands.items()}
+    edges = {band: local_gains(VTUNE, freqs, VTUNE[0], VTUNE[-1]) for band, freqs in bands.items()}
+    spreads = {band: kvco_spread_pct(VTUNE, freqs) for band, freqs in bands.items()}
     print(f"f_low_ghz = {min(every) / 1e9:.4f}")
     print(f"f_high_ghz = {max(every) / 1e9:.4f}")
     print(f"overlap_pct = {overlap_pct(bands):.1f}")
@@ -379,18 +440,27 @@ def report(folder, logs, vdd, vddd):
     print(f"var_gate_channel_max_v = {channel_max:.3f}")
     print(f"var_gate_well_with_start_v = {worst(bulk_all)[1]:.3f}")
     print(f"var_gate_channel_with_start_v = {worst(channel_all)[1]:.3f}")
-    gains = {band: local_gains(VTUNE, freqs) for band, freqs in bands.items()}
     print(f"kvco_min_mhz_v = {min(least for least, _ in gains.values()) / 1e6:.1f}")
     print(f"kvco_max_mhz_v = {max(largest for _, largest in gains.values()) / 1e6:.1f}")
+    print(f"kvco_spread_pct = {max(spreads.values()):.1f}")
+    print(f"kvco_edge_min_mhz_v = {min(least for least, _ in edges.values()) / 1e6:.1f}")
+    for volts in PUSH_VTUNE:
+        _, value = largest_magnitude({band: pushes[(band, at)] for band, at in pushes if at == volts})
+        print(f"pushing_mhz_v_at_{volts:g}v = {value / 1e6:.1f}")
+    for (band, volts), value in pushes.items():
+        print(f"pushing_mhz_v_band{band}_at_{volts:g}v = {value / 1e6:.1f}")
+    for (band, volts), hertz in rails.items():
+        print(f"f_ghz_band{band}_at_{volts:g}v = {hertz / 1e9:.4f}")
     for band, freqs in bands.items():
         low, high = span(freqs)
         print(f"kvco_min_mhz_v_band{band} = {gains[band][0] / 1e6:.1f}")
         print(f"kvco_max_mhz_v_band{band} = {gains[band][1] / 1e6:.1f}")
+        print(f"kvco_edge_min_mhz_v_band{band} = {edges[band][0] / 1e6:.1f}")
         print(f"kvco_mhz_per_v_band{band} = {kvco(VTUNE, freqs) / 1e6:.1f}")
         print(f"span_mhz_band{band} = {(high - low) / 1e6:.1f}")
         print(f"f_min_ghz_band{band} = {low / 1e9:.4f}")
         print(f"f_max_ghz_band{band} = {high / 1e9:.4f}")
-        print(f"kvco_spread_pct_band{band} = {kvco_spread_pct(VTUNE, freqs):.1f}")
+        print(f"kvco_spread_pct_band{band} = {spreads[band]:.1f}")
     print(f"out_peak_min_v = {min(peaks):.3f}")
     print(f"out_cm_min_v = {min(modes):.3f}")
     print(f"out_cm_max_v = {max(modes):.3f}")

@@ -292,7 +292,7 @@ def test_parse_oxide_garbled_or_missing_raises():
 def test_deck_saves_and_checks_every_gate():
     hbts = bench.vco_hbts(NETLIST)
     gates = bench.vco_varactors(NETLIST)
-    text = bench.deck(3, "header.sp", "net.sp", hbts, gates, "wave.txt")
+    text = bench.deck(3, 1.55, 3.4, "header.sp", "net.sp", hbts, gates, "wave.txt")
     for gate in gates:
         assert f"v({gate})" in text.split("save", 1)[1].splitlines()[0]
         assert f'echo "OXIDE {gate} ' in text
@@ -300,6 +300,118 @@ def test_deck_saves_and_checks_every_gate():
     names = [line.split()[2] for line in text.splitlines() if line.startswith("meas tran gs")]
     assert len(names) == len(gates) == len(set(names))
     assert "Vb0 b0_src 0 {vddd * 1}" in text and "Vb2 b2_src 0 {vddd * 0}" in text
+    assert "Vtune vt_src 0 1.5500" in text
+    assert "Vdda vdda 0 3.4000" in text and "Vdda_vco vdda_vco 0 3.4000" in text
+    assert f"tran {bench.TIME_STEP:g} {bench.T_START + bench.T_MEASURE:.6g} " in text
+
+
+def test_deck_holds_no_inner_state():
+    text = bench.deck(0, 0.5, 3.3, "header.sp", "net.sp", bench.vco_hbts(NETLIST), bench.vco_varactors(NETLIST), "w.txt")
+    assert ".ic" not in text.lower() and ".nodeset" not in text.lower() and " uic" not in text.lower()
+
+
+# POINTS AND PUSHING
+def test_points_of_every_band_start_with_the_table():
+    for band in range(bench.BANDS):
+        runs = bench.points(band)
+        assert runs[:len(VOLTS)] == [(volts, 0.0) for volts in VOLTS]
+        assert len(set(runs)) == len(runs)
+
+
+def test_points_read_the_rails_and_pushing_in_their_bands():
+    for band in range(bench.BANDS):
+        extra = bench.points(band)[len(VOLTS):]
+        rails = [(volts, 0.0) for volts in bench.RAILS] if band in bench.RAIL_BANDS else []
+        pushes = [(volts, bench.PUSH_STEP) for volts in bench.PUSH_VTUNE] if band in bench.PUSH_BANDS else []
+        assert extra == rails + pushes
+    assert min(bench.RAILS) <= 0.05 and max(bench.RAILS) >= 3.0
+    assert all(np.any(np.isclose(bench.VTUNE, volts)) for volts in bench.PUSH_VTUNE)
+
+
+def test_pushing_known_answer_and_sign():
+    assert bench.pushing(3.2e9, 3.197e9, 0.1) == pytest.approx(-30e6, rel=1e-9)
+    assert bench.pushing(3.197e9, 3.2e9, 0.1) == pytest.approx(30e6, rel=1e-9)
+    assert bench.pushing(3.2e9, 3.197e9, 0.05) == pytest.approx(-60e6, rel=1e-9)
+
+
+def test_pushing_refuses_missing_values():
+    with pytest.raises(MeasureError):
+        bench.pushing(3.2e9, float("nan"))
+    with pytest.raises(MeasureError):
+        bench.pushing(3.2e9, 3.1e9, 0.0)
+
+
+def test_largest_magnitude_keeps_the_sign_in_either_order():
+    values = {0: -41e6, 7: 25e6, 3: -30e6}
+    assert bench.largest_magnitude(values) == (0, -41e6)
+    assert bench.largest_magnitude(dict(reversed(list(values.items())))) == (0, -41e6)
+    assert bench.largest_magnitude({0: 20e6, 7: -10e6}) == (0, 20e6)
+    with pytest.raises(MeasureError):
+        bench.largest_magnitude({})
+
+
+# REPORT
+def table_frequency(band, volts):
+    """A band plan with a kink at vt_mid: 40 MHz/V below, 50 MHz/V above."""
+    return 3.0e9 + 50e6 * (7 - band) + 40e6 * (min(volts, 1.55) - 0.5) + 50e6 * max(volts - 1.55, 0.0)
+
+
+def fake_run(folder, band, run, volts, offset):
+    hertz = table_frequency(band, volts) - (30e6 if volts < 1 else 40e6) * offset
+    t = np.arange(0, bench.T_START + bench.T_MEASURE, 4e-12)
+    wave = 0.3 * np.sin(2 * np.pi * hertz * t)
+    with open(folder / f"{bench.run_name(band, run)}.txt", "w") as handle:
+        handle.write("time v(divp) v(divn) v(outp) v(outn)\n")
+        for time, value in zip(t, wave):
+            handle.write(f"{time:.6e} {2.2 + value:.6f} {2.2 - value:.6f} {2.2 + value:.6f} {2.2 - value:.6f}\n")
+    channel = 3.35 - volts - offset
+    return (f"STRESS xq1 {1.0 + 0.01 * band:.3f} -0.05\n"
+            f"OXIDE xvco.x34.gp {3.3 - volts:.3f} {channel:.3f} 3.6 3.9\n"
+            f"OXIDE xvco.x30.gp {3.3 - volts:.3f} {channel - 1.5:.3f} 3.6 2.3\n"
+            "SUPPLY 0.008 1e-10\n")
+
+
+def fake_logs(folder):
+    return {(band, run): fake_run(folder, band, run, volts, offset)
+            for band in range(bench.BANDS) for run, (volts, offset) in enumerate(bench.points(band))}
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_report_of_a_known_band_plan(tmp_path, capsys):
+    bench.report(tmp_path, fake_logs(tmp_path), 3.3, 1.2)
+    found = figures(capsys.readouterr().out)
+    assert found["f_low_ghz"] == pytest.approx(table_frequency(7, 0.5) / 1e9, abs=2e-4)
+    assert found["f_high_ghz"] == pytest.approx(table_frequency(0, 2.6) / 1e9, abs=2e-4)
+    assert found["kvco_min_mhz_v"] == pytest.approx(40.0, abs=0.3)
+    assert found["kvco_max_mhz_v"] == pytest.approx(50.0, abs=0.3)
+    assert found["kvco_spread_pct"] == pytest.approx(100 * 5 / 45, abs=0.5)
+    assert found["kvco_edge_min_mhz_v"] == pytest.approx(40.0, abs=0.3)
+    assert found["pushing_mhz_v_at_0.5v"] == pytest.approx(-30.0, abs=0.3)
+    assert found["pushing_mhz_v_at_2.6v"] == pytest.approx(-40.0, abs=0.3)
+    assert found["var_gate_channel_max_v"] == pytest.approx(3.35 - min(bench.RAILS), abs=1e-3)
+    assert found["var_gate_well_max_v"] == pytest.approx(3.3 - min(bench.RAILS), abs=1e-3)
+    assert found["vce_max_v"] == pytest.approx(1.07, abs=1e-3)
+
+
+def test_report_fails_on_a_missing_wave(tmp_path):
+    logs = fake_logs(tmp_path)
+    (tmp_path / f"{bench.run_name(4, 3)}.txt").unlink()
+    with pytest.raises(MeasureError):
+        bench.report(tmp_path, logs, 3.3, 1.2)
+
+
+def test_report_fails_on_a_missing_or_garbled_log(tmp_path):
+    logs = fake_logs(tmp_path)
+    del logs[(2, 1)]
+    with pytest.raises(MeasureError):
+        bench.report(tmp_path, logs, 3.3, 1.2)
+    logs = fake_logs(tmp_path)
+    logs[(5, 0)] = logs[(5, 0)].replace("SUPPLY 0.008 1e-10", "SUPPLY 0.008")
+    with pytest.raises(MeasureError):
+        bench.report(tmp_path, logs, 3.3, 1.2)
 
 
 # RUNS
@@ -308,7 +420,7 @@ FAKE_NGSPICE = """#!/bin/sh
 [ -e ../running ] && echo "Error: another ngspice is running" && exit 1
 touch ../running
 sleep 0.05
-grep -q "^vco band {bad}$" "$2" && echo "Error: no convergence"
+grep -q "^vco band {bad} " "$2" && echo "Error: no convergence"
 echo "$2" >> ../order
 rm ../running
 echo "ngspice-45 done"
@@ -327,16 +439,17 @@ def fake_ngspice(tmp_path, monkeypatch, bad=-1):
     return folder
 
 
-def test_bands_run_one_at_a_time_in_order(tmp_path, monkeypatch):
+def test_points_run_one_at_a_time_in_order(tmp_path, monkeypatch):
     folder = fake_ngspice(tmp_path, monkeypatch)
-    logs = bench.run_bands(folder, "header.sp", "net.sp", bench.vco_hbts(NETLIST), bench.vco_varactors(NETLIST))
-    assert sorted(logs) == list(range(bench.BANDS))
+    logs = bench.run_bands(folder, "header.sp", "net.sp", bench.vco_hbts(NETLIST), bench.vco_varactors(NETLIST), 3.3)
+    expected = [(band, run) for band in range(bench.BANDS) for run in range(len(bench.points(band)))]
+    assert list(logs) == expected
     order = (tmp_path / "order").read_text().split()
-    assert order == [f"vco_band{band}.sp" for band in range(bench.BANDS)]
+    assert order == [f"{bench.run_name(band, run)}.sp" for band, run in expected]
 
 
-def test_failed_band_stops_the_run(tmp_path, monkeypatch):
+def test_failed_point_stops_the_run(tmp_path, monkeypatch):
     folder = fake_ngspice(tmp_path, monkeypatch, bad=2)
-    with pytest.raises(bench.BenchError, match="band 2"):
-        bench.run_bands(folder, "header.sp", "net.sp", bench.vco_hbts(NETLIST), bench.vco_varactors(NETLIST))
-    assert len((tmp_path / "order").read_text().split()) == 3
+    with pytest.raises(bench.BenchError, match="band 2 at 0.5 V"):
+        bench.run_bands(folder, "header.sp", "net.sp", bench.vco_hbts(NETLIST), bench.vco_varactors(NETLIST), 3.3)
+    assert len((tmp_path / "order").read_text().split()) == len(bench.points(0)) + len(bench.points(1)) + 1

@@ -81,10 +81,10 @@ C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=C2 model=cap_cmim w=30.00u l=30.00
 C {lab_pin.sym} 1200 270 0 0 {name=l35 sig_type=std_logic lab=lc}
 C {lab_pin.sym} 1200 330 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {1.35 pF holds the centre tap against the tail current at twice the tank frequency} 1240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C3 model=cap_cmim w=23.90u l=23.90u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C3 model=cap_cmim w=23.17u l=23.17u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 0 {name=l37 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1600 330 0 0 {name=l38 sig_type=std_logic lab=ln}
-T {fixed tank 0.86 pF differential, centres the bands on 3.2 GHz} 1640 340 0 0 0.2 0.2 {}
+T {fixed tank 0.81 pF differential: with the bank extension, band 0 reaches 3.38 GHz at ss and band 7 3.03 GHz at ff} 1640 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=R3 model=rppd w=10.00u l=5.27u m=1 b=0 body=VSS spiceprefix=X}
 C {lab_pin.sym} 2000 270 0 0 {name=l39 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2000 330 0 0 {name=l40 sig_type=std_logic lab=vcf}
@@ -281,7 +281,7 @@ C {lab_pin.sym} 2320 1540 0 0 {name=l163 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 2320 1560 0 0 {name=l164 sig_type=std_logic lab=vk2}
 C {lab_pin.sym} 2320 1580 0 0 {name=l165 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 1600 0 0 {name=l402 sig_type=std_logic lab=VDDA}
-T {fifth of the varactor on vk2 (2.09 V)} 2440 1540 0 0 0.2 0.2 {}
+T {fifth of the varactor on vk2 (2.11 V)} 2440 1540 0 0 0.2 0.2 {}
 C {xschem/vco_var.sym} 2800 1500 0 0 {name=x32 }
 C {lab_pin.sym} 2720 1500 0 0 {name=l166 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 2720 1520 0 0 {name=l167 sig_type=std_logic lab=ln}
@@ -289,15 +289,15 @@ C {lab_pin.sym} 2720 1540 0 0 {name=l168 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 2720 1560 0 0 {name=l169 sig_type=std_logic lab=vk3}
 C {lab_pin.sym} 2720 1580 0 0 {name=l170 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2720 1600 0 0 {name=l403 sig_type=std_logic lab=VDDA}
-T {fifth of the varactor on vk3 (2.42 V), mid-range} 2840 1540 0 0 0.2 0.2 {}
+T {fifth of the varactor on vk3 (2.37 V), mid-range} 2840 1540 0 0 0.2 0.2 {}
 C {xschem/vco_var.sym} 0 1800 0 0 {name=x33 }
 C {lab_pin.sym} -80 1800 0 0 {name=l171 sig_type=std_logic lab=lp}
 C {lab_pin.sym} -80 1820 0 0 {name=l172 sig_type=std_logic lab=ln}
 C {lab_pin.sym} -80 1840 0 0 {name=l173 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} -80 1860 0 0 {name=l174 sig_type=std_logic lab=vk4}
+C {lab_pin.sym} -80 1860 0 0 {name=l174 sig_type=std_logic lab=vk5}
 C {lab_pin.sym} -80 1880 0 0 {name=l175 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 1900 0 0 {name=l404 sig_type=std_logic lab=VDDA}
-T {fifth of the varactor on vk4 (2.88 V)} 40 1840 0 0 0.2 0.2 {}
+T {fifth of the varactor on vk5 beside x34: the oxide limit keeps the top tap low, so two segments share it to hold the gain up to vt_hi} 40 1840 0 0 0.2 0.2 {}
 C {xschem/vco_var.sym} 400 1800 0 0 {name=x34 }
 C {lab_pin.sym} 320 1800 0 0 {name=l176 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 320 1820 0 0 {name=l177 sig_type=std_logic lab=ln}
@@ -305,7 +305,7 @@ C {lab_pin.sym} 320 1840 0 0 {name=l178 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 320 1860 0 0 {name=l179 sig_type=std_logic lab=vk5}
 C {lab_pin.sym} 320 1880 0 0 {name=l180 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 1900 0 0 {name=l405 sig_type=std_logic lab=VDDA}
-T {fifth of the varactor on vk5 (3.20 V), tunes the top of vtune} 440 1840 0 0 0.2 0.2 {}
+T {fifth of the varactor on vk5 (2.79 V), tunes the top of vtune} 440 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1800 0 0 {name=M9 model=sg13_hv_nmos w=2u l=1u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 0 {name=l181 sig_type=std_logic lab=ib_var}
 C {lab_pin.sym} 780 1800 0 0 {name=l182 sig_type=std_logic lab=ib_var}
@@ -340,39 +340,97 @@ C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=C21 model=cap_cmim w=18.26u l=18.26u
 C {lab_pin.sym} 0 2070 0 0 {name=l506 sig_type=std_logic lab=vk1}
 C {lab_pin.sym} 0 2130 0 0 {name=l507 sig_type=std_logic lab=VSS}
 T {0.5 pF keeps vk1 quiet against the channel ripple of its segment} 40 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 2100 0 0 {name=R12 model=rppd w=1.00u l=42.28u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 400 2100 0 0 {name=R12 model=rppd w=1.00u l=43.75u m=1 b=0 body=VSS spiceprefix=X}
 C {lab_pin.sym} 400 2070 0 0 {name=l508 sig_type=std_logic lab=vk2}
 C {lab_pin.sym} 400 2130 0 0 {name=l509 sig_type=std_logic lab=vk1}
-T {ladder 11.00 kOhm: vk2 = 2.09 V} 440 2140 0 0 0.2 0.2 {}
+T {ladder 11.38 kOhm: vk2 = 2.11 V} 440 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 2100 0 0 {name=C22 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 2070 0 0 {name=l510 sig_type=std_logic lab=vk2}
 C {lab_pin.sym} 800 2130 0 0 {name=l511 sig_type=std_logic lab=VSS}
 T {0.5 pF on vk2, corner well below the reference frequency} 840 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 2100 0 0 {name=R13 model=rppd w=1.00u l=31.63u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1200 2100 0 0 {name=R13 model=rppd w=1.00u l=25.17u m=1 b=0 body=VSS spiceprefix=X}
 C {lab_pin.sym} 1200 2070 0 0 {name=l512 sig_type=std_logic lab=vk3}
 C {lab_pin.sym} 1200 2130 0 0 {name=l513 sig_type=std_logic lab=vk2}
-T {ladder 8.25 kOhm: vk3 = 2.42 V} 1240 2140 0 0 0.2 0.2 {}
+T {ladder 6.58 kOhm: vk3 = 2.37 V} 1240 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 2100 0 0 {name=C23 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 2070 0 0 {name=l514 sig_type=std_logic lab=vk3}
 C {lab_pin.sym} 1600 2130 0 0 {name=l515 sig_type=std_logic lab=VSS}
 T {0.5 pF on vk3, equal to the other taps so every segment settles alike} 1640 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 2100 0 0 {name=R14 model=rppd w=1.00u l=44.21u m=1 b=0 body=VSS spiceprefix=X}
-C {lab_pin.sym} 2000 2070 0 0 {name=l516 sig_type=std_logic lab=vk4}
+C {sg13g2_pr/rppd.sym} 2000 2100 0 0 {name=R14 model=rppd w=1.00u l=40.84u m=1 b=0 body=VSS spiceprefix=X}
+C {lab_pin.sym} 2000 2070 0 0 {name=l516 sig_type=std_logic lab=vk5}
 C {lab_pin.sym} 2000 2130 0 0 {name=l517 sig_type=std_logic lab=vk3}
-T {ladder 11.50 kOhm: vk4 = 2.88 V} 2040 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 2100 0 0 {name=C24 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 2070 0 0 {name=l518 sig_type=std_logic lab=vk4}
-C {lab_pin.sym} 2400 2130 0 0 {name=l519 sig_type=std_logic lab=VSS}
-T {0.5 pF on vk4 against coupling from the 8 kOhm channel feeds} 2440 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 2100 0 0 {name=R15 model=rppd w=1.00u l=30.67u m=1 b=0 body=VSS spiceprefix=X}
-C {lab_pin.sym} 2800 2070 0 0 {name=l520 sig_type=std_logic lab=vk5}
-C {lab_pin.sym} 2800 2130 0 0 {name=l521 sig_type=std_logic lab=vk4}
-T {ladder 8.00 kOhm: vk5 = 3.20 V, the highest tap that keeps the gate oxide under 3.3 V at ff} 2840 2140 0 0 0.2 0.2 {}
+T {ladder 10.63 kOhm: vk5 = 2.79 V. Higher, the top segments' gate to channel passes 3.3 V at ff (VDDA 3.465 V, vtune 0.05 V, 0.42 V of channel swing)} 2040 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=C25 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 0 {name=l522 sig_type=std_logic lab=vk5}
 C {lab_pin.sym} 0 2430 0 0 {name=l523 sig_type=std_logic lab=VSS}
-T {0.5 pF on vk5, the tap nearest the supply noise of the switch} 40 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 2400 0 0 {name=R16 model=rppd w=1.00u l=9.38u m=1 b=0 body=VSS spiceprefix=X}
+T {0.5 pF on vk5, the tap nearest the supply noise of the switch and the load of two segments} 40 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 2400 0 0 {name=R16 model=rppd w=1.00u l=48.70u m=1 b=0 body=VSS spiceprefix=X}
 C {lab_pin.sym} 400 2370 0 0 {name=l524 sig_type=std_logic lab=vtop}
 C {lab_pin.sym} 400 2430 0 0 {name=l525 sig_type=std_logic lab=vk5}
-T {ladder top 2.50 kOhm} 440 2440 0 0 0.2 0.2 {}
+T {ladder top 12.66 kOhm: the 0.5 V between vk5 and VDDA} 440 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2700 0 0 {name=C40 model=cap_cmim w=4.32u l=4.32u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2670 0 0 {name=l600 sig_type=std_logic lab=lp}
+C {lab_pin.sym} 0 2730 0 0 {name=l601 sig_type=std_logic lab=e0p}
+T {band0 extension 28 fF: each unit's step grows by about 30 %, so the bank covers 3 % past both ends at ss and ff} 40 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 2700 0 0 {name=C41 model=cap_cmim w=4.32u l=4.32u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 2670 0 0 {name=l602 sig_type=std_logic lab=ln}
+C {lab_pin.sym} 400 2730 0 0 {name=l603 sig_type=std_logic lab=e0n}
+T {n-side 28 fF, equal to C40} 440 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2700 0 0 {name=M40 model=sg13_hv_nmos w=12u l=0.45u ng=3 m=1 spiceprefix=X}
+C {lab_pin.sym} 820 2670 0 0 {name=l604 sig_type=std_logic lab=e0p}
+C {lab_pin.sym} 780 2700 0 0 {name=l605 sig_type=std_logic lab=sw0}
+C {lab_pin.sym} 820 2730 0 0 {name=l606 sig_type=std_logic lab=e0n}
+C {lab_pin.sym} 820 2700 0 0 {name=l607 sig_type=std_logic lab=VSS}
+T {band0 extension switch, 12 um: the unit's 40 um per 100 fF} 840 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 2700 0 0 {name=R40 model=rhigh w=0.50u l=16.80u m=1 b=0 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1200 2670 0 0 {name=l608 sig_type=std_logic lab=e0p}
+C {lab_pin.sym} 1200 2730 0 0 {name=l609 sig_type=std_logic lab=vkb}
+T {holds the switch ends at vkb like the units' bias} 1240 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1600 2700 0 0 {name=R41 model=rhigh w=0.50u l=16.80u m=1 b=0 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1600 2670 0 0 {name=l610 sig_type=std_logic lab=e0n}
+C {lab_pin.sym} 1600 2730 0 0 {name=l611 sig_type=std_logic lab=vkb}
+T {bias of the n end, as R40} 1640 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 2700 0 0 {name=C42 model=cap_cmim w=6.11u l=6.11u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 2670 0 0 {name=l612 sig_type=std_logic lab=lp}
+C {lab_pin.sym} 2000 2730 0 0 {name=l613 sig_type=std_logic lab=e1p}
+T {band1 extension 56 fF: each unit's step grows by about 30 %, so the bank covers 3 % past both ends at ss and ff} 2040 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 2700 0 0 {name=C43 model=cap_cmim w=6.11u l=6.11u m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 2670 0 0 {name=l614 sig_type=std_logic lab=ln}
+C {lab_pin.sym} 2400 2730 0 0 {name=l615 sig_type=std_logic lab=e1n}
+T {n-side 56 fF, equal to C42} 2440 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2700 0 0 {name=M41 model=sg13_hv_nmos w=24u l=0.45u ng=6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2820 2670 0 0 {name=l616 sig_type=std_logic lab=e1p}
+C {lab_pin.sym} 2780 2700 0 0 {name=l617 sig_type=std_logic lab=sw1}
+C {lab_pin.sym} 2820 2730 0 0 {name=l618 sig_type=std_logic lab=e1n}
+C {lab_pin.sym} 2820 2700 0 0 {name=l619 sig_type=std_logic lab=VSS}
+T {band1 extension switch, 24 um: the unit's 40 um per 100 fF} 2840 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3200 2700 0 0 {name=R42 model=rhigh w=0.50u l=16.80u m=1 b=0 body=VSS spiceprefix=X}
+C {lab_pin.sym} 3200 2670 0 0 {name=l620 sig_type=std_logic lab=e1p}
+C {lab_pin.sym} 3200 2730 0 0 {name=l621 sig_type=std_logic lab=vkb}
+T {holds the switch ends at vkb like the units' bias} 3240 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3600 2700 0 0 {name=R43 model=rhigh w=0.50u l=16.80u m=1 b=0 body=VSS spiceprefix=X}
+C {lab_pin.sym} 3600 2670 0 0 {name=l622 sig_type=std_logic lab=e1n}
+C {lab_pin.sym} 3600 2730 0 0 {name=l623 sig_type=std_logic lab=vkb}
+T {bias of the n end, as R42} 3640 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3000 0 0 {name=C44 model=cap_cmim w=8.64u l=8.64u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2970 0 0 {name=l624 sig_type=std_logic lab=lp}
+C {lab_pin.sym} 0 3030 0 0 {name=l625 sig_type=std_logic lab=e2p}
+T {band2 extension 112 fF: each unit's step grows by about 30 %, so the bank covers 3 % past both ends at ss and ff} 40 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 3000 0 0 {name=C45 model=cap_cmim w=8.64u l=8.64u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 2970 0 0 {name=l626 sig_type=std_logic lab=ln}
+C {lab_pin.sym} 400 3030 0 0 {name=l627 sig_type=std_logic lab=e2n}
+T {n-side 112 fF, equal to C44} 440 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 3000 0 0 {name=M42 model=sg13_hv_nmos w=48u l=0.45u ng=12 m=1 spiceprefix=X}
+C {lab_pin.sym} 820 2970 0 0 {name=l628 sig_type=std_logic lab=e2p}
+C {lab_pin.sym} 780 3000 0 0 {name=l629 sig_type=std_logic lab=sw2}
+C {lab_pin.sym} 820 3030 0 0 {name=l630 sig_type=std_logic lab=e2n}
+C {lab_pin.sym} 820 3000 0 0 {name=l631 sig_type=std_logic lab=VSS}
+T {band2 extension switch, 48 um: the unit's 40 um per 100 fF} 840 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 3000 0 0 {name=R44 model=rhigh w=0.50u l=16.80u m=1 b=0 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1200 2970 0 0 {name=l632 sig_type=std_logic lab=e2p}
+C {lab_pin.sym} 1200 3030 0 0 {name=l633 sig_type=std_logic lab=vkb}
+T {holds the switch ends at vkb like the units' bias} 1240 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1600 3000 0 0 {name=R45 model=rhigh w=0.50u l=16.80u m=1 b=0 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1600 2970 0 0 {name=l634 sig_type=std_logic lab=e2n}
+C {lab_pin.sym} 1600 3030 0 0 {name=l635 sig_type=std_logic lab=vkb}
+T {bias of the n end, as R44} 1640 3040 0 0 0.2 0.2 {}
