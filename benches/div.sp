@@ -1,18 +1,50 @@
 * div unit testbench
 
 .param fin=3.45g release=12n
+.csparam swing_low=0.25
 .option method=trap
 
 * SUPPLIES AND BIAS
+* bgr biases the divider as in the top. Its other current outputs go into
+* diodes in place of the pfd, cpf, vco and obuf inputs. vsense carries the
+* divider's own VDDA current and vbias its bias.
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
-iib VDDA ib_div 20u
+vsense VDDA vdda_div 0
+ven en_src 0 {vddd}
+ren en_src en 1k
+xbgr en vbg vcm vt_lo vt_mid vt_hi ib_pfd ib_opa ib_vco ib_var ib_bgr ib_buf VDDA 0 bgr
+vbias ib_bgr ib_div 0
+xlpfd ib_pfd ib_pfd 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=4
+xlopa ib_opa ib_opa 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=4
+xlvco ib_vco ib_vco 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=4
+xlvar ib_var ib_var 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=4
+xlbuf ib_buf ib_buf 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=4
+
+* WIRE LOADS
+* the estimates of spice/subfracsyn.sp on the bias nets
+cw_vbg vbg 0 60f
+cw_vcm vcm 0 40f
+cw_vt_lo vt_lo 0 40f
+cw_vt_mid vt_mid 0 40f
+cw_vt_hi vt_hi 0 40f
+cw_ib_pfd ib_pfd 0 40f
+cw_ib_opa ib_opa 0 40f
+cw_ib_vco ib_vco 0 40f
+cw_ib_var ib_var 0 40f
+cw_ib_div ib_div 0 60f
+cw_ib_buf ib_buf 0 60f
 
 * OSCILLATOR
 * Emitter-follower outputs of the oscillator: 2.2 V common mode, 0.3 V peak
-* each side, 100 Ohm source. The 30 fF wire estimate is inside div.
-vip sp 0 sin(2.2 0.3 {fin} 0 0 0)
-vin sn 0 sin(2.2 0.3 {fin} 0 0 180)
+* each side, 100 Ohm source. The 30 fF wire estimate is inside div. The
+* input starts at full swing from the operating point, where it stands still.
+* vipr and vinr subtract a decaying copy for a gradual start, 1 - exp(-t/10ns),
+* and are idle until the low-swing run.
+vip sp0 0 sin(2.2 0.3 {fin} 0 0 0)
+vipr sp sp0 sin(0 0 {fin} 0 0 180)
+vin sn0 0 sin(2.2 0.3 {fin} 0 0 180)
+vinr sn sn0 sin(0 0 {fin} 0 0 0)
 rsp sp inp 100
 rsn sn inn 100
 
@@ -57,20 +89,39 @@ rb3 p3a p3 200
 .model or_fast d_or(rise_delay=1p fall_delay=1p)
 
 * DEVICE UNDER TEST
-xdut inp inn p0 p1 p2 p3 ib_div div_clk VDDA VDDD 0 div
+xdut inp inn p0 p1 p2 p3 ib_div div_clk vdda_div VDDD 0 div
 cload div_clk 0 30f   $ pfd input, counter and watchdog flops, wire
 
 .control
 set num_threads=1
 
+* REST STATE AT THE OPERATING POINT
+* The clock-absent detector holds the rest offsets while stat is high.
+let fin = 3.45e9
+op
+let stat_op = v(xdut.stat)
+if stat_op < 0.6
+  echo "div bench: rest offsets off at the operating point"
+  quit 3
+end
+let ib_div_ua = 1e6 * i(vbias)
+echo "ib_div_ua = $&ib_div_ua"
+
 * MODULUS SWEEP AND ALTERNATION
+* From the full-swing start the offsets must be released by 12 ns and stay so.
 tran 8p 172n 12n 8p
 let points = length(time)
 if points < 1000
   echo "div bench: transient failed"
   quit 2
 end
-let fin = 3.45e9
+let stat_late = 1
+meas tran stat_late max v(xdut.stat) from=12n to=172n
+if stat_late > 0.6
+  echo "div bench: rest offsets held after 12 ns"
+  quit 3
+end
+
 let nedge = 21
 let edges = vector(nedge + 1)
 let k = 1
@@ -137,8 +188,9 @@ set change_errors = "$&change_errors"
 * POWER
 let i_vdda = 1
 let i_vddd = 1
-meas tran i_vdda avg i(vdda) from=20n to=165n
+meas tran i_vdda avg i(vsense) from=20n to=165n
 meas tran i_vddd avg i(vddd) from=20n to=165n
+let i_vdda = -i_vdda
 if i_vdda > 0
   echo "div bench: no supply current"
   quit 3
@@ -238,12 +290,63 @@ echo "vbe_rev_max_v = $&vbe_rev_max"
 echo "vce_follower_max_v = $&vce_follower_max"
 echo "vbc_follower_max_v = $&vbc_follower_max"
 
+* LOW SWING
+* swing_low is the least swing allowed at the divider input. The input starts
+* gradually from the operating point, and P = 16 is held by the counter reset.
+* rest_release_cycles counts input cycles from the start to the last fall of
+* stat through 0.6 V. From 50 ns the detector must stay released and every
+* period must be 16 input cycles. rest_engaged_low_swing is 1 if stat is above
+* 0.6 V anywhere from 50 ns to the end.
+alter @vrst[pwl] = [ 0 1.2 1 1.2 ]
+alter @vip[sin] = [ 2.2 $&swing_low $&fin 0 0 0 ]
+alter @vipr[sin] = [ 0 $&swing_low $&fin 0 1e8 180 ]
+alter @vin[sin] = [ 2.2 $&swing_low $&fin 0 0 180 ]
+alter @vinr[sin] = [ 0 $&swing_low $&fin 0 1e8 0 ]
+tran 8p 110n 0 8p
+if length(time) < 1000
+  echo "div bench: low-swing transient failed"
+  quit 2
+end
+let t_release = -1
+meas tran t_release when v(xdut.stat)=0.6 fall=LAST
+if t_release < 0
+  echo "div bench: rest offsets never released at the least swing"
+  quit 3
+end
+let rest_release_cycles = ceil(t_release * fin)
+echo "rest_release_cycles = $&rest_release_cycles"
+let stat_low = 10
+meas tran stat_low max v(xdut.stat) from=50n to=110n
+let rest_engaged_low_swing = stat_low gt 0.6
+echo "rest_engaged_low_swing = $&rest_engaged_low_swing"
+let low_swing_errors = 0
+let k = 1
+while k <= 6
+  let t_a = -1
+  let t_b = -1
+  let b = k + 1
+  meas tran t_a when v(div_clk)=0.6 rise=$&k td=50n
+  meas tran t_b when v(div_clk)=0.6 rise=$&b td=50n
+  if t_b < 0
+    let low_swing_errors = low_swing_errors + 1
+  else
+    if floor((t_b - t_a) * fin + 0.5) ne 16
+      let low_swing_errors = low_swing_errors + 1
+    end
+  end
+  let k = k + 1
+end
+echo "low_swing_count_errors = $&low_swing_errors"
+set low_swing_errors = "$&low_swing_errors"
+
 * MARGIN IN INPUT FREQUENCY
 * P = 16 held by the counter reset at 4.0 GHz. Two periods after 21 ns must
 * each be 16 input cycles.
 alter @vrst[pwl] = [ 0 1.2 1 1.2 ]
 alter @vip[sin] = [ 2.2 0.3 4e9 0 0 0 ]
 alter @vin[sin] = [ 2.2 0.3 4e9 0 0 180 ]
+alter @vipr[sin] = [ 0 0 4e9 0 0 180 ]
+alter @vinr[sin] = [ 0 0 4e9 0 0 0 ]
 tran 3p 36n 18n 3p
 let t1 = -1
 let t2 = -1
@@ -267,6 +370,9 @@ if abs(cycles_b - 16) > 0.3
 end
 
 if $count_errors > 0
+  quit 1
+end
+if $low_swing_errors > 0
   quit 1
 end
 if $change_errors > 0

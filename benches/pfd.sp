@@ -5,10 +5,33 @@
 .option method=trap
 
 * SUPPLIES AND BIAS
-* ib_pfd stands in for the 20 uA that bgr sources from VDDA.
+* bgr biases the pfd as in the top. Its other current outputs go into diodes
+* in place of the cpf, vco, div and obuf inputs. vbias reads the pfd bias.
 vdda vdda 0 {vdd}
 vdd vddd 0 {vddd}
-iib vdda ib_pfd 20u
+ven en_src 0 {vddd}
+ren en_src en 1k
+xbgr en vbg vcm vt_lo vt_mid vt_hi ib_bgr ib_opa ib_vco ib_var ib_div ib_buf vdda 0 bgr
+vbias ib_bgr ib_pfd 0
+xlopa ib_opa ib_opa 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=4
+xlvco ib_vco ib_vco 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=4
+xlvar ib_var ib_var 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=4
+xldiv ib_div ib_div 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=4
+xlbuf ib_buf ib_buf 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=4
+
+* WIRE LOADS
+* the estimates of spice/subfracsyn.sp on the bias nets
+cw_vbg vbg 0 60f
+cw_vcm vcm 0 40f
+cw_vt_lo vt_lo 0 40f
+cw_vt_mid vt_mid 0 40f
+cw_vt_hi vt_hi 0 40f
+cw_ib_pfd ib_pfd 0 40f
+cw_ib_opa ib_opa 0 40f
+cw_ib_vco ib_vco 0 40f
+cw_ib_var ib_var 0 40f
+cw_ib_div ib_div 0 60f
+cw_ib_buf ib_buf 0 60f
 
 * CLOCKS
 * ref is a 125 MHz clock. fb has one pulse a ref cycle, 4 ns wide, at the phase
@@ -91,7 +114,7 @@ meas tran skew_up_fall trig v(up) val=$&half fall=1 td=52n targ v(upb) val=$&hal
 meas tran skew_dn_rise trig v(dn) val=$&half rise=1 td=52n targ v(dnb) val=$&half fall=1 td=52n
 meas tran skew_dn_fall trig v(dn) val=$&half fall=1 td=52n targ v(dnb) val=$&half rise=1 td=52n
 meas tran supply avg i(vdd) from=51n to=59n
-meas tran bias avg i(vdda) from=51n to=59n
+meas tran bias avg i(vbias) from=51n to=59n
 foreach name reset_up reset_dn delay_up skew_up_rise skew_up_fall skew_dn_rise skew_dn_fall supply bias
   if $name = -1e30
     echo "pfd bench: $name failed"
@@ -104,7 +127,7 @@ let reset_mismatch_ps = 1e12*(reset_up - reset_dn)
 let delay_ps = 1e12*delay_up
 let skew_max_ps = 1e12*max(max(abs(skew_up_rise), abs(skew_up_fall)), max(abs(skew_dn_rise), abs(skew_dn_fall)))
 let power_vddd_uw = -1e6*supply*vhigh
-let power_vdda_uw = -1e6*bias*v(vdda)[0]
+let power_vdda_uw = 1e6*bias*v(vdda)[0]
 echo "reset_width_ps = $&reset_width_ps"
 echo "reset_mismatch_ps = $&reset_mismatch_ps"
 echo "delay_ps = $&delay_ps"
