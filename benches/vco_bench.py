@@ -12,14 +12,14 @@ sys.path.insert(0, str(ROOT))
 from scripts.measure import MeasureError, frequency, load_wrdata, worst  # noqa: E402
 
 BANDS = 8
-# The ends of the usable range, the trim's points and the flatness range
-VTUNE = np.array([0.5, 0.7, 0.9, 1.55, 2.2, 2.4, 2.6])
+# The ends of the usable range, the trim's points (vt_lo, vt_mid, vt_hi) and 2.4 V, where the gain falls off at ss
+TABLE = np.array([0.5, 0.9, 1.55, 2.2, 2.4, 2.6])
 RAILS = (0.05, 3.0)    # what cpf can drive vtune to at ff, read for the oxide
 RAIL_BANDS = (0,)
 PUSH_VTUNE = (0.5, 2.6)
 PUSH_BANDS = (0, 7)
 PUSH_STEP = 0.1        # VDDA above the corner's supply
-T_START = 4e-9         # first window, within 0.7 MHz of a 38 ns start
+T_START = 3.5e-9       # first window, within 0.4 MHz of a 12 ns start at tt, ss and ff
 T_MEASURE = 1.25e-9    # at least three rising edges down to 2.5 GHz
 TIME_STEP = 7e-12      # 8 ps stopped band 0 at ff with a time step too small in an npn13G2; about 1.6 MHz a ps
 R_TUNE = 1e3           # loop filter output at the step's time scale
@@ -33,6 +33,8 @@ VCO_NETS = ["vtune", "band0", "band1", "band2", "en", "ib_vco", "ib_var", "lp", 
 # The loop bench reads its f(vtune) tables from one transient a band through VTUNE. A step leaves the
 # varactors' vk ladder moving for 15 to 20 ns, so each point after a step reads up to 7 MHz low
 # against a run from its own operating point, which this bench uses.
+VTUNE = np.array([0.5, 0.7, 0.9, 1.55, 2.2, 2.4, 2.6])
+T_LEAD = 4e-9
 T_EDGE = 0.5e-9
 T_SETTLE = 2e-9
 T_STEP = T_MEASURE + T_EDGE + T_SETTLE
@@ -97,20 +99,20 @@ def stimulus():
     """Tuning voltage as a sum of tanh steps, with its stop time."""
     terms = []
     for index in range(1, len(VTUNE)):
-        centre = T_START + (index - 1) * T_STEP + T_MEASURE + T_EDGE / 2
+        centre = T_LEAD + (index - 1) * T_STEP + T_MEASURE + T_EDGE / 2
         half = (VTUNE[index] - VTUNE[index - 1]) / 2
         terms.append(f"{half:.4f}*(1+tanh((time-{centre:.6g})/{T_EDGE / 8:.4g}))")
-    stop = T_START + (len(VTUNE) - 1) * T_STEP + T_MEASURE
+    stop = T_LEAD + (len(VTUNE) - 1) * T_STEP + T_MEASURE
     return f"{VTUNE[0]:.3f}+" + "+".join(terms), stop
 
 
 def windows():
-    return [(T_START + index * T_STEP, T_START + index * T_STEP + T_MEASURE) for index in range(len(VTUNE))]
+    return [(T_LEAD + index * T_STEP, T_LEAD + index * T_STEP + T_MEASURE) for index in range(len(VTUNE))]
 
 
 def points(band):
     """Tuning voltage and VDDA offset of every run of a band: the table, the rails, then pushing."""
-    runs = [(float(volts), 0.0) for volts in VTUNE]
+    runs = [(float(volts), 0.0) for volts in TABLE]
     if band in RAIL_BANDS:
         runs += [(volts, 0.0) for volts in RAILS]
     if band in PUSH_BANDS:
@@ -393,10 +395,10 @@ def report(folder, logs, vdd, vddd):
     bands, rails, pushes = {}, {}, {}
     vce, vbr, bulk, channel, bulk_all, channel_all = {}, {}, {}, {}, {}, {}
     peaks, modes, power_vdda, power_vddd = [], [], [], []
-    usable = {float(volts) for volts in VTUNE}
+    usable = {float(volts) for volts in TABLE}
     for band in range(BANDS):
         found = read_band(folder, band, logs)
-        bands[band] = [found[(float(volts), 0.0)][0] for volts in VTUNE]
+        bands[band] = [found[(float(volts), 0.0)][0] for volts in TABLE]
         for volts in RAILS if band in RAIL_BANDS else ():
             rails[(band, volts)] = found[(volts, 0.0)][0]
         for volts in PUSH_VTUNE if band in PUSH_BANDS else ():
@@ -420,7 +422,7 @@ def report(folder, logs, vdd, vddd):
         writer = csv.writer(handle)
         writer.writerow(["band", "vtune_v", "f_ghz"])
         for band, freqs in bands.items():
-            for volts, hertz in zip(VTUNE, freqs):
+            for volts, hertz in zip(TABLE, freqs):
                 writer.writerow([band, f"{volts:.2f}", f"{hertz / 1e9:.6f}"])
 
     every = [f for freqs in bands.values() for f in freqs]
@@ -428,9 +430,9 @@ def report(folder, logs, vdd, vddd):
     vbr_name, vbr_max = worst(vbr)
     bulk_name, bulk_max = worst(bulk)
     channel_name, channel_max = worst(channel)
-    gains = {band: local_gains(VTUNE, freqs, KVCO_LOW, KVCO_HIGH) for band, freqs in bands.items()}
-    edges = {band: local_gains(VTUNE, freqs, VTUNE[0], VTUNE[-1]) for band, freqs in bands.items()}
-    spreads = {band: kvco_spread_pct(VTUNE, freqs) for band, freqs in bands.items()}
+    gains = {band: local_gains(TABLE, freqs, KVCO_LOW, KVCO_HIGH) for band, freqs in bands.items()}
+    edges = {band: local_gains(TABLE, freqs, TABLE[0], TABLE[-1]) for band, freqs in bands.items()}
+    spreads = {band: kvco_spread_pct(TABLE, freqs) for band, freqs in bands.items()}
     print(f"f_low_ghz = {min(every) / 1e9:.4f}")
     print(f"f_high_ghz = {max(every) / 1e9:.4f}")
     print(f"overlap_pct = {overlap_pct(bands):.1f}")
@@ -444,19 +446,21 @@ def report(folder, logs, vdd, vddd):
     print(f"kvco_max_mhz_v = {max(largest for _, largest in gains.values()) / 1e6:.1f}")
     print(f"kvco_spread_pct = {max(spreads.values()):.1f}")
     print(f"kvco_edge_min_mhz_v = {min(least for least, _ in edges.values()) / 1e6:.1f}")
-    for volts in PUSH_VTUNE:
+    # Figure names hold no dot, so the tuning ends are named low and high
+    for end, volts in zip(("low", "high"), PUSH_VTUNE):
         _, value = largest_magnitude({band: pushes[(band, at)] for band, at in pushes if at == volts})
-        print(f"pushing_mhz_v_at_{volts:g}v = {value / 1e6:.1f}")
-    for (band, volts), value in pushes.items():
-        print(f"pushing_mhz_v_band{band}_at_{volts:g}v = {value / 1e6:.1f}")
-    for (band, volts), hertz in rails.items():
-        print(f"f_ghz_band{band}_at_{volts:g}v = {hertz / 1e9:.4f}")
+        print(f"pushing_{end}_mhz_v = {value / 1e6:.1f}")
+        for band in PUSH_BANDS:
+            print(f"pushing_{end}_mhz_v_band{band} = {pushes[(band, volts)] / 1e6:.1f}")
+    for end, volts in zip(("low", "high"), RAILS):
+        for band in RAIL_BANDS:
+            print(f"f_rail_{end}_ghz_band{band} = {rails[(band, volts)] / 1e9:.4f}")
     for band, freqs in bands.items():
         low, high = span(freqs)
         print(f"kvco_min_mhz_v_band{band} = {gains[band][0] / 1e6:.1f}")
         print(f"kvco_max_mhz_v_band{band} = {gains[band][1] / 1e6:.1f}")
         print(f"kvco_edge_min_mhz_v_band{band} = {edges[band][0] / 1e6:.1f}")
-        print(f"kvco_mhz_per_v_band{band} = {kvco(VTUNE, freqs) / 1e6:.1f}")
+        print(f"kvco_mhz_per_v_band{band} = {kvco(TABLE, freqs) / 1e6:.1f}")
         print(f"span_mhz_band{band} = {(high - low) / 1e6:.1f}")
         print(f"f_min_ghz_band{band} = {low / 1e9:.4f}")
         print(f"f_max_ghz_band{band} = {high / 1e9:.4f}")

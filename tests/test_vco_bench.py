@@ -93,11 +93,12 @@ def test_local_gains_refuse_short_or_garbled_tables():
 
 
 def test_points_hold_the_range_trim_and_flatness_ends():
-    for volts in (0.5, 2.6, bench.KVCO_LOW, bench.KVCO_HIGH, bench.FLAT_LOW, bench.FLAT_HIGH):
-        assert np.any(np.isclose(bench.VTUNE, volts))
-    assert np.all(np.diff(bench.VTUNE) > 0)
-    inside = (bench.VTUNE >= bench.FLAT_LOW) & (bench.VTUNE <= bench.FLAT_HIGH)
-    assert inside.sum() >= 3
+    for table in (bench.TABLE, bench.VTUNE):
+        for volts in (0.5, 2.6, bench.KVCO_LOW, bench.KVCO_HIGH, bench.FLAT_LOW, bench.FLAT_HIGH):
+            assert np.any(np.isclose(table, volts))
+        assert np.all(np.diff(table) > 0)
+        inside = (table >= bench.FLAT_LOW) & (table <= bench.FLAT_HIGH)
+        assert inside.sum() >= 3
 
 
 # BANDS
@@ -248,7 +249,7 @@ def test_varactors_missing_raise():
 def test_windows_one_a_point_after_the_start():
     spans = bench.windows()
     assert len(spans) == len(bench.VTUNE)
-    assert spans[0][0] == pytest.approx(bench.T_START)
+    assert spans[0][0] == pytest.approx(bench.T_LEAD)
     for start, stop in spans:
         assert stop - start == pytest.approx(bench.T_MEASURE)
     for (_, stop), (following, _) in zip(spans[:-1], spans[1:]):
@@ -314,18 +315,18 @@ def test_deck_holds_no_inner_state():
 def test_points_of_every_band_start_with_the_table():
     for band in range(bench.BANDS):
         runs = bench.points(band)
-        assert runs[:len(VOLTS)] == [(volts, 0.0) for volts in VOLTS]
+        assert runs[:len(bench.TABLE)] == [(volts, 0.0) for volts in bench.TABLE]
         assert len(set(runs)) == len(runs)
 
 
 def test_points_read_the_rails_and_pushing_in_their_bands():
     for band in range(bench.BANDS):
-        extra = bench.points(band)[len(VOLTS):]
+        extra = bench.points(band)[len(bench.TABLE):]
         rails = [(volts, 0.0) for volts in bench.RAILS] if band in bench.RAIL_BANDS else []
         pushes = [(volts, bench.PUSH_STEP) for volts in bench.PUSH_VTUNE] if band in bench.PUSH_BANDS else []
         assert extra == rails + pushes
     assert min(bench.RAILS) <= 0.05 and max(bench.RAILS) >= 3.0
-    assert all(np.any(np.isclose(bench.VTUNE, volts)) for volts in bench.PUSH_VTUNE)
+    assert all(np.any(np.isclose(bench.TABLE, volts)) for volts in bench.PUSH_VTUNE)
 
 
 def test_pushing_known_answer_and_sign():
@@ -389,11 +390,13 @@ def test_report_of_a_known_band_plan(tmp_path, capsys):
     assert found["kvco_max_mhz_v"] == pytest.approx(50.0, abs=0.3)
     assert found["kvco_spread_pct"] == pytest.approx(100 * 5 / 45, abs=0.5)
     assert found["kvco_edge_min_mhz_v"] == pytest.approx(40.0, abs=0.3)
-    assert found["pushing_mhz_v_at_0.5v"] == pytest.approx(-30.0, abs=0.3)
-    assert found["pushing_mhz_v_at_2.6v"] == pytest.approx(-40.0, abs=0.3)
+    assert found["pushing_low_mhz_v"] == pytest.approx(-30.0, abs=0.3)
+    assert found["pushing_high_mhz_v"] == pytest.approx(-40.0, abs=0.3)
     assert found["var_gate_channel_max_v"] == pytest.approx(3.35 - min(bench.RAILS), abs=1e-3)
     assert found["var_gate_well_max_v"] == pytest.approx(3.3 - min(bench.RAILS), abs=1e-3)
     assert found["vce_max_v"] == pytest.approx(1.07, abs=1e-3)
+    assert found["f_rail_low_ghz_band0"] == pytest.approx(table_frequency(0, min(bench.RAILS)) / 1e9, abs=2e-4)
+    assert all("." not in name for name in found)
 
 
 def test_report_fails_on_a_missing_wave(tmp_path):
