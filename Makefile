@@ -80,3 +80,49 @@ loop-dead-pump:
 # Static phase error at tt with mismatch in one group of devices at a time.
 pump-breakdown: netlist
 	python3 scripts/pump_breakdown.py --groups none,pfd,drivers,pump --samples 3
+
+# START-UP
+# The startup deck at CORNER, from a supply ramp. The configuration does not list the
+# bench yet, so a copy with it added runs from build/startup.
+STARTUP_CONFIG := build/startup/subfracsyn.toml
+STARTUP_BENCH := '\n[[bench]]\nname = "startup"\ndeck = "benches/startup.sp"\n'
+
+.PHONY: startup
+$(STARTUP_CONFIG): signoff/subfracsyn.toml
+	@mkdir -p $(@D)
+	cp signoff/subfracsyn.toml $@
+	grep -q '^name = "startup"' $@ || printf $(STARTUP_BENCH) >> $@
+
+startup: netlist $(STARTUP_CONFIG)
+	signoff sim $(STARTUP_CONFIG) startup --corner $(CORNER) --out build/startup/$(CORNER) -j 1
+
+# CROSSINGS
+# Each block's unit bench and the startup deck once at the crossings of the
+# specification's ranges, one run at a time, outside CI. signoff sets passives only
+# by corner, so the target writes a copy of the configuration with four more corners
+# into build/crossings.
+CROSSING_BENCHES := bgr pfd cpf div obuf vco startup
+CROSSING_CORNERS := ss_cold ff_hot_low tt_wcs tt_bcs
+CROSSING_CONFIG := build/crossings/subfracsyn.toml
+
+.PHONY: crossings
+$(CROSSING_CONFIG): signoff/subfracsyn.toml signoff/subfracsyn.limits.toml
+	@mkdir -p $(@D)
+	cp signoff/subfracsyn.toml $@
+	grep -q '^name = "startup"' $@ || printf $(STARTUP_BENCH) >> $@
+	printf '\n# CROSSINGS\n' >> $@
+	printf '[[corner]]\nname = "ss_cold"\nprocess = "ss"\nvdd = 3.135\ntemp = -40\nres = "wcs"\ncap = "wcs"\nhbt = "wcs"\nparams = { vddd = 1.14 }\n\n' >> $@
+	printf '[[corner]]\nname = "ff_hot_low"\nprocess = "ff"\nvdd = 3.135\ntemp = 125\nres = "bcs"\ncap = "bcs"\nhbt = "bcs"\nparams = { vddd = 1.14 }\n\n' >> $@
+	printf '[[corner]]\nname = "tt_wcs"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\nres = "wcs"\ncap = "wcs"\nparams = { vddd = 1.2 }\n\n' >> $@
+	printf '[[corner]]\nname = "tt_bcs"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\nres = "bcs"\ncap = "bcs"\nparams = { vddd = 1.2 }\n' >> $@
+
+# A run that stops is listed and the others go on, and the target fails at the end.
+crossings: netlist $(CROSSING_CONFIG)
+	@failed=""; \
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  echo "crossing $$bench $$corner"; \
+	  signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --out build/crossings/$$bench-$$corner -j 1 \
+	    > build/crossings/$$bench-$$corner.log 2>&1 || failed="$$failed $$bench-$$corner"; \
+	  tail -n 3 build/crossings/$$bench-$$corner.log; \
+	done; done; \
+	if [ -n "$$failed" ]; then echo "crossing runs that failed:$$failed"; exit 1; fi

@@ -54,7 +54,10 @@ module sfs_seq (
   } phase_t;
 
   // DURATIONS IN REFERENCE CYCLES, LESS ONE
-  localparam logic [8:0] START_LAST   = 9'd249;    // 2 us
+  // From a supply ramp at ss the oscillator's tail current reaches 90% 1.08 us after en
+  // and 1% at 1.71 us (startup bench, schematic), so START ends 1.6 us after en and the
+  // first count of BAND starts 0.3 us later, with the oscillator settled.
+  localparam logic [8:0] START_LAST   = 9'd199;    // 1.6 us
   localparam logic [8:0] SETTLE_LAST  = 9'd37;     // 0.3 us after a band or vt_sel change
   localparam logic [8:0] SEARCH_LAST  = 9'd63;
   localparam logic [8:0] CHOICE_LAST  = 9'd255;
