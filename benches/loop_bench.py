@@ -361,8 +361,9 @@ ALIGN_STOP = 20e-9
 FIRST_AFTER = 4e-9             # earliest divider edge that the reference may meet
 # A 10 ps step reads the oscillator low (trapezoidal warping), which moves the word
 # and the phase errors, and saves only a quarter of the time because each point
-# then needs more Newton iterations.
-TEN_STEP = 5e-12
+# then needs more Newton iterations. At 5 ps the ss run stopped with a time step too
+# small in the oscillator's core just after div_clk started.
+TEN_STEP = 4e-12
 TOP_NETS = ["ref_in", "clk_out", "div_clk", "wide", "vt_low", "vt_high", "en", "band0", "band1", "band2",
             "icp0", "icp1", "icp2", "icp3", "icp4", "icp5", "vt_sel0", "vt_sel1", "p0", "p1", "p2", "p3",
             "vdda", "vddd", "0"]
