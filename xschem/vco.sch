@@ -294,10 +294,10 @@ C {xschem/vco_var.sym} 0 1800 0 0 {name=x33 }
 C {lab_pin.sym} -80 1800 0 0 {name=l171 sig_type=std_logic lab=lp}
 C {lab_pin.sym} -80 1820 0 0 {name=l172 sig_type=std_logic lab=ln}
 C {lab_pin.sym} -80 1840 0 0 {name=l173 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} -80 1860 0 0 {name=l174 sig_type=std_logic lab=vk5}
+C {lab_pin.sym} -80 1860 0 0 {name=l174 sig_type=std_logic lab=vk4}
 C {lab_pin.sym} -80 1880 0 0 {name=l175 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 1900 0 0 {name=l404 sig_type=std_logic lab=VDDA}
-T {fifth of the varactor on vk5 beside x34: the oxide limit keeps the top tap low, so two segments share it to hold the gain up to vt_hi} 40 1840 0 0 0.2 0.2 {}
+T {fifth of the varactor on vk4, one rppd square below x34's tap: the oxide limit keeps the top tap low, so two segments share it to hold the gain up to vt_hi} 40 1840 0 0 0.2 0.2 {}
 C {xschem/vco_var.sym} 400 1800 0 0 {name=x34 }
 C {lab_pin.sym} 320 1800 0 0 {name=l176 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 320 1820 0 0 {name=l177 sig_type=std_logic lab=ln}
@@ -356,10 +356,18 @@ C {sg13g2_pr/cap_cmim.sym} 1600 2100 0 0 {name=C23 model=cap_cmim w=18.26u l=18.
 C {lab_pin.sym} 1600 2070 0 0 {name=l514 sig_type=std_logic lab=vk3}
 C {lab_pin.sym} 1600 2130 0 0 {name=l515 sig_type=std_logic lab=VSS}
 T {0.5 pF on vk3, equal to the other taps so every segment settles alike} 1640 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 2100 0 0 {name=R14 model=rppd w=1.00u l=40.84u m=1 b=0 body=VSS spiceprefix=X}
-C {lab_pin.sym} 2000 2070 0 0 {name=l516 sig_type=std_logic lab=vk5}
+C {sg13g2_pr/rppd.sym} 2000 2100 0 0 {name=R14 model=rppd w=1.00u l=39.84u m=1 b=0 body=VSS spiceprefix=X}
+C {lab_pin.sym} 2000 2070 0 0 {name=l516 sig_type=std_logic lab=vk4}
 C {lab_pin.sym} 2000 2130 0 0 {name=l517 sig_type=std_logic lab=vk3}
-T {ladder 10.63 kOhm: vk5 = 2.79 V. Higher, the top segments' gate to channel passes 3.3 V at ff (VDDA 3.465 V, vtune 0.05 V, 0.42 V of channel swing)} 2040 2140 0 0 0.2 0.2 {}
+T {ladder 10.37 kOhm to vk4; with R15, vk5 = 2.79 V. Higher, the top segments' gate to channel passes 3.3 V at ff (VDDA 3.465 V, vtune 0.05 V, 0.42 V of channel swing)} 2040 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 2100 0 0 {name=C24 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 2070 0 0 {name=l518 sig_type=std_logic lab=vk4}
+C {lab_pin.sym} 2400 2130 0 0 {name=l519 sig_type=std_logic lab=VSS}
+T {0.5 pF on vk4 against coupling from the 8 kOhm channel feeds} 2440 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 2100 0 0 {name=R15 model=rppd w=1.00u l=1.00u m=1 b=0 body=VSS spiceprefix=X}
+C {lab_pin.sym} 2800 2070 0 0 {name=l520 sig_type=std_logic lab=vk5}
+C {lab_pin.sym} 2800 2130 0 0 {name=l521 sig_type=std_logic lab=vk4}
+T {one square, 0.26 kOhm: with vk4 and vk5 on one node the whole top lost its operating point at ff} 2840 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=C25 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 0 {name=l522 sig_type=std_logic lab=vk5}
 C {lab_pin.sym} 0 2430 0 0 {name=l523 sig_type=std_logic lab=VSS}
