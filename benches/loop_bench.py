@@ -369,7 +369,7 @@ TOP_NETS = ["ref_in", "clk_out", "div_clk", "wide", "vt_low", "vt_high", "en", "
             "vdda", "vddd", "0"]
 
 
-def ten_deck(setup, name, band, fcw, ref_wave, sel0_wave, t_stop, saves):
+def ten_deck(setup, name, band, fcw, ref_wave, sel0_wave, t_stop, saves, solver):
     image = compile_mash(setup.folder, f"mash_{name}", {"FCW": fcw, "DITHER": 1, "PRELOAD": 1, "P_INIT": 9,
                                                        "LOG": f'"mash_{name}.txt"'})
     codes = [f"R{net} {'high' if level else '0'} {net} 1k" for net, level in
@@ -377,8 +377,22 @@ def ten_deck(setup, name, band, fcw, ref_wave, sel0_wave, t_stop, saves):
     return fill("loop_transistor.sp", {"HEADER": setup.header_path, "TOP": setup.top_include, "REF_WAVE": ref_wave,
                                        "CODES": "\n".join(codes), "SEL0_WAVE": sel0_wave, "VVP": image.name,
                                        "SAVES": saves, "TSTEP": f"{TEN_STEP:g}", "TSTOP": f"{t_stop:.6g}",
-                                       "WAVE": f"{name}.txt"},
+                                       "WAVE": f"{name}.txt", "SOLVER": solver},
                 setup.folder, f"loop_{name}.sp")
+
+
+def ten_run(setup, label, *deck_args):
+    """A ten-cycle deck with KLU, and once more with Sparse 1.3 if ngspice fails with KLU.
+
+    Both are exact factorisations, but their pivot orders take Newton along different
+    paths: at ss the alignment op converged only with Sparse, at ff the 4 ps ten-cycle
+    run stopped with a time step too small only with KLU, and at tt the alignment op
+    converged only with KLU (loop bench runs at 59c348c)."""
+    try:
+        return simulate(ten_deck(setup, *deck_args, "klu"), label)
+    except BenchError as error:
+        print(f"# {label} at {setup.corner} with KLU: {error}; again with Sparse 1.3", flush=True)
+        return simulate(ten_deck(setup, *deck_args, "sparse"), f"{label} with Sparse 1.3")
 
 
 def column(data, *names):
@@ -425,8 +439,7 @@ def ten_figures(setup, data, log, npn, ref_first):
 def ten_cycles(setup, band):
     # alignment: the same start with no reference edges and the preset held
     saves = "v(ref_in) v(div_clk) v(xtop.lp) v(xtop.ln) v(xtop.vtune)"
-    align = ten_deck(setup, "align", band, FCW, "dc 0", "dc {vddd}", ALIGN_STOP, saves)
-    align_run = simulate(align, "alignment run")
+    align_run = ten_run(setup, "alignment run", "align", band, FCW, "dc 0", "dc {vddd}", ALIGN_STOP, saves)
     data = load_wrdata(setup.folder / "align.txt")
     t = data["time"]
     rises = crossings(t, data["v(div_clk)"], setup.vddd / 2, "rise")
@@ -447,8 +460,7 @@ def ten_cycles(setup, band):
     wave = (f"pulse(0 {{vddd}} {ref_first - REF_EDGE / 2:.6g} {REF_EDGE:g} {REF_EDGE:g} {TREF / 2 - REF_EDGE:g} "
             f"{TREF:g})")
     release = f"pwl(0 {{vddd}} {ref_first - RELEASE_LEAD:.6g} {{vddd}} {ref_first - RELEASE_LEAD + 0.1e-9:.6g} 0)"
-    ten = ten_deck(setup, "ten", band, fcw, wave, release, t_stop, saves)
-    ten_run = simulate(ten, "ten-cycle run")
+    cycles_run = ten_run(setup, "ten-cycle run", "ten", band, fcw, wave, release, t_stop, saves)
 
     details = ten_figures(setup, load_wrdata(setup.folder / "ten.txt"),
                           loop_measure.read_mash_log(setup.folder / "mash_ten.txt"), npn, ref_first)
@@ -464,7 +476,7 @@ def ten_cycles(setup, band):
           f"{' '.join(f'{e * 1e12:.0f}' for e in errors)} ps; vtune change {measured * 1e3:.2f} mV against "
           f"{predicted * 1e3:.2f} mV from model/loop.py; VDDA {power_vdda * 1e3:.2f} mW, "
           f"VDDD {power_vddd * 1e3:.2f} mW; worst Vce at {worst_device} of {len(npn)} npn13G2")
-    report_effort(setup, [(align_run, ALIGN_STOP), (ten_run, t_stop)])
+    report_effort(setup, [(align_run, ALIGN_STOP), (cycles_run, t_stop)])
     for key, value in figures.items():
         print(f"# {key}: {name}")
         print(f"{key} = {value}" if key == "count_error" else f"{key} = {value:.4g}")

@@ -57,7 +57,7 @@ Cwide wide 0 5f
 * end starts it, as on the oscillator bench.
 Ikick 0 xtop.lp pwl(0 0 0.1n 0 0.15n 50u 0.35n 50u 0.4n 0)
 
-.option method=trap klu
+.option method=trap @SOLVER@
 .save @SAVES@
 .tran @TSTEP@ @TSTOP@ 0 @TSTEP@
 .control
