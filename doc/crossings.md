@@ -15,7 +15,7 @@ signoff sets passives only by corner, so `make crossings` writes a copy of the c
 signoff sim build/crossings/subfracsyn.toml BENCH --corner CROSSING --out build/crossings/BENCH-CROSSING -j 1
 ```
 
-All blocks first ran at commit ab09aa5. By 7c6e03f the divider, the oscillator and the div, pfd and vco benches had changed, so div, pfd, vco and the startup deck ran again there, with the same command and the tt, ss and ff runs of the same benches beside them. bgr, cpf and obuf and their benches are the same at both commits. A figure holds when it stays inside the spread of tt, ss and ff, meets its row, or for start-up ends inside the 1.6 us of START.
+All blocks first ran at commit ab09aa5. By 7c6e03f the divider, the oscillator and the div, pfd and vco benches had changed, so div, pfd, vco and the startup deck ran again there, and vco once more at 59c348c, with the same command and the tt, ss and ff runs of the same benches beside them. bgr, cpf and obuf and their benches are the same at both commits. A figure holds when it stays inside the spread of tt, ss and ff, meets its row, or for start-up ends inside the 1.6 us of START.
 
 ## Results
 
@@ -36,7 +36,7 @@ All blocks first ran at commit ab09aa5. By 7c6e03f the divider, the oscillator a
 | div | reference cycles to leave rest | 7c6e03f | 34 / 54 / 16 | | 62 | 33 | 35 |
 | div | worst npn13G2 Vce | 7c6e03f | 1.248 / 1.224 / 1.280 V | | 1.196 V | 1.228 V | 1.276 V |
 | obuf | duty at 3.0 to 3.45 GHz | ab09aa5 | 50.5 to 51.2 / 51.7 to 51.8 / 50.7 to 50.8% | 48.9 to 51.8% | 51.1 to 51.3% | 49.5 to 50.3% | 51.0 to 51.3% |
-| vco | bench runs | 7c6e03f | tt runs | **no operating point** | **no operating point** | **no operating point** | **no operating point** |
+| vco | bench runs | 7c6e03f, 59c348c | tt runs at 7c6e03f | **no operating point** | **no operating point** | **no operating point** | **no operating point** |
 | vco | range over all bands | ab09aa5 | 2.9925 to 3.3953 / 2.8698 to 3.3197 / 3.0600 to 3.4465 GHz | **no operating point** | 3.0955 to 3.5060 GHz | 2.8898 to 3.3012 GHz | 3.0958 to 3.4986 GHz |
 | vco | least band overlap | ab09aa5 | 47.0 / 43.2 / 50.9% | | 56.7% | 41.8% | 52.5% |
 | vco | worst npn13G2 Vce | ab09aa5 | 1.186 / 1.101 / 1.263 V | | 1.103 V | 1.184 V | 1.188 V |
@@ -49,7 +49,7 @@ Figures in bold break and the others hold. The startup figures at tt, ff, ff_hot
 ## What breaks
 
 - **div at ss_cold.** With bgr's 18.3 uA of ib_div the clock-absent detector never releases the rest offsets, and the bench stops ("rest offsets held after 12 ns"). At ss the same bench leaves rest after 54 reference cycles on 17.8 uA, so the cold crossing, not the current, holds it. At ab09aa5 the bench fed an ideal 20 uA and the divider gave no div_clk edge there either.
-- **vco at every crossing, 7c6e03f.** The bench's band 0 decks lose their operating point (dynamic and true gmin, source stepping and the transient op fail, then a time step too small in npn13G2 xvco.xq1): at 0.5 V at ss_cold, ff_hot_low and tt_bcs, and at the ninth tuning point at tt_wcs. At tt the bench runs (2.9533 to 3.4588 GHz). At ab09aa5 only ss_cold lost its operating point, so whether the oscillator itself fails at the other three is not known.
+- **vco at every crossing, 7c6e03f and 59c348c.** The bench stops in band 0 at 0.5 V, where a deck loses its operating point (dynamic and true gmin, source stepping and the transient op fail, then a time step too small in npn13G2 xvco.xq1). At tt the bench runs at 7c6e03f (2.9533 to 3.4588 GHz). At ab09aa5 only ss_cold lost its operating point, so whether the oscillator itself fails at the other three is not known.
 - **pfd gain error at ss_cold.** 14.7% near zero phase, 3.2 points worse than at ss.
 - **cpf pump current with passives against devices.** Icp follows the MIM capacitors through Iu = vbg fref Cu / 8, so tt_wcs gives 215.1 uA and tt_bcs 177.5 uA, 0.7% beyond ss and ff on either side. Icp Rsc is a ratio of capacitors and does not move with it, except for the 0.3 pF of the pump's tail nodes beside Cs.
 - **cpf current ratio at ss_cold.** Icp over Iu at code 24 is 37.5 against 40, 6.2% low, and code 63 gives 0.953 of its ideal ratio. The trim table sees this as a pump-current error.
