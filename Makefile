@@ -82,19 +82,10 @@ pump-breakdown: netlist
 	python3 scripts/pump_breakdown.py --groups none,pfd,drivers,pump --samples 3
 
 # START-UP
-# The startup deck at CORNER, from a supply ramp. The configuration does not list the
-# bench yet, so a copy with it added runs from build/startup.
-STARTUP_CONFIG := build/startup/subfracsyn.toml
-STARTUP_BENCH := '\n[[bench]]\nname = "startup"\ndeck = "benches/startup.sp"\n'
-
+# The startup deck at CORNER, from a supply ramp.
 .PHONY: startup
-$(STARTUP_CONFIG): signoff/subfracsyn.toml
-	@mkdir -p $(@D)
-	cp signoff/subfracsyn.toml $@
-	grep -q '^name = "startup"' $@ || printf $(STARTUP_BENCH) >> $@
-
-startup: netlist $(STARTUP_CONFIG)
-	signoff sim $(STARTUP_CONFIG) startup --corner $(CORNER) --out build/startup/$(CORNER) -j 1
+startup: netlist
+	signoff sim signoff/subfracsyn.toml startup --corner $(CORNER) --out build/startup/$(CORNER) -j 1
 
 # CROSSINGS
 # Each block's unit bench and the startup deck once at the crossings of the
@@ -109,7 +100,6 @@ CROSSING_CONFIG := build/crossings/subfracsyn.toml
 $(CROSSING_CONFIG): signoff/subfracsyn.toml signoff/subfracsyn.limits.toml
 	@mkdir -p $(@D)
 	cp signoff/subfracsyn.toml $@
-	grep -q '^name = "startup"' $@ || printf $(STARTUP_BENCH) >> $@
 	printf '\n# CROSSINGS\n' >> $@
 	printf '[[corner]]\nname = "ss_cold"\nprocess = "ss"\nvdd = 3.135\ntemp = -40\nres = "wcs"\ncap = "wcs"\nhbt = "wcs"\nparams = { vddd = 1.14 }\n\n' >> $@
 	printf '[[corner]]\nname = "ff_hot_low"\nprocess = "ff"\nvdd = 3.135\ntemp = 125\nres = "bcs"\ncap = "bcs"\nhbt = "bcs"\nparams = { vddd = 1.14 }\n\n' >> $@

@@ -24,6 +24,10 @@ FCW = 1677722
 TARGET = FCW / 65536 * FREF
 TREF = 1 / FREF
 LOCK_LIMIT_PPM = 10
+# The run goes on until the linear model is within a quarter of the limit, because the
+# transistor loop pulls in through the pump's large-signal range and lags the model: at
+# tt with 11.7 MHz to pull in it read 9.06 ppm where the model had 5 ppm.
+SETTLE_TARGET_PPM = LOCK_LIMIT_PPM / 4
 LOCK_WINDOW = 1e-6
 MIDDLE = 1.55                  # vt_mid
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
@@ -336,7 +340,7 @@ def report_settling(setup, run, plan, figures, v_lock, kvco, name):
           f"where the table is {plan['offset'] / 1e6:+.3f} MHz from the target; the divider's phase steps "
           f"{plan['step'] * 1e12:.0f} ps late before the closing edge; the run goes on {plan['after'] * 1e6:.2f} us "
           f"after closing, and model/loop.py with {kvco / 1e6:.1f} MHz/V has that offset and step within "
-          f"{LOCK_LIMIT_PPM / 2:g} ppm over every later {LOCK_WINDOW * 1e6:.0f} us from {plan['needed'] * 1e6:.2f} us on")
+          f"{SETTLE_TARGET_PPM:g} ppm over every later {LOCK_WINDOW * 1e6:.0f} us from {plan['needed'] * 1e6:.2f} us on")
     print(f"# settling run at {setup.corner}: vtune {figures['vtune_close']:.4f} V at closing "
           f"{plan['t_close'] * 1e6:.3f} us ({figures['offset_close'] / 1e6:+.3f} MHz on the table) and "
           f"{figures['vtune_end']:.4f} V at the end {plan['t_stop'] * 1e6:.3f} us "
@@ -500,9 +504,9 @@ class Setup:
 
 
 def loop_length(kvco, error, offset):
-    """Run length after closing: the model's pull-in of the offset and the phase step to half the limit."""
+    """Run length after closing: the model's pull-in of the offset and the phase step to a quarter of the limit."""
     loop = Loop(kvco=kvco, n=TARGET / FREF)
-    return loop.pull_in_time(error, offset, LOCK_WINDOW, LOCK_LIMIT_PPM / 2)
+    return loop.pull_in_time(error, offset, LOCK_WINDOW, SETTLE_TARGET_PPM)
 
 
 def transistor():

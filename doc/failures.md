@@ -50,6 +50,15 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Self-heating in Newton's first steps.** The thermal limiter of the core's npn13G2 returns NaN in direct Newton and in source stepping at ss. Dynamic gmin stepping is unaffected, so self-heating stays on in the oscillator.
 - **Level shifters stop direct Newton.** The cross-coupled band and enable shifters stop direct Newton at tt, while the core alone converges directly. An imbalance of 0.6 um on one PMOS made it worse. Their inputs define their state, and dynamic gmin converges at every corner.
 
+- **Stepped tuning read low.** A vtune step leaves the vk ladder moving for 15 to 20 ns, so points read 2.5 ns after a step came out 4 to 7 MHz low and band 3 spread 28% at tt. Each tuning point now runs in its own deck from its own operating point (2.9% at tt on the old taps, vco bench run b3_tt).
+- **Several points in one ngspice process.** An operating point searched from the end of the previous transient failed in the divider, and the next run landed in a state drawing 15.6 mA instead of 8.3 mA, with `reset` no help. One deck a point.
+- **Oxide at the rails.** At ff with vtune at 0.05 V the taps vk5 and vk4 (3.32 and 2.99 V) gave 3.69 and 3.36 V from gate to channel. The top tap is now 2.79 V and carries two segments, which gives 3.27 V at ff.
+- **Lowering every tap tilted the gain.** Lower taps alone gave 59 against 37 MHz/V, a 23% spread (band 3, tt, own decks). Two segments on the top taps with taps at 1.65, 2.11, 2.37 and 2.79 V keep it within 15%.
+- **Range margin short.** ss reached only 3.32 GHz and ff came down only to 3.06 GHz. A switched extension on each bank bit makes the steps about 30% larger, and the fixed tank capacitor falls to 0.81 pF.
+- **Window opened too early.** A 3 ns start read band 7 at 0.5 V 2.8 MHz high at ff. Points are read from 3.5 ns.
+- **Two segments on one tap node.** With x33 and x34 both on vk5 the whole top found no operating point at ff (NaN in the first Newton step, op bench), and the loop bench's alignment deck at ss none either. x33 sits on its own node vk4 again, one rppd square (0.26 kOhm) below vk5 and with its 0.5 pF, and the op bench then reaches 55.96, 50.24 and 46.60 mW at ff, tt and ss.
+- **Top of the range at ss.** The taps follow VDDA, so at ss the top segment is depleted by 2.4 V and the gain from 2.4 to 2.6 V is only 0.6 to 4.3 MHz/V. A higher top tap would break the oxide limit at ff. Not mended.
+
 ## div and obuf
 
 - **2/3 cell logic.** The first latch arrangement of the 2/3 cell did not divide correctly. A search over four-latch structures in a small Python model of the chain found one that gives P = 16 + p from any start state.
@@ -133,6 +142,14 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Largest step with the tighter tolerances.** With chgtol 1e-16 and trtol 4, a 1 ns largest step moved spe_ps by under 0.1 ps against 200 ps in four samples at tt and ss, and cut a sample's time points by about a third. The 0.6 fC error noted above was at default tolerances.
 - **A wider offset range drifts at ss.** A third offset at -90 ps (a -690 ps boost cycle) raised the drift at ss above the 2 ps check in samples 3 and 4. The bench keeps -60 ps, and 8 cycles an offset (the boost cycle and 3 more left out) bring the drift at ss to 0.6 to 1.7 ps.
 
+- **Pulsed replica with CREP to ground, servo on cm.** cm moves about 20 mV within an offset in the open-loop bench, and the servo chased it (-27.9 ps, run a_tt). CREP now sits between rep and cm in the candidate.
+- **Replica output and dump nodes too light.** The replica's switching charge was about 2.4 fC off the pump's (-36.0 ps, run e_tt). 1 pF on the replica's dump node, a 20/40 um dump switch and CREP 0.5 pF match them.
+- **dn-driven replica kicked by the boost cycles.** The bench's boost cycles lengthen dn but leave up at the reset width, and the trim alternated in sign every cycle (run d_tt, refused). The candidate's replica is switched by up.
+- **Hold released late at ss.** With a 4 um pull-down and 24 fF the hold released only after 6 up pulses, and the trim was still settling in the first offset's window (drift 5.1 ps, run j_ss). MUQA 8 um and CUQ 2 um release it sooner.
+- **Hold node on a weak leak.** Every length of the hold's refill device MUQL from 10 to 100 um lost an operating point somewhere: a pump sample at 100 um, the cpf bench and the whole top at ff at 18 to 22 um, and at 28 um tt sample 10 came out of the transient op with the hold low and was refused. The candidate (-1.5, -2.5 and -6.9 ps mean at tt, ss and ff, run r2) is therefore not in cpf.sch. Still open.
+- **Faster trim tail.** RZR at 15 um drifted in other samples (tt 8 by 6.6 ps, ss 1 by 16.9 ps, run r3), and 13 um left ss 1 at 2.13 ps, so RZR stays at 10 um, which leaves tt samples 5 and 9 just over the 2 ps drift limit.
+- **Detector on up and dn together.** Two series NMOS left their middle node floating at DC, and the cpf bench lost its operating point at tt. Not used.
+
 ## Loop bench and modulator
 
 - **Modulator clocked twice a cycle.** An adc_bridge with in_low below in_high passes through X, and Verilog takes both 0 to X and X to 1 as rising edges, so the co-simulated modulator stepped twice per div_clk cycle. Every bridge has in_low equal to in_high at vddd/2.
@@ -173,7 +190,11 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Oscillator bench one deck at a time.** Run serially, the eight band decks ran past signoff's default 30 minutes at tt (about 35 minutes). The bench has its own limit of 60 minutes. A 2.0 ns tuning step in place of 2.5 ns shifted frequencies by up to 1.9 MHz and band 3's local-gain extremes by 4 to 6 MHz/V, so it was not taken.
 - **Alignment deck after the divider's collector resistor.** With the 400 Ohm resistor under the first cell's followers, the loop bench's survey and tables reach their operating points at ss, but the alignment deck of the ten-cycle step (the whole top with vt_sel at the preset and no reference) failed dynamic and true gmin stepping at ss and ff, with singular pivots named in cpf and bgr. Op-only decks at ff converged with the modulator's clock tied low, or with p from fixed sources, so the cause was the co-simulated modulator clocked by div_clk and driving p during the op. The modulator's drivers and reset now come up on their own supply over the first 1.5 ns, so p stays low through the op, and the deck converges at tt, ss and ff. The tt figures moved by under 0.1% (correction ratio 0.7191 against 0.7192).
 - **10 ps largest step in the ten-cycle run.** Trapezoidal integration read the oscillator 0.27% low (3.200170 against 3.208769 GHz at tt), which changed the word and moved the correction ratio by 6%, and it saved only a quarter of the iterations. The run keeps 5 ps.
-- **Divider held by its own rest state at ss.** At ss div_clk has no edge in the loop bench's survey, table and alignment decks, although divp and divn swing 0.75 V peak to peak a side. The second CML cell's rest pull (R51) and rest clock offset (R49) are fixed currents through rhigh, and with bgr's 17.0 to 17.8 uA of ib_div at ss the cell's clock reaches only -0.13 V on its low side, so the cell cannot leave its held state. The clock-absent detector hears only that cell's output, so it never releases the offsets (pg dips to 0.92 V against the 0.6 V its note expects). With run tied high on a copy the divider divided at 17.0 uA. The divider needs 19 to 20 uA to leave rest at ss, and the div bench hid it with an ideal 20 uA. Doubling R51 (10 to 20 um) and R49 (93 to 186 um) released it at 17.0 and 15.3 uA, and the div bench biased from transistor bgr then divided with every modulus right at tt, ss and ff (diagnosis runs on a copy at 57a1bfe, schematic). Halving R51 alone, removing R49 or halving cell 1's rest pull (R50) did not serve. The mend is not in the schematic yet, and the release still depends on cell 2 escaping its held state.
+- **Divider held by its own rest state at ss.** At ss div_clk has no edge in the loop bench's survey, table and alignment decks, although divp and divn swing 0.75 V peak to peak a side. The second CML cell's rest pull (R51) and rest clock offset (R49) are fixed currents through rhigh, and with bgr's 17.0 to 17.8 uA of ib_div at ss the cell's clock reaches only -0.13 V on its low side, so the cell cannot leave its held state. The clock-absent detector hears only that cell's output, so it never releases the offsets (pg dips to 0.92 V against the 0.6 V its note expects). With run tied high on a copy the divider divided at 17.0 uA. The divider needs 19 to 20 uA to leave rest at ss, and the div bench hid it with an ideal 20 uA. Doubling R51 (10 to 20 um) and R49 (93 to 186 um) released it at 17.0 and 15.3 uA, and the div bench biased from transistor bgr then divided with every modulus right at tt, ss and ff (diagnosis runs on a copy at 57a1bfe, schematic). Halving R51 alone, removing R49 or halving cell 1's rest pull (R50) did not serve. That mend was not kept (next note).
+- **Doubled rest pulls lost the operating point.** Doubling R49 and R51 released the divider at ss, but the whole top then lost its operating point at ss and ff, and so did the oscillator bench's band 0 deck at ss. R51 alone at 55 kOhm lost the oscillator decks at ss and tt. R51 is now 40 kOhm with R49 unchanged: the op is reached at every corner and the detector releases at ss.
+- **Detector too weak at ss, not the cell.** With the rest offsets on, cell 2 divided at 17 uA, but the detector's input stage gave cvd1 only 0.47 V at 860 MHz, so run never rose. With an ideal ib_div the detector releases down to 16.5 to 17.0 uA at ss, about 5% below bgr's 17.8 uA. A halved square-up with a 4 um pump released at 17.0 uA but not at 16.0 uA and is not in. A detector with more gain at ss is still needed.
+- **`>` in an ngspice `let`.** It is taken as output redirection, so it wrote a file named `0.6` and left the figure at the measured value. The comparison is written `gt`.
+- **Ten-cycle run stopped once the divider divided at ss.** With a 5 ps step the loop bench's ten-cycle run stopped with a time step too small in the oscillator's core at 30.26 ns, just after div_clk started. It runs at 4 ps.
 - **Unsettled tuning points in the oscillator bench.** A vtune step pushes charge through the varactor gates into their channel nodes and the vk bias ladder, which takes 15 to 20 ns to recover, so every point after a step reads low. The old 0.1 V staircase at 2.5 ns a step read up to 3.1 MHz low, and the seven-point staircase that replaced it to fit CI reads up to 7.4 MHz low (band 3 at tt, against decks started from their own operating point), so its local gains and spreads carry this error. The range and overlap rows read exactly at 0.5 V and on the safe side elsewhere. Settled points need one deck a point from its operating point, about 30 minutes a corner.
 - **Oscillator bench stopped at ff.** With the seven-point staircase and an 8 ps largest step, band 0 at ff stopped with a time step too small in the oscillator's npn13G2 (xvco.xq1) at 22.2 ns, 1.7 ns after the step from 2.2 to 2.4 V, in a clean-clone CI run at 57a1bfe, so the oscillator rows had no figure at ff. The same deck ran through with a 7 ps largest step, and also with edges twice as slow. The bench now runs at 7 ps, which also reads frequencies about 1.6 MHz closer to those of a 6 ps run, and leaves the edges alone because the loop bench's tables share them.
 - **Step edge inside the measuring window.** The oscillator bench's tanh edges used a time scale of a quarter of the edge, so an edge had reached about 1.8% of its step inside the end of the previous window, and the test looked only at window starts. The scale is now an eighth of the edge, and the test checks the whole window.

@@ -179,6 +179,8 @@ With the replica settled, what is left of the start-up is the slow return of vgp
 Every run above is a schematic run of `signoff sim signoff/subfracsyn.toml pump` or a hand-run copy of its deck, on a machine shared with other ngspice runs (load average 2 to 7). The analysis times are therefore well above those of a quiet core, where the 434 ns bench took about 300 s.
 
 
+The bench has since changed again (d546694). The operating point leaves cm where the switches' leakage puts it, which was 2.2 V against 1.50 V of vcmb in some samples, so the preset now holds for 1.5 us before the clocks start and ties cm to cp, which the clock-absent switch pulls to vcmb. Each offset has 8 cycles, of which the boost cycle and the next 3 are left out. The largest step is 1 ns, which moved spe_ps by under 0.1 ps against 200 ps in four samples. In ss sample 3 and ff sample 10 the operating point comes from ngspice's transient op at 5 ns over 5 us. Every one of the 30 samples then gives a figure, at 33 to 43 s of analysis each with seven samples running at once on an 8-core machine (run p30h, schematic).
+
 ## Open points
 
 - A hold whose operating point does not rest on a weak refill device, checked on the pump row's 30 samples, the cpf bench and the whole top at every corner, with hold read at each operating point.
