@@ -77,8 +77,8 @@ A second review of the plan found the cases below by reading the plan and the sp
    * - R2-2
      - No bench switched en on with bgr on transistors, so the 2 us START budget was assumed. A slow or stuck bandgap would let BAND and TRIM count on moving presets.
      - serious
-     - bgr's settling from en is measured at each corner (0.50 to 0.68 us, with a start-up circuit that releases near 60% of its current). A start-up deck with vco and the cpf follower is still to come.
-     - Bench ``bgr`` (settle_us). The whole start-up deck is pending (``case/startup_time``).
+     - bgr's settling from en is measured at each corner (0.50 to 0.68 us). A start-up deck ramps both supplies from zero and steps en on the whole top in START's codes; the oscillator's tail current is the slowest part (90% 1.08 us after en at ss), so START is now 1.6 us.
+     - Bench ``bgr`` (settle_us) and bench ``startup`` (schematic): bgr within 1% 0.43, 0.31 and 0.30 us after en at ss, tt and ff, vtune on vt_mid 0.37, 0.79 and 0.66 us, tail at 90% 1.08, 0.78 and 0.60 us. The swing itself is bounded by the tail current and not read, because a running tank stops the power-up with a time step too small.
    * - R2-3
      - Had Cs left C2 at ref's rising edge, early and late pump charge would see gains 1.125 apart, an in-band beat of up to 2.7 ps rms at N = 25 + 1/256.
      - serious
@@ -120,7 +120,7 @@ A third review read what had been built and measured it. Its cases are below, ea
      - The replica branch of the pump has its switches held on, so the tail feedback matches DC currents and not the switching charge of equal up and dn pulses. With the real pfd the integral pump gave a net charge worth -77 ps a cycle at zero phase. The closed-loop pump bench took 286 s a sample and did not settle in its 0.8 us.
      - serious
      - The pump bench is now open-loop (fixed offsets around zero, net charge a cycle on C1, the static phase error where it crosses zero). The balance of the switching charge is left to the corners work.
-     - Bench ``pump``, open-loop, 10 mismatch samples a corner, 20 cycles an offset. In the last CI run it read -14.0 to -52.2 ps in 10 of 10 samples at tt, -4.3 to -56.8 ps in 10 of 10 at ss and -12.7 to -31.3 ps in 9 of 10 at ff, where sample 10 has no operating point. Nothing covers the balance yet (pending ``static_phase_error``).
+     - Bench ``pump``, open-loop, 10 mismatch samples a corner: at d546694 every sample reads, -17.2 to -49.6 ps at tt, -7.6 to -59.5 ps at ss and -12.7 to -39.9 ps at ff. An up-driven replica with a DC hold (doc/pump_balance.md) cut the systematic part to a few ps but lost operating points and is not in the schematic. Pending ``static_phase_error``.
    * - R3-4
      - The unit-current reference started with its gate at 3.27 V from the static operating point and settled at about 1 V/us to 2.34 V, so the loop waited 1.2 us before it could close and most of the 2 us START budget went to it.
      - serious
@@ -130,7 +130,7 @@ A third review read what had been built and measured it. Its cases are below, ea
      - The oscillator's gain collapses in the upper half of the tuning range (band 3 at tt: 67 MHz/V from 0.5 to 1.55 V, 10 MHz/V from 1.9 to 2.25 V), against 15% of its mean from 0.7 to 2.4 V. A lock point above 1.9 V has a fifth of the gain, so bandwidth after trim cannot hold 25%.
      - serious
      - Fixed in the schematic ahead of the corners work. The NMOS segments switched near their tap less the threshold, so every knee lay below 1.55 V. The segments are now PMOS with the gate on vtune and the well on VDDA, and their taps spread the knees over 0.5 to 2.6 V. Over 0.7 to 2.4 V the local gain is within 15% of its mean in every band that holds 3.2 GHz (40 to 52 MHz/V), from transient decks at tt, ss and ff with the divider input as a passive load.
-     - The vco bench prints the least and largest local gain and the spread of every band (kvco_min_mhz_v, kvco_max_mhz_v, kvco_spread_pct_bandN) and in the last CI run ran every band at every corner. Its 8 ps step and 2.5 ns vtune steps read spreads of 14 to 25% at tt, 8 to 21% at ss and 32 to 64% at ff, which the finer own decks showed too coarse for a 15% judgement, and no row judges the spread yet (pending ``figure/kvco_flat``).
+     - The vco bench runs every tuning point from its own operating point and row kvco_flat judges the spread from vt_lo to vt_hi (8.6% tt, 12.4% ss, 7.6% ff), row kvco_positive the least gain from 0.5 to 2.6 V (7.1, 1.0 and 14.1 MHz/V), vco bench runs at 59c348c (schematic). The top of the range at ss is thin (pending ``figure/kvco_top_ss``).
    * - R3-6
      - The leaf schematics were written by Python from device lists and two benches by generators, with tests that compared the committed files to their output, so a schematic edited in xschem was overwritten. Many device notes were one generic phrase. The loop bench carried its own netlist parser to move inner states between runs.
      - style
@@ -156,8 +156,8 @@ A fourth review read the netlists, benches and documents after the loop first lo
    * - R4-2
      - A divider npn13G2 (xtop.xdiv.xq45) sees 1.433 V from collector to emitter at ff in the ten-cycle run, above the least BVCEO of 1.4 V. The divider's own bench is biased from an ideal 20 uA, while bgr gives 22.46 uA at ff.
      - serious
-     - A shared 400 Ohm rppd with 1.35 pF now feeds the collectors of the first cell's six followers from vcml. The div and pfd unit benches biased from transistor bgr are left to the corners work.
-     - Bench ``div`` reads 1.247 V at tt, 1.262 V at ss and 1.261 V at ff with every modulus right. Row loop_vce of bench ``loop`` at every corner is still pending (``loop_vce``).
+     - A shared 400 Ohm rppd with 1.35 pF feeds the collectors of the first cell's six followers from vcml. The div and pfd unit benches are biased from transistor bgr as in the top.
+     - Bench ``div`` from bgr: 1.248, 1.224 and 1.280 V at tt, ss and ff with every modulus right (77c8dd5). Row loop_vce of bench ``loop``: 1.309, 1.198 and 1.352 V (loop bench runs at 5a2815e, schematic).
    * - R4-3
      - The specification names an sg13_hv accumulation-mode varactor, while the oscillator uses sg13_hv_pmos segments with the well on VDDA (an inversion-mode varactor), and the pending list and a test said sg13_hv_nmos.
      - serious
@@ -166,18 +166,18 @@ A fourth review read the netlists, benches and documents after the loop first lo
    * - R4-4
      - cpf can drive vtune from 0.05 to 3.00 V at ff, and below about 0.4 V the top varactor segment sees more than 3.3 V across its oxide. vtune rails whenever the loop is out of lock.
      - serious
-     - Left to the corners work: an output clamp or a lower top tap, and the vco bench reading the oxide over the whole range that cpf can reach.
-     - Nothing yet (pending ``figure/var_oxide_range``).
+     - The oscillator's top tap came down from 3.20 to 2.79 V and carries two segments, and the vco bench reads the oxide with vtune at 0.05 and 3.0 V, the ends that cpf can reach.
+     - Row var_oxide: gate to channel 3.105, 2.911 and 3.273 V at tt, ss and ff (vco bench at 59c348c, schematic).
    * - R4-5
      - The README's gain figure (within 15% from 0.7 to 2.4 V) came from decks outside the repository, while the vco bench read spreads of 32 to 64% at ff with 2.5 ns vtune steps.
      - serious
-     - Left to the corners work: the vco bench measures local gain from settled points and prints its spread as a figure with a row. To fit CI the bench now reads seven points a band, which a vtune step leaves up to 7.4 MHz low (the varactors' bias ladder takes 15 to 20 ns), so its spreads are not settled either.
-     - Nothing yet (pending ``figure/kvco_flat``).
+     - The vco bench runs every tuning point in its own deck from its own operating point and prints the least and largest local gain and the spread.
+     - Rows kvco_flat and kvco_positive (see R3-5).
    * - R4-6
      - The varactor taps divide VDDA, so the oscillator moves by -22 to -42 MHz/V of VDDA against a Kvco near 43 MHz/V, and no bench reports supply pushing.
      - moderate
-     - Left to the corners work: the vco bench prints pushing at every corner and the datasheet states it.
-     - Nothing yet (pending ``figure/vco_pushing``).
+     - The vco bench prints pushing from VDDA +0.1 V in bands 0 and 7. The taps stay on VDDA, because a ladder fed from a current source would need about 0.3 mA to keep the tuning response fast.
+     - Printed, judged by no row: -24.1/-17.9, -21.5/-8.8 and -24.5/-34.7 MHz/V at vtune 0.5/2.6 V at tt, ss and ff (vco bench at 59c348c). Pending ``figure/vco_pushing``.
    * - R4-7
      - The settling run preset vtune to the lock voltage of its own table, so the phase-domain oscillator started on frequency and lock_ppm read near zero even with the pump dead.
      - serious
@@ -186,8 +186,8 @@ A fourth review read the netlists, benches and documents after the loop first lo
    * - R4-8
      - The divider's clock-absent detector, its kick capacitor, switched rest offsets, the 10 kOhm hold on its pump gate and the mirrored CML rail were added for the operating point, and no bench checks that the detector stays released on a weak running clock.
      - moderate
-     - Left to the corners work: no more circuitry for the simulator's sake, and a divider bench row that shows the detector released at the lowest swing at ss and its release time after power-up.
-     - Nothing yet (pending ``figure/div_rest_detector``).
+     - No circuitry was added for the simulator. The divider's cell 2 rest pull R51 is 40 kOhm, so the detector releases at ss on bgr's current, and the div bench reads the detector's release after a gradual start at the least swing (0.25 V a side) and its hold while the input runs.
+     - Rows div_rest_release (34, 54 and 16 cycles at tt, ss and ff) and div_rest_hold (0), div bench at 77c8dd5. The release margin at ss is about 5% of ib_div, and at ss and -40 C the detector does not release (pending ``figure/div_rest_margin``).
    * - R4-9
      - The clean-clone CI took 87 minutes (536 CPU-minutes), 333 of them in the pump bench's 30 samples, and the vco bench started four ngspice runs of its own at each corner.
      - serious
@@ -201,5 +201,5 @@ A fourth review read the netlists, benches and documents after the loop first lo
    * - R4-11
      - range_high read 3.3194 GHz at ss, 1.2% above 3.28 GHz, before any wiring between coil, bank and core.
      - moderate
-     - Left to the corners work: the band plan is to keep at least 3% at both ends of the range at every corner and at the crossings.
-     - Nothing yet (pending ``figure/range_margin``).
+     - A switched extension on each bank bit makes the bank steps about 30% larger and the fixed tank capacitor falls to 0.81 pF.
+     - Rows range_low_margin and range_high_margin: 2.9533 to 3.4588 GHz at tt, 2.8228 to 3.3862 GHz at ss, 3.0244 to 3.5115 GHz at ff (vco bench at 59c348c, schematic). At the crossings the vco bench does not reach an operating point (pending ``figure/crossings``).

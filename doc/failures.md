@@ -171,6 +171,13 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Band survey too short.** At 3 ns a band the survey read the bands 30 to 65 MHz off, because the bank switches' bias had not settled. Each band now gets 6 ns.
 - **Behavioural pfd jitter.** The bridges of the behavioural pfd move an edge by up to one time step, 24 to 44 ppm at trtol 7, so the behavioural reference loop keeps trtol 1.
 
+## Start-up deck
+
+- **Power-up with a running tank.** The deck stopped with a time step too small about 0.3 us after en (the core's npn13G2 under trap with a 1 ns largest step, band2 under gear), once the tank started from numerical noise, and a 7 ps run at ss stopped 1.12 us after en. The deck holds the tank at rest with 5 Ohm across it and judges the swing from the tail current, which the swing follows and then flattens against.
+- **Second analysis from the operating point at ss.** With en high, band 0 and vt_sel 1, gmin stepping, source stepping and the transient op all failed (singular matrix at a cpf transmission gate), so the tank-growth run was dropped from the deck.
+- **Slow oscillator tail.** The tail mirror's gate follows ib_vco with a time constant of about 0.29 us at ss, so the tail takes 1.08 us to 90% and 1.71 us to 1%, against 0.43 us for bgr. The old 2 us START came from bgr alone. START is now 1.6 us, and the band search's first count starts 0.3 us later.
+- **Preset ripple with no div_clk.** With the tank held there is no div_clk, so the pfd holds up high and the pump drives cm from 1.13 to 2.31 V while the pump reference slews, and vtune goes 1.13% off vt_mid at tt during that climb. A ripple of 0.48% at the reference rate stays on vtune in preset.
+
 ## Control logic and its bench
 
 - **div_clk side stuck at X.** With rst_n low from time zero and no div_clk while en is low, the div_clk flops saw no reset edge in simulation and stayed X. The benches now drive rst_n high and then low after time zero.
