@@ -191,8 +191,8 @@ A fourth review read the netlists, benches and documents after the loop first lo
    * - R4-9
      - The clean-clone CI took 87 minutes (536 CPU-minutes), 333 of them in the pump bench's 30 samples, and the vco bench started four ngspice runs of its own at each corner.
      - serious
-     - Every bench runs one ngspice at a time, the loop bench too (step 1, then the ten cycles, then the settling run). The replica servo of cpf rang for about 100 cycles and now settles in 9 to 15 (CREP 0.15 pF), so the pump bench runs three offsets of 7 cycles after 5 lead cycles, 26 cycles against 54 and about half the time points. The vco bench reads seven tuning points a band deck, 28 ns against 63 ns.
-     - Measured on a shared machine (schematic): pump samples 205 to 322 s against 450 to 490 s, vco bench 21.6 minutes at tt against 47.2, loop bench 62.1 minutes at tt. The whole run is timed in the README. The 45-minute aim is not met (pending ``figure/ci_minutes``).
+     - Every bench runs one ngspice at a time, the loop bench too (step 1, then the ten cycles, then the settling run). The pump bench holds its preset 1.5 us at a 1 ns largest step before three offsets of 8 cycles, about 35 s a sample on a quiet core, and the vco bench runs 54 one-point decks a corner.
+     - The clean-clone CI run at bf4ee02 took 55 minutes on 8 cores, on a machine at less than half its earlier speed; the loop bench took 30.4, 29.9 and 44.0 minutes at tt, ss and ff there and 7 to 10 minutes a corner earlier the same day. The README records the whole run's minutes. The 45-minute aim is not met (pending ``figure/ci_minutes``).
    * - R4-10
      - The pfd and div benches read as generator output (a 40-line PWL with time going back, about 170 unrolled measures), xschem/div.sch carried 441 notes of templated phrases, and README and datasheet gave two pfd reset widths at tt.
      - style

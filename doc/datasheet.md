@@ -45,6 +45,8 @@ The pump drives both inputs of the filter opamp, which holds them at the same vo
 | Zero, pole | 0.160 MHz, 2.48 MHz | model/loop.py with the schematic values |
 | Bandwidth, phase margin at Kvco 45 MHz/V | 1.03 MHz, 62 deg | model/loop.py |
 
+The oscillator's local gain is now 48 to 71 MHz/V over the corners (vco bench in the CI run at bf4ee02), up to about 60% above the 45 MHz/V the filter was sized for. sfs_ctrl's trim sets icp from the measured gain, while the transistor loop bench runs at the reset code 24.
+
 ## Block figures
 
 Each block's own testbench, on the schematic. Runs named `signoff sim BENCH` were made with `signoff sim signoff/subfracsyn.toml BENCH --corner X`, and `CI run` rows come from the benches of the last whole `.ci/run`. Every block starts from its own DC operating point.
@@ -55,25 +57,30 @@ Each block's own testbench, on the schematic. Runs named `signoff sim BENCH` wer
 | bgr | each bias current | 20.03 uA | 17.82 uA | 22.46 uA | signoff sim bgr |
 | bgr | settling from en to 1% | 0.55 us | 0.68 us | 0.50 us | signoff sim bgr |
 | bgr | power with its loads | 1.51 mW | 1.27 mW | 1.78 mW | signoff sim bgr |
-| pfd | reset width | 234.7 ps | 258.5 ps | 220.9 ps | signoff sim pfd |
-| pfd | worst gain error, 3 to 470 ps | 7.1% | 15.5% | 6.0% | signoff sim pfd |
-| pfd | power (VDDD) | 0.30 mW | 0.26 mW | 0.33 mW | signoff sim pfd |
+| pfd | reset width, biased from bgr | 234.7 ps | 279.4 ps | 202.4 ps | signoff sim pfd at 77c8dd5 |
+| pfd | worst gain error, 3 to 470 ps | 7.1% | 11.5% | 6.4% | signoff sim pfd at 77c8dd5 |
+| pfd | power (VDDD) | 0.30 mW | 0.24 mW | 0.35 mW | signoff sim pfd at 77c8dd5 |
 | cpf | Icp at code 24 | 196.4 uA | 213.6 uA | 178.7 uA | signoff sim cpf |
 | cpf | Icp Rsc, one isolated pulse | 2.046 V | 2.072 V | 2.070 V | as above, with Cs at 0.71 pF; not rerun with 0.42 pF |
 | cpf | unit-current reference, start to 1% | 0.185 us | 0.297 us | 0.329 us | as above |
 | cpf | vtune range | 0.09 to 2.96 V | 0.14 to 2.90 V | 0.05 to 3.00 V | as above |
 | cpf | power (VDDA, bench window) | 4.12 mW | 4.12 mW | 4.11 mW | as above |
-| vco | range over all bands | 2.9925 to 3.3953 GHz | 2.8698 to 3.3197 GHz | 3.0600 to 3.4465 GHz | signoff sim vco at 872e49d, with bgr, divider and obuf |
-| vco | local gain 0.7 to 2.4 V, band 0 to band 7 (mean) | 49.3 to 40.4 MHz/V | 50.6 to 41.8 MHz/V | 52.5 to 41.7 MHz/V | own transient decks at 4 ps, PMOS varactor |
-| vco | least band overlap | 47.0% | 43.2% | 50.9% | signoff sim vco at 872e49d |
-| vco | worst npn13G2 Vce | 1.186 V | 1.101 V | 1.263 V | signoff sim vco at 872e49d |
-| vco | varactor oxide from 4 ns on, gate to well and gate to channel | 2.84 V, 3.05 V | 2.66 V, 2.83 V | 3.01 V, 3.23 V | signoff sim vco at 872e49d |
-| vco | power | 27.23 mW | 27.45 mW | 27.27 mW | signoff sim vco at 872e49d |
-| div | moduli 16 to 31 and alternating 23/28 | all right | all right | all right | signoff sim div |
-| div | worst npn13G2 Vce, with the 400 Ohm collector resistor of the first cell's followers | 1.247 V | 1.262 V | 1.261 V | signoff sim div |
-| div | power | 13.95 mW | 12.68 mW | 15.43 mW | signoff sim div |
+| vco | range over all bands | 2.9533 to 3.4588 GHz | 2.8228 to 3.3862 GHz | 3.0244 to 3.5115 GHz | CI run at bf4ee02, with bgr, divider and obuf |
+| vco | local gain from vt_lo to vt_hi, least and largest; spread from the band's mean | 48.2 to 65.8 MHz/V, 8.6% | 51.4 to 71.1 MHz/V, 12.4% | 44.8 to 63.7 MHz/V, 7.6% | CI run at bf4ee02, each point from its own operating point |
+| vco | least band overlap | 38.1% | 31.8% | 44.0% | CI run at bf4ee02 |
+| vco | worst npn13G2 Vce | 1.245 V | 1.162 V | 1.325 V | CI run at bf4ee02 |
+| vco | varactor oxide, gate to channel, vtune 0.05 to 3.0 V | 3.105 V | 2.911 V | 3.273 V | CI run at bf4ee02 |
+| vco | power | 27.44 mW | 27.60 mW | 27.52 mW | CI run at bf4ee02 |
+| vco | supply pushing, bands 0 and 7 at vtune 0.5 and 2.6 V | -24.1, -17.9 MHz/V | -21.5, -8.8 MHz/V | -24.5, -34.7 MHz/V | CI run at bf4ee02, within about 5 MHz/V |
+| div | moduli 16 to 31 and alternating 23/28, biased from bgr | all right | all right | all right | signoff sim div at 77c8dd5 |
+| div | worst npn13G2 Vce, biased from bgr, with the 400 Ohm collector resistor of the first cell's followers | 1.248 V | 1.224 V | 1.280 V | signoff sim div at 77c8dd5 |
+| div | power, biased from bgr | 13.90 mW | 11.36 mW | 17.03 mW | signoff sim div at 77c8dd5 |
+| div | rest detector released after a gradual start at 0.25 V a side | 34 cycles | 54 cycles | 16 cycles | CI run at bf4ee02 |
+| top | start-up from en: bgr within 1%, vtune on vt_mid, oscillator tail at 90% | 0.31, 0.79, 0.78 us | 0.43, 0.37, 1.08 us | 0.30, 0.66, 0.60 us | signoff sim startup at ab09aa5, supplies ramped from zero |
 | obuf | duty at 3.0 to 3.45 GHz into 100 fF | 50.5 to 51.2% | 51.7 to 51.8% | 50.7 to 50.8% | signoff sim obuf |
 | obuf | power at 3.45 GHz | 5.48 mW | 4.75 mW | 6.16 mW | signoff sim obuf |
+
+The oscillator's bank has a switched extension on each bit, which makes its steps about 30% larger than the unit cells alone, and the top varactor tap is 2.79 V, so the oxide stays within 3.3 V over the whole range cpf can drive vtune to.
 
 The oscillator's varactor deviates from the specification, which names the kit's sg13_hv accumulation-mode MOS varactor (sg13_hv_svaricap). That model stops every transient above 50 C with a time step too small at the first point (tests/test_kit_svaricap.py, a bare tank at 60 C), so the ss corner at 125 C cannot run with it. The oscillator uses five inversion-mode varactors of sg13_hv_pmos (rfmode=1) instead, with the gate on vtune, source and drain AC-coupled to the tank through MIM capacitors and biased from staggered taps, and the n-well on VDDA. The deviation stays listed in `signoff/pending` (kit/svaricap).
 
@@ -86,14 +93,14 @@ sfs_ctrl is described in `doc/sfs_ctrl.md`, with its registers and ports. Its fi
 | Figure | Value | Run |
 |---|---|---|
 | Lint | no warnings, no waivers | `make lint` (Verilator -Wall) |
-| Synthesis to sg13g2_stdcell, typical 1.2 V 25 C | 3189 cells, 51294 um2, no latch | `make synth` |
+| Synthesis to sg13g2_stdcell, typical 1.2 V 25 C | 3175 cells, 51329 um2, no latch | `make synth` in the clean-clone CI run at bf4ee02 |
 | Logic bench | 34 cases, 606 checks, 0 failures, 4 cases where calibration can't succeed caught | `signoff sim signoff/subfracsyn.toml logic` (model) |
 | Outputs unknown after reset | 0 | reset test of the logic bench, Icarus |
-| Enable to TRACK | 19.5 us (BAND 8.35 us with the two 256-cycle recounts, TRIM 9.22 us) | logic bench, default word (model) |
-| Enable to 10 ppm | 24.6 to 26.0 us | logic bench (model) |
+| Enable to TRACK | about 19.1 us (19.5 us measured with the former 2 us START; BAND 8.35 us with the two 256-cycle recounts, TRIM 9.22 us) | logic bench, default word (model) |
+| Enable to 10 ppm | 21.6 to 25.5 us | logic bench after START was cut to 1.6 us (model) |
 
 The block models take their parameters from bench runs at tt on the schematic (the oscillator table from the vco bench, Icp from the cpf bench, the presets and settling from the bgr bench, the divider's sampling point from the div bench). Fitting them at ss and ff is not done yet.
 
 ## Not yet met
 
-`signoff/pending` lists every row of the specification that is not met yet and every part not built yet: the calibration and control logic, the real-number models, the noise budget, the drawn pump and filter, and the four planted faults.
+`signoff/pending` lists every row of the specification that is not met yet and every part not built yet: the pump's balance of the switching charge, lock at ss, the model bench and its fits at each corner, the noise budget, the drawn pump and filter, the logic's flow, and three of the four planted faults.

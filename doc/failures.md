@@ -171,6 +171,8 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Band survey too short.** At 3 ns a band the survey read the bands 30 to 65 MHz off, because the bank switches' bias had not settled. Each band now gets 6 ns.
 - **Behavioural pfd jitter.** The bridges of the behavioural pfd move an edge by up to one time step, 24 to 44 ppm at trtol 7, so the behavioural reference loop keeps trtol 1.
 
+- **Solver retry voided by sign-off.** The ten-cycle decks converge with KLU at tt and only with Sparse 1.3 at ss, and at ff the 4 ps run stops with a time step too small with KLU only, so the bench ran each deck with KLU and again with Sparse after a failure. signoff voids every figure of a run whose log shows an ngspice failure, so the ff figures got no value in the clean-clone CI run at bf4ee02 although the second attempt ran through. Not mended: the decks need one solver and step that run cleanly at every corner.
+
 ## Start-up deck
 
 - **Power-up with a running tank.** The deck stopped with a time step too small about 0.3 us after en (the core's npn13G2 under trap with a 1 ns largest step, band2 under gear), once the tank started from numerical noise, and a 7 ps run at ss stopped 1.12 us after en. The deck holds the tank at rest with 5 Ohm across it and judges the swing from the tail current, which the swing follows and then flattens against.

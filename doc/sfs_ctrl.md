@@ -61,13 +61,13 @@ wide, vt_low and vt_high enter through two-flop synchronisers on ref_clk, so eve
 | State | Outputs | Action | Reference cycles | Time |
 |---|---|---|---|---|
 | OFF | en 0, vt_sel 1, icp 24, band 0, p 9, lock 0 | wait for enable | | |
-| START | en 1, vt_sel 1, p 9 | bgr and oscillator start | 250 | 2.0 us |
+| START | en 1, vt_sel 1, p 9 | bgr and oscillator start | 200 | 1.6 us |
 | BAND | vt_sel 1, p 0 | three search counts and a neighbour count of 64 cycles, two choice counts of 256 cycles, 38 cycles of settling before each | 996, and about 8 for each count to return | 8.35 us measured |
 | TRIM | vt_sel 2, then 3, then 1, p 0 | counts of 512 cycles at vt_lo and vt_hi after 38 cycles each, table, reach check, 38 cycles at vt_mid | 1139, and about 7 for each count to return | 9.22 us measured |
 | TRACK | vt_sel 0, p from sfs_mash | loop settles, lock detector armed | | 7 us budget |
 | LOCKED | lock 1 | watches wide, vt_low and vt_high | | |
 
-TRACK begins 19.5 us after the enable write, which leaves 10.5 us of the 30 us lock-time limit for the loop to settle. These times were measured in Icarus around a behavioural oscillator.
+TRACK begins about 19.1 us after the enable write, which leaves about 10.9 us of the 30 us lock-time limit for the loop to settle. These times were measured in Icarus around a behavioural oscillator, at 19.5 us before START was cut from 2.0 to 1.6 us. START covers the oscillator's tail current, which the startup bench puts at 90% 1.08 us after en at ss (schematic).
 
 Normal operation runs as follows:
 
