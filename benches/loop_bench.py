@@ -365,15 +365,17 @@ ALIGN_STOP = 20e-9
 FIRST_AFTER = 4e-9             # earliest divider edge that the reference may meet
 # A 10 ps step reads the oscillator low (trapezoidal warping), which moves the word
 # and the phase errors, and saves only a quarter of the time because each point
-# then needs more Newton iterations. At 5 ps the ss run stopped with a time step too
-# small in the oscillator's core just after div_clk started.
-TEN_STEP = 4e-12
+# then needs more Newton iterations. The step divides none of the deck's source
+# times: with 4 ps, which divides the reference's 100 ps edge and 3.9 ns high time,
+# a point fell a few 1e-17 s short of an edge's breakpoint at ff, and the remainder
+# step failed with a time step too small in the oscillator's core.
+TEN_STEP = 3.97e-12
 TOP_NETS = ["ref_in", "clk_out", "div_clk", "wide", "vt_low", "vt_high", "en", "band0", "band1", "band2",
             "icp0", "icp1", "icp2", "icp3", "icp4", "icp5", "vt_sel0", "vt_sel1", "p0", "p1", "p2", "p3",
             "vdda", "vddd", "0"]
 
 
-def ten_deck(setup, name, band, fcw, ref_wave, sel0_wave, t_stop, saves, solver):
+def ten_deck(setup, name, band, fcw, ref_wave, sel0_wave, t_stop, saves):
     image = compile_mash(setup.folder, f"mash_{name}", {"FCW": fcw, "DITHER": 1, "PRELOAD": 1, "P_INIT": 9,
                                                        "LOG": f'"mash_{name}.txt"'})
     codes = [f"R{net} {'high' if level else '0'} {net} 1k" for net, level in
@@ -381,22 +383,8 @@ def ten_deck(setup, name, band, fcw, ref_wave, sel0_wave, t_stop, saves, solver)
     return fill("loop_transistor.sp", {"HEADER": setup.header_path, "TOP": setup.top_include, "REF_WAVE": ref_wave,
                                        "CODES": "\n".join(codes), "SEL0_WAVE": sel0_wave, "VVP": image.name,
                                        "SAVES": saves, "TSTEP": f"{TEN_STEP:g}", "TSTOP": f"{t_stop:.6g}",
-                                       "WAVE": f"{name}.txt", "SOLVER": solver},
+                                       "WAVE": f"{name}.txt"},
                 setup.folder, f"loop_{name}.sp")
-
-
-def ten_run(setup, label, *deck_args):
-    """A ten-cycle deck with KLU, and once more with Sparse 1.3 if ngspice fails with KLU.
-
-    Both are exact factorisations, but their pivot orders take Newton along different
-    paths: at ss the alignment op converged only with Sparse, at ff the 4 ps ten-cycle
-    run stopped with a time step too small only with KLU, and at tt the alignment op
-    converged only with KLU (loop bench runs at 59c348c)."""
-    try:
-        return simulate(ten_deck(setup, *deck_args, "klu"), label)
-    except BenchError as error:
-        print(f"# {label} at {setup.corner} with KLU: {error}; again with Sparse 1.3", flush=True)
-        return simulate(ten_deck(setup, *deck_args, "sparse"), f"{label} with Sparse 1.3")
 
 
 def column(data, *names):
@@ -443,7 +431,8 @@ def ten_figures(setup, data, log, npn, ref_first):
 def ten_cycles(setup, band):
     # alignment: the same start with no reference edges and the preset held
     saves = "v(ref_in) v(div_clk) v(xtop.lp) v(xtop.ln) v(xtop.vtune)"
-    align_run = ten_run(setup, "alignment run", "align", band, FCW, "dc 0", "dc {vddd}", ALIGN_STOP, saves)
+    align_run = simulate(ten_deck(setup, "align", band, FCW, "dc 0", "dc {vddd}", ALIGN_STOP, saves),
+                         "alignment run")
     data = load_wrdata(setup.folder / "align.txt")
     t = data["time"]
     rises = crossings(t, data["v(div_clk)"], setup.vddd / 2, "rise")
@@ -464,7 +453,7 @@ def ten_cycles(setup, band):
     wave = (f"pulse(0 {{vddd}} {ref_first - REF_EDGE / 2:.6g} {REF_EDGE:g} {REF_EDGE:g} {TREF / 2 - REF_EDGE:g} "
             f"{TREF:g})")
     release = f"pwl(0 {{vddd}} {ref_first - RELEASE_LEAD:.6g} {{vddd}} {ref_first - RELEASE_LEAD + 0.1e-9:.6g} 0)"
-    cycles_run = ten_run(setup, "ten-cycle run", "ten", band, fcw, wave, release, t_stop, saves)
+    cycles_run = simulate(ten_deck(setup, "ten", band, fcw, wave, release, t_stop, saves), "ten-cycle run")
 
     details = ten_figures(setup, load_wrdata(setup.folder / "ten.txt"),
                           loop_measure.read_mash_log(setup.folder / "mash_ten.txt"), npn, ref_first)

@@ -3,12 +3,11 @@
 @TOP@
 
 * SUPPLIES
-* The modulator's drivers and reset come up with their own supply by 1.5 ns. At ss
-* and ff the op does not converge while the co-simulated modulator is clocked by
-* div_clk and drives p, so the unpowered drivers hold p low through the op.
+* The modulator's drivers sit on VDDD, as sfs_ctrl's outputs do, and hold p at 0
+* through the op; the modulator leaves reset when its reset line rises, by 1.5 ns.
 Vvdda vdda 0 {vdd}
 Vvddd vddd 0 {vddd}
-Vlogic logic 0 pwl(0 0 0.5n 0 1.5n {vddd})
+Vreset_line logic 0 pwl(0 0 0.5n 0 1.5n {vddd})
 
 * REFERENCE
 Vref_source ref_source 0 @REF_WAVE@
@@ -30,10 +29,10 @@ aclk [div_clk] [clk_d] clk_bridge
 arst [logic] [rst_d] clk_bridge
 amash [clk_d rst_d] [p3_d p2_d p1_d p0_d t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0] mash_cosim
 amodulus [p3_d p2_d p1_d p0_d] [p3_b p2_b p1_b p0_b] modulus_dac
-xdrive3 p3_b p3 logic loop_inverter_pair
-xdrive2 p2_b p2 logic loop_inverter_pair
-xdrive1 p1_b p1 logic loop_inverter_pair
-xdrive0 p0_b p0 logic loop_inverter_pair
+xdrive3 p3_b p3 vddd loop_inverter_pair
+xdrive2 p2_b p2 vddd loop_inverter_pair
+xdrive1 p1_b p1 vddd loop_inverter_pair
+xdrive0 p0_b p0 vddd loop_inverter_pair
 .model clk_bridge adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=5p fall_delay=5p
 .model modulus_dac dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
 .model mash_cosim d_cosim simulation="ivlng" sim_args=["@VVP@"]
@@ -57,7 +56,10 @@ Cwide wide 0 5f
 * end starts it, as on the oscillator bench.
 Ikick 0 xtop.lp pwl(0 0 0.1n 0 0.15n 50u 0.35n 50u 0.4n 0)
 
-.option method=trap @SOLVER@
+* KLU with pivots of at least 1% of their column: with the default 0.1% the op of
+* this deck failed at one corner or another (dynamic gmin, true gmin and source
+* stepping all failing), whichever solver and driver set-up was taken.
+.option method=trap klu pivrel=1e-2
 .save @SAVES@
 .tran @TSTEP@ @TSTOP@ 0 @TSTEP@
 .control
