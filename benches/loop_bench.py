@@ -207,7 +207,11 @@ EDGE_DELAY = 60e-12            # phase-domain edge to div_clk at half swing
 EDGE_WIDTH = 0.1               # cycles, about the transistor divider's 60 ps edge
 THETA0 = 64
 SETTLE_STEP = 20e-12
-SETTLE_MAX_STEP = 100e-12      # single divider edges within about 20 ps at trtol 7
+# A divider edge that comes before the reference edge has nothing to shorten the step
+# ahead of it. At a 100 ps largest step such edges scattered by 13.3 ps rms at trtol 7
+# (0.33 ps at trtol 1, for twice the time), which moved lock_ppm by up to 10 ppm;
+# at 50 ps they scatter by 3.4 ps.
+SETTLE_MAX_STEP = 50e-12
 SETTLE_LONGEST = 8e-6          # run after closing, a bound on the model's length
 VTUNE_LOAD = "2.2p"            # the oscillator's varactors
 

@@ -36,11 +36,10 @@ Vopen open 0 pwl(0 0 @OPEN@ 0 '@OPEN@ + 100p' 1)
 Bedge edge 0 V = v(vddd) * 0.5 * v(open) * (1 + tanh((@FTARGET@ * time + 1e-3 * v(dphase) + @PHI0@ - v(threshold)) / @WIDTH@))
 
 * The edge is shaped on a large capacitor, whose charge is far above chgtol, so the
-* time-step control follows it. Edges after the reference edge scatter by under
-* 2 ps. One that comes first has no other event to shorten the step, so it lands
-* about 10 ps late and scatters by 8 ps at trtol 7, which moves the lock figure by
-* under 2 ppm (settling run at tt). The output stage is the divider's 1 kOhm into
-* its own node.
+* time-step control follows it once the edge has begun. An edge that comes before
+* the reference edge lands late by up to the largest step's share, so the settling
+* run keeps that step short. The output stage is the divider's 1 kOhm into its own
+* node.
 Rshape edge shaped 1
 Cshape shaped 0 20p
 Bout out 0 V = v(shaped)

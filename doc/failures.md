@@ -174,6 +174,7 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Solver retry voided by sign-off.** The ten-cycle decks converged with KLU at tt and only with Sparse 1.3 at ss, and at ff the 4 ps run stopped with a time step too small with KLU only, so the bench ran each deck with KLU and again with Sparse after a failure. signoff voids every figure of a run whose log shows an ngspice failure, so the ff figures got no value in the clean-clone CI run at bf4ee02 although the second attempt ran through. The retry is gone, and the two causes below are mended, so one KLU run a deck serves at tt, ss and ff.
 - **Ten-cycle step on a breakpoint.** The ff stop came at 52.7192 ns, exactly the start of a reference fall, with a time step of 5e-24 s. The 4 ps step divides the reference's 3.9 ns high time, so a time point fell a few 1e-17 s short of the breakpoint and Newton failed on the remainder. Moving the reference by 0.74 ps or 1 ps let the same run through (hand-run copies, schematic). The step is now 3.97 ps, which divides none of the deck's source times.
 - **Ten-cycle operating point on a knife edge.** Op-only copies of the alignment deck converged at one corner or another whichever set-up was taken: KLU at tt and ff but not ss with the drivers unpowered, KLU at ss and ff but not tt with them on VDDD, Sparse never at tt, and a 1 kOhm source for p or the dac bridge driving p directly each lost another corner. The failures were NaN in the gmin path, with singular pivots named in cpf's transmission gates. With pivots of at least 1% of their column (pivrel 1e-2) and the drivers on VDDD, as sfs_ctrl's outputs are, the deck converges by dynamic gmin at tt, ss and ff. The same option in the vco bench let ss_cold past band 0 at 0.5 V but not ff_hot_low, where the divider's nodes went singular, so the vco bench was left as it is.
+- **Lock figure set by edge timing at ss and ff.** With a 100 ps largest step the settling run read 11.37 ppm at ss and 10.6 ppm at ff, while vtune sat within 0.25 MHz of the lock point. The phase of the divider edges, taken from the element's own phase, strayed from whole moduli by 13.3 ps rms, because an edge that comes before the reference edge has nothing to shorten the step ahead of it. At trtol 1 the same run at tt strayed by 0.33 ps and took 2,043 s against 1,079 s, and trimming icp to the code that sfs_ctrl would set read 8.18 ppm at ss but 11.02 ppm at tt, so the figure was a draw of that scatter. The largest step is now 50 ps (3.4 ps rms), and the runs read 2.16, 5.15 and 5.97 ppm at tt, ss and ff (work copies of the bench, schematic). The settling run takes about 20% longer.
 
 ## Start-up deck
 
