@@ -109,13 +109,13 @@ A third review read what had been built and measured it. Its cases are below, ea
    * - R3-1
      - The settling deck at tt spent 178 s in its operating point (9,600 Newton iterations from held inner states) and 600 s a simulated microsecond, with 188 accepted and 52 rejected points a reference cycle. Its 100 ps step was also its largest step. With the loop closing at 1.2 us and 4.5 us after it, a corner needed over an hour against the bench's 30 minutes.
      - serious
-     - The settling deck holds no inner state and has an explicit 100 ps largest step. Its d_cosim modulator had cut trtol to 1 for the whole circuit, and the deck sets it back to 7. The loop closes at the first suitable reference edge after 0.5 us, and the run length comes from the linear model with the measured gain.
-     - Bench ``loop`` prints its points and rejected points a reference cycle and its wall time. In the last CI run the settling run at tt reached its operating point by dynamic gmin in 3 s and took 753 s of wall time for 3.89 us on a loaded machine, with 139 accepted and 22 rejected points a reference cycle, 3.9 iterations a point and 2,448 equations, and read 0.097 ppm over the last 1 us. At ff the same CI run read 7.659 ppm, with its settling run in 754 s; at ss the bench stops at its oscillator survey (pending ``figure/joint_dc_op``).
+     - The settling deck holds no inner state and has an explicit largest step, now 50 ps, because a divider edge that comes before the reference edge has nothing to shorten the step ahead of it (13.3 ps rms scatter at 100 ps, 3.4 ps at 50 ps). Its d_cosim modulator had cut trtol to 1 for the whole circuit, and the deck sets it back to 7. The loop closes at the first suitable reference edge after 0.5 us, and the run length comes from the linear model with the measured gain.
+     - Bench ``loop`` prints its points and rejected points a reference cycle and its wall time. In the clean-clone CI run at 382ee86 the settling run at tt reached its operating point by dynamic gmin in 2 s and took 1,148 s of wall time for 6.33 us, with 195 accepted and 15 rejected points a reference cycle, 3.4 iterations a point and 2,445 equations, and read 2.159 ppm over the last 1 us; ss and ff read 5.152 and 5.972 ppm in 1,179 s and 1,317 s.
    * - R3-2
      - No block set had a DC operating point. div failed in a plain op (the self-heating limiter of an npn13G2 returned NaN, and a diode stack sat across VDDA), bgr, pfd and cpf had none together, and the unit-current servo had none at ff. Every bench held inner nodes with .ic or .nodeset values, and in CI the loop and vco benches stopped at their operating points.
      - serious
-     - Fixed at tt, ss and ff for the whole top, the oscillator bench and the divider bench. The divider's bias stack is fed from a current. Its CML cells run from a rail mirrored from the bias, so they cannot latch before the bias exists, and a clock-absent detector clears every CMOS hold node and sets the converter and the second cell to a rest state while the oscillator is still. The detector's pump gate is held at VDDD by 10 kOhm, so the gmin steps cannot release the clears while the latches decide. pfd has weak keepers for its rest state. cpf has a DC start for its unit-current servo, drives its preset switches and non-overlap latch hard, and gives its leakage-held nodes a DC path. The npn13G2 of the divider and the oscillator run with selft=0 (pending ``figure/hbt_selft``). Every bench is free of .ic, .nodeset and uic, and every multi-block deck runs with KLU. Still open: the loop bench's survey and alignment decks at ss, and one pump mismatch sample at ff.
-     - Bench ``op`` (row op_power) met at every corner in the last CI run (50.32, 46.66 and 56.07 mW at tt, ss and ff), and bench ``vco`` reached its operating point in all eight bands at every corner. Bench ``div`` divides by every modulus 16 to 31 at tt, ss and ff from its operating point, reached by dynamic gmin. An op-only set of 39 decks (whole top, oscillator bands, divider, loop survey, alignment and ten-cycle decks at the three corners) converges in 36; the pump bench reached its operating point in 29 of 30 samples.
+     - Fixed at tt, ss and ff for the whole top, the oscillator bench and the divider bench. The divider's bias stack is fed from a current. Its CML cells run from a rail mirrored from the bias, so they cannot latch before the bias exists, and a clock-absent detector clears every CMOS hold node and sets the converter and the second cell to a rest state while the oscillator is still. The detector's pump gate is held at VDDD by 10 kOhm, so the gmin steps cannot release the clears while the latches decide. pfd has weak keepers for its rest state. cpf has a DC start for its unit-current servo, drives its preset switches and non-overlap latch hard, and gives its leakage-held nodes a DC path. The npn13G2 of the divider and the oscillator run with selft=0 (pending ``figure/hbt_selft``). Every bench is free of .ic, .nodeset and uic, and every multi-block deck runs with KLU. The loop bench's ten-cycle decks, whose op failed at one corner or another with every set-up tried, run with pivots of at least 1% of their column (pivrel 1e-2) and the modulator's drivers on VDDD, and converge by dynamic gmin at tt, ss and ff. Two of the 30 pump samples still need ngspice's transient op.
+     - Bench ``op`` (row op_power) met at every corner in the clean-clone CI run at 382ee86 (50.24, 46.60 and 55.96 mW at tt, ss and ff), and the loop bench's ten-cycle decks reached their operating points at every corner there, and bench ``vco`` reached its operating point in all eight bands at every corner. Bench ``div`` divides by every modulus 16 to 31 at tt, ss and ff from its operating point, reached by dynamic gmin. An op-only set of 39 decks (whole top, oscillator bands, divider, loop survey, alignment and ten-cycle decks at the three corners) converges in 36; the pump bench reached its operating point in 29 of 30 samples.
    * - R3-3
      - The replica branch of the pump has its switches held on, so the tail feedback matches DC currents and not the switching charge of equal up and dn pulses. With the real pfd the integral pump gave a net charge worth -77 ps a cycle at zero phase. The closed-loop pump bench took 286 s a sample and did not settle in its 0.8 us.
      - serious
@@ -182,7 +182,7 @@ A fourth review read the netlists, benches and documents after the loop first lo
      - The settling run preset vtune to the lock voltage of its own table, so the phase-domain oscillator started on frequency and lock_ppm read near zero even with the pump dead.
      - serious
      - The settling run now starts from the chip's own preset, bgr's vt_mid into cpf, so the loop must pull in whatever frequency separates vt_mid from the lock point, and it closes with a 200 ps phase step. At tt the present band plan puts vt_mid within 0.02 MHz of the lock point, so the tt run mostly removes the phase step; ss pulls in 11.7 MHz. A planted dead pump (``tests/faults/dead_pump.patch``, the integral pump's tail gate on VSS) shows lock_ppm failing at tt all the same. The model's lock time and step comparison are still to come with the model.
-     - Bench ``loop`` (row lock_typical at tt, row lock at every corner): 4.309 ppm at tt in the clean-clone CI run at 57a1bfe (schematic). ``make loop-dead-pump`` on a copy of 682cb4e read 40.72 ppm at tt, with a mean phase error of 254.5 ps over the lock window (schematic).
+     - Bench ``loop`` (row lock_typical at tt, row lock at every corner): 2.159, 5.152 and 5.972 ppm at tt, ss and ff in the clean-clone CI run at 382ee86 (schematic). ``make loop-dead-pump`` on a copy of 682cb4e read 40.72 ppm at tt, with a mean phase error of 254.5 ps over the lock window (schematic).
    * - R4-8
      - The divider's clock-absent detector, its kick capacitor, switched rest offsets, the 10 kOhm hold on its pump gate and the mirrored CML rail were added for the operating point, and no bench checks that the detector stays released on a weak running clock.
      - moderate
@@ -192,7 +192,7 @@ A fourth review read the netlists, benches and documents after the loop first lo
      - The clean-clone CI took 87 minutes (536 CPU-minutes), 333 of them in the pump bench's 30 samples, and the vco bench started four ngspice runs of its own at each corner.
      - serious
      - Every bench runs one ngspice at a time, the loop bench too (step 1, then the ten cycles, then the settling run). The pump bench holds its preset 1.5 us at a 1 ns largest step before three offsets of 8 cycles, about 35 s a sample on a quiet core, and the vco bench runs 54 one-point decks a corner.
-     - The clean-clone CI run at bf4ee02 took 55 minutes on 8 cores, on a machine at less than half its earlier speed; the loop bench took 30.4, 29.9 and 44.0 minutes at tt, ss and ff there and 7 to 10 minutes a corner earlier the same day. The README records the whole run's minutes. The 45-minute aim is not met (pending ``figure/ci_minutes``).
+     - The clean-clone CI run at 382ee86 took 57 minutes on 8 cores; the loop bench started 14 minutes in, after the vco bench and the pump samples, and took 34.7, 33.4 and 42.0 minutes at tt, ss and ff. The README records the whole run's minutes. The 45-minute aim is not met (pending ``figure/ci_minutes``).
    * - R4-10
      - The pfd and div benches read as generator output (a 40-line PWL with time going back, about 170 unrolled measures), xschem/div.sch carried 441 notes of templated phrases, and README and datasheet gave two pfd reset widths at tt.
      - style

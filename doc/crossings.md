@@ -50,6 +50,7 @@ Figures in bold break and the others hold. The startup figures at tt, ff, ff_hot
 
 - **div at ss_cold.** With bgr's 18.3 uA of ib_div the clock-absent detector never releases the rest offsets, and the bench stops ("rest offsets held after 12 ns"). At ss the same bench leaves rest after 54 reference cycles on 17.8 uA, so the cold crossing, not the current, holds it. At ab09aa5 the bench fed an ideal 20 uA and the divider gave no div_clk edge there either.
 - **vco at every crossing, 7c6e03f and 59c348c.** The bench stops in band 0 at 0.5 V, where a deck loses its operating point (dynamic and true gmin, source stepping and the transient op fail, then a time step too small in npn13G2 xvco.xq1). At tt the bench runs at 7c6e03f (2.9533 to 3.4588 GHz). At ab09aa5 only ss_cold lost its operating point, so whether the oscillator itself fails at the other three is not known.
+- **vco with a higher pivot threshold.** With pivots of at least 1% of their column (pivrel 1e-2, as the loop bench's ten-cycle decks now use) in a work copy of the vco bench at edc41ad, ss_cold passed band 0 at 0.5 V and stopped at a later band 0 deck, and ff_hot_low still stopped at band 0 at 0.5 V, with singular matrices named in the divider's nodes (`signoff sim build/crossings/subfracsyn.toml vco --corner X`). The vco bench was left as it is.
 - **pfd gain error at ss_cold.** 14.7% near zero phase, 3.2 points worse than at ss.
 - **cpf pump current with passives against devices.** Icp follows the MIM capacitors through Iu = vbg fref Cu / 8, so tt_wcs gives 215.1 uA and tt_bcs 177.5 uA, 0.7% beyond ss and ff on either side. Icp Rsc is a ratio of capacitors and does not move with it, except for the 0.3 pF of the pump's tail nodes beside Cs.
 - **cpf current ratio at ss_cold.** Icp over Iu at code 24 is 37.5 against 40, 6.2% low, and code 63 gives 0.953 of its ideal ratio. The trim table sees this as a pump-current error.

@@ -45,7 +45,7 @@ The pump drives both inputs of the filter opamp, which holds them at the same vo
 | Zero, pole | 0.160 MHz, 2.48 MHz | model/loop.py with the schematic values |
 | Bandwidth, phase margin at Kvco 45 MHz/V | 1.03 MHz, 62 deg | model/loop.py |
 
-The oscillator's local gain is now 48 to 71 MHz/V over the corners (vco bench in the CI run at bf4ee02), up to about 60% above the 45 MHz/V the filter was sized for. sfs_ctrl's trim sets icp from the measured gain, while the transistor loop bench runs at the reset code 24.
+The oscillator's local gain is now 48 to 71 MHz/V over the corners (vco bench in the CI run at 382ee86), up to about 60% above the 45 MHz/V the filter was sized for. sfs_ctrl's trim sets icp from the measured gain, while the transistor loop bench runs at the reset code 24. The settling run locks within 10 ppm at every corner (2.159, 5.152 and 5.972 ppm at tt, ss and ff over the last 1 us, CI run at 382ee86), and the ten cycles on transistors count right with a correction ratio of 0.8127, 0.5863 and 1.183. The settling run keeps the reset code because the code that the trim would set moved the figure less than the scatter of the run's last windows (pending figure/lock_wander).
 
 ## Block figures
 
@@ -65,17 +65,17 @@ Each block's own testbench, on the schematic. Runs named `signoff sim BENCH` wer
 | cpf | unit-current reference, start to 1% | 0.185 us | 0.297 us | 0.329 us | as above |
 | cpf | vtune range | 0.09 to 2.96 V | 0.14 to 2.90 V | 0.05 to 3.00 V | as above |
 | cpf | power (VDDA, bench window) | 4.12 mW | 4.12 mW | 4.11 mW | as above |
-| vco | range over all bands | 2.9533 to 3.4588 GHz | 2.8228 to 3.3862 GHz | 3.0244 to 3.5115 GHz | CI run at bf4ee02, with bgr, divider and obuf |
-| vco | local gain from vt_lo to vt_hi, least and largest; spread from the band's mean | 48.2 to 65.8 MHz/V, 8.6% | 51.4 to 71.1 MHz/V, 12.4% | 44.8 to 63.7 MHz/V, 7.6% | CI run at bf4ee02, each point from its own operating point |
-| vco | least band overlap | 38.1% | 31.8% | 44.0% | CI run at bf4ee02 |
-| vco | worst npn13G2 Vce | 1.245 V | 1.162 V | 1.325 V | CI run at bf4ee02 |
-| vco | varactor oxide, gate to channel, vtune 0.05 to 3.0 V | 3.105 V | 2.911 V | 3.273 V | CI run at bf4ee02 |
-| vco | power | 27.44 mW | 27.60 mW | 27.52 mW | CI run at bf4ee02 |
-| vco | supply pushing, bands 0 and 7 at vtune 0.5 and 2.6 V | -24.1, -17.9 MHz/V | -21.5, -8.8 MHz/V | -24.5, -34.7 MHz/V | CI run at bf4ee02, within about 5 MHz/V |
+| vco | range over all bands | 2.9533 to 3.4588 GHz | 2.8228 to 3.3862 GHz | 3.0244 to 3.5115 GHz | CI run at 382ee86, with bgr, divider and obuf |
+| vco | local gain from vt_lo to vt_hi, least and largest; spread from the band's mean | 48.2 to 65.8 MHz/V, 8.6% | 51.4 to 71.1 MHz/V, 12.4% | 44.8 to 63.7 MHz/V, 7.6% | CI run at 382ee86, each point from its own operating point |
+| vco | least band overlap | 38.1% | 31.8% | 44.0% | CI run at 382ee86 |
+| vco | worst npn13G2 Vce | 1.245 V | 1.162 V | 1.325 V | CI run at 382ee86 |
+| vco | varactor oxide, gate to channel, vtune 0.05 to 3.0 V | 3.105 V | 2.911 V | 3.273 V | CI run at 382ee86 |
+| vco | power | 27.44 mW | 27.60 mW | 27.51 mW | CI run at 382ee86 |
+| vco | supply pushing, bands 0 and 7 at vtune 0.5 and 2.6 V | -24.1, -17.9 MHz/V | -21.5, -8.8 MHz/V | -24.5, -34.7 MHz/V | CI run at 382ee86, within about 5 MHz/V |
 | div | moduli 16 to 31 and alternating 23/28, biased from bgr | all right | all right | all right | signoff sim div at 77c8dd5 |
 | div | worst npn13G2 Vce, biased from bgr, with the 400 Ohm collector resistor of the first cell's followers | 1.248 V | 1.224 V | 1.280 V | signoff sim div at 77c8dd5 |
 | div | power, biased from bgr | 13.90 mW | 11.36 mW | 17.03 mW | signoff sim div at 77c8dd5 |
-| div | rest detector released after a gradual start at 0.25 V a side | 34 cycles | 54 cycles | 16 cycles | CI run at bf4ee02 |
+| div | rest detector released after a gradual start at 0.25 V a side | 34 cycles | 54 cycles | 16 cycles | CI run at 382ee86 |
 | top | start-up from en: bgr within 1%, vtune on vt_mid, oscillator tail at 90% | 0.31, 0.79, 0.78 us | 0.43, 0.37, 1.08 us | 0.30, 0.66, 0.60 us | signoff sim startup at ab09aa5, supplies ramped from zero |
 | obuf | duty at 3.0 to 3.45 GHz into 100 fF | 50.5 to 51.2% | 51.7 to 51.8% | 50.7 to 50.8% | signoff sim obuf |
 | obuf | power at 3.45 GHz | 5.48 mW | 4.75 mW | 6.16 mW | signoff sim obuf |
@@ -93,7 +93,7 @@ sfs_ctrl is described in `doc/sfs_ctrl.md`, with its registers and ports. Its fi
 | Figure | Value | Run |
 |---|---|---|
 | Lint | no warnings, no waivers | `make lint` (Verilator -Wall) |
-| Synthesis to sg13g2_stdcell, typical 1.2 V 25 C | 3175 cells, 51329 um2, no latch | `make synth` in the clean-clone CI run at bf4ee02 |
+| Synthesis to sg13g2_stdcell, typical 1.2 V 25 C | 3175 cells, 51329 um2, no latch | `make synth` in the clean-clone CI run at 382ee86 |
 | Logic bench | 34 cases, 606 checks, 0 failures, 4 cases where calibration can't succeed caught | `signoff sim signoff/subfracsyn.toml logic` (model) |
 | Outputs unknown after reset | 0 | reset test of the logic bench, Icarus |
 | Enable to TRACK | about 19.1 us (19.5 us measured with the former 2 us START; BAND 8.35 us with the two 256-cycle recounts, TRIM 9.22 us) | logic bench, default word (model) |
@@ -103,4 +103,4 @@ The block models take their parameters from bench runs at tt on the schematic (t
 
 ## Not yet met
 
-`signoff/pending` lists every row of the specification that is not met yet and every part not built yet: the pump's balance of the switching charge, lock at ss, the model bench and its fits at each corner, the noise budget, the drawn pump and filter, the logic's flow, and three of the four planted faults.
+`signoff/pending` lists every row of the specification that is not met yet and every part not built yet: the pump's balance of the switching charge, the model bench and its fits at each corner, the noise budget, the drawn pump and filter, the logic's flow, and three of the four planted faults.
