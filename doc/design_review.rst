@@ -182,7 +182,7 @@ A fourth review read the netlists, benches and documents after the loop first lo
      - The settling run preset vtune to the lock voltage of its own table, so the phase-domain oscillator started on frequency and lock_ppm read near zero even with the pump dead.
      - serious
      - The settling run now starts from the chip's own preset, bgr's vt_mid into cpf, so the loop must pull in whatever frequency separates vt_mid from the lock point, and it closes with a 200 ps phase step. At tt the present band plan puts vt_mid within 0.02 MHz of the lock point, so the tt run mostly removes the phase step; ss pulls in 11.7 MHz. A planted dead pump (``tests/faults/dead_pump.patch``, the integral pump's tail gate on VSS) shows lock_ppm failing at tt all the same. The model's lock time and step comparison are still to come with the model.
-     - Bench ``loop`` (row lock_typical at tt, row lock at every corner): 2.159, 5.152 and 5.972 ppm at tt, ss and ff in the clean-clone CI run at 382ee86 (schematic). ``make loop-dead-pump`` on a copy of 682cb4e read 40.72 ppm at tt, with a mean phase error of 254.5 ps over the lock window (schematic).
+     - Bench ``loop`` (row lock_typical at tt, row lock at every corner): 2.159, 5.152 and 5.972 ppm at tt, ss and ff in the clean-clone CI run at 382ee86 (schematic). ``make loop-dead-pump`` on a copy of c3fd8c9 read 31.08 ppm at tt, with a mean phase error of 267.5 ps over the lock window (schematic).
    * - R4-8
      - The divider's clock-absent detector, its kick capacitor, switched rest offsets, the 10 kOhm hold on its pump gate and the mirrored CML rail were added for the operating point, and no bench checks that the detector stays released on a weak running clock.
      - moderate

@@ -51,7 +51,7 @@ The whole top reaches its operating point by dynamic gmin at every corner (op be
 
 ### Settling run
 
-The settling run joins transistor bgr, pfd and cpf with a phase-domain oscillator and divider, one element whose f(vtune) table is measured on the transistor oscillator in the same bench run, and the modulator co-simulated in Icarus. It starts from a plain op with cpf's preset on bgr's own vt_mid, closes the loop at the first suitable reference edge after 0.5 us with a 200 ps phase error, runs for the time at which model/loop.py has the pull-in and the step within 2.5 ppm (at most 8 us after closing), and reads lock from the element's phase over the last 1 us. With the present band plan vt_mid lies 10 to 12 MHz from the lock point at every corner, so every run pulls in frequency. Its largest step is 50 ps, because a divider edge that comes before the reference edge has nothing to shorten the step ahead of it. At 100 ps such edges scattered by 13.3 ps rms and the last window read 11.37 ppm at ss and 10.6 ppm at ff, although vtune sat within 0.25 MHz of the lock point. At 50 ps they scatter by 3.4 ps rms, and the runs read 2.159, 5.152 and 5.972 ppm at tt, ss and ff (clean-clone CI run at 382ee86). The loop still settles with the filter zero's 1 us time constant and the output phase wanders by 5 to 8 ps over a quarter microsecond at ss and ff, so the 1 us windows that end in the last 1.5 us of the runs span 0.7 to 22.2 ppm at tt, 0.2 to 14.2 ppm at ss and 0.2 to 17.5 ppm at ff (work copies of the bench at 382ee86, pending figure/lock_wander). The settling run keeps icp at its reset code 24. Trimmed to the code that sfs_ctrl would set from the table (19 at tt, 16 at ss) it read 11.02 and 8.18 ppm at the 100 ps step, so the trim does not decide the figure. With the integral pump's tail cut (`make loop-dead-pump`, on a copy of 682cb4e) the tt settling run read 40.72 ppm: the mean phase error over the lock window was 254.5 ps, and the output stayed 0.13 MHz off. These figures come from the schematic.
+The settling run joins transistor bgr, pfd and cpf with a phase-domain oscillator and divider, one element whose f(vtune) table is measured on the transistor oscillator in the same bench run, and the modulator co-simulated in Icarus. It starts from a plain op with cpf's preset on bgr's own vt_mid, closes the loop at the first suitable reference edge after 0.5 us with a 200 ps phase error, runs for the time at which model/loop.py has the pull-in and the step within 2.5 ppm (at most 8 us after closing), and reads lock from the element's phase over the last 1 us. With the present band plan vt_mid lies 10 to 12 MHz from the lock point at every corner, so every run pulls in frequency. Its largest step is 50 ps, because a divider edge that comes before the reference edge has nothing to shorten the step ahead of it. At 100 ps such edges scattered by 13.3 ps rms and the last window read 11.37 ppm at ss and 10.6 ppm at ff, although vtune sat within 0.25 MHz of the lock point. At 50 ps they scatter by 3.4 ps rms, and the runs read 2.159, 5.152 and 5.972 ppm at tt, ss and ff (clean-clone CI run at 382ee86). The loop still settles with the filter zero's 1 us time constant and the output phase wanders by 5 to 8 ps over a quarter microsecond at ss and ff, so the 1 us windows that end in the last 1.5 us of the runs span 0.7 to 22.2 ppm at tt, 0.2 to 14.2 ppm at ss and 0.2 to 17.5 ppm at ff (work copies of the bench at 382ee86, pending figure/lock_wander). The settling run keeps icp at its reset code 24. Trimmed to the code that sfs_ctrl would set from the table (19 at tt, 16 at ss) it read 11.02 and 8.18 ppm at the 100 ps step, so the trim does not decide the figure. With the integral pump's tail cut (`make loop-dead-pump`, on a copy of c3fd8c9) the tt settling run read 31.08 ppm: the proportional path still pulled in 11.85 MHz, but the mean phase error over the lock window was 267.5 ps. These figures come from the schematic.
 
 The loop bench runs one ngspice at a time: step 1 (band survey and two f(vtune) tables), the ten cycles and the settling run. In the CI run at 382ee86 it took 34.7 minutes at tt (step 1 3.9, ten cycles 11.6, settling run 19.1), 33.4 at ss and 42.0 at ff (5.4, 14.7 and 22.0). signoff starts it after the vco bench and the 30 pump samples, which follow the order of the rows in the limits file, so it began 14 minutes into the run.
 
