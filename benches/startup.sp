@@ -208,7 +208,18 @@ end
 if swing90_us > startup_us
   let startup_us = swing90_us
 end
-print startup_us
+
+* A quantity still outside its band in the last tfinal has not settled in the run, and
+* its time is then only the run's end, so startup_us is printed only when every one
+* stayed inside over the whole last tfinal.
+let startup_settled = 0
+if startup_us le (count - last) * window * 1e6
+  let startup_settled = 1
+end
+print startup_settled
+if startup_settled > 0
+  print startup_us
+end
 .endc
 
 .end

@@ -183,6 +183,7 @@ Each note gives what failed, its cause and the fix. They are kept so that the sa
 - **Time step too small at 19.97 ps.** At ss the run stopped in the core's npn13G2 0.447 us after en, 20 ns after the tank started and away from any breakpoint. itl4 of 50 gave the same run, and 7.97 ps ran through.
 - **Cost of a free tank.** One transient keeps one largest step, so the power-up takes about 172,000 points at ss, 52.7 minutes of analysis on a shared machine, and 67 minutes at tt. The bench has a 90-minute limit.
 - **Pump ripple in the preset.** With the tank free the divider runs during the preset and the pump fires. At ss vtune carries 104 mV peak to peak while its average sits 3 mV below vt_mid, and a bias line still moves 13 mV per 0.1 us at 1.25 us after en. Not mended.
+- **End of run read as a start-up time.** A quantity still outside its band at the end of the run gave the run's own end as its time, so startup_us read 1.25 us at ss, inside the 1.6 us START budget, while vtune and a bias line were still moving. The deck now prints startup_settled, and startup_us only when every quantity stayed inside its band over the last 0.1 us (checked on a 0.2 us copy of the deck at ss, which printed startup_settled = 0 and no startup_us).
 - **Second analysis from the operating point at ss.** With en high, band 0 and vt_sel 1, gmin stepping, source stepping and the transient op all failed (singular matrix at a cpf transmission gate), so the tank-growth run was dropped from the deck.
 - **Slow oscillator tail.** The tail mirror's gate follows ib_vco with a time constant of about 0.29 us at ss, so the tail takes 1.08 us to 90% and 1.71 us to 1%, against 0.43 us for bgr. The old 2 us START came from bgr alone. START is now 1.6 us, and the band search's first count starts 0.3 us later.
 - **Preset ripple with no div_clk.** With the tank held there is no div_clk, so the pfd holds up high and the pump drives cm from 1.13 to 2.31 V while the pump reference slews, and vtune goes 1.13% off vt_mid at tt during that climb. A ripple of 0.48% at the reference rate stays on vtune in preset.
