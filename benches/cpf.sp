@@ -30,8 +30,9 @@ rref refs ref 100
 * PUMP PULSES
 * Isolated up pulses: early (300 ps ending 100 ps before the edge at e1), late
 * (300 ps starting 100 ps after the edge at e2), and 2 ns after the edge at e3.
-* Trains of 2 ns up from 5.6 us and 2 ns dn from 7.0 us push vtune to its
-* rails from the vt_hi and vt_lo presets.
+* Trains of 2 ns up from 5.6 us and 2 ns dn from 7.0 us push vtune up from
+* the vt_hi preset for 1.4 us and down from vt_lo for 1.3 us; vtune is still
+* moving when each train ends.
 vupa upx 0 pwl(0 0 {e1-400p} 0 {e1-350p} {vddd} {e1-150p} {vddd} {e1-100p} 0
 + {e2+100p} 0 {e2+150p} {vddd} {e2+350p} {vddd} {e2+400p} 0
 + {e3+100p} 0 {e3+150p} {vddd} {e3+2050p} {vddd} {e3+2100p} 0)
@@ -259,7 +260,7 @@ cfl2 vt_high 0 5f
 .meas tran vclose1 find v(vtune) at=5.2u
 .meas tran close_step_mv param='(vclose1-vclose0)*1e3'
 
-* RANGE: vtune pushed to both rails with the loop closed
+* RANGE: vtune at the end of 1.4 us of up pulses and 1.3 us of dn pulses, still moving
 .meas tran vtune_max_v max v(vtune) from=5.6u to=7.0u
 .meas tran vtune_min_v min v(vtune) from=7.0u to=8.3u
 

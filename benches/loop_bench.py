@@ -26,7 +26,7 @@ TREF = 1 / FREF
 LOCK_LIMIT_PPM = 10
 # The run goes on until the linear model is within a quarter of the limit, because the
 # transistor loop pulls in through the pump's large-signal range and lags the model: at
-# tt with 11.7 MHz to pull in it read 9.06 ppm where the model had 5 ppm.
+# tt with 11.7 MHz to pull in by the run's table it read 9.06 ppm where the model had 5 ppm.
 SETTLE_TARGET_PPM = LOCK_LIMIT_PPM / 4
 LOCK_WINDOW = 1e-6
 MIDDLE = 1.55                  # vt_mid

@@ -14,7 +14,7 @@ from scripts.measure import MeasureError, frequency, load_wrdata, worst  # noqa:
 BANDS = 8
 # The ends of the usable range, the trim's points (vt_lo, vt_mid, vt_hi) and 2.4 V, where the gain falls off at ss
 TABLE = np.array([0.5, 0.9, 1.55, 2.2, 2.4, 2.6])
-RAILS = (0.05, 3.0)    # what cpf can drive vtune to at ff, read for the oxide
+RAILS = (0.05, 3.0)    # vtune where the cpf bench's 2 ns trains end at ff (1.4 us up from vt_hi, 1.3 us dn from vt_lo), read for the oxide
 RAIL_BANDS = (0,)
 PUSH_VTUNE = (0.5, 2.6)
 PUSH_BANDS = (0, 7)

@@ -164,9 +164,9 @@ A fourth review read the netlists, benches and documents after the loop first lo
      - Every record now says what the netlist holds. The pending row kit/svaricap states the deviation and its measured cause (sg13_hv_svaricap stops every transient above 50 C, so ss at 125 C can't run), and the datasheet says it too.
      - ``tests/test_kit_svaricap.py`` shows the stop at 60 C and the run at room temperature. Pending ``kit/svaricap``.
    * - R4-4
-     - cpf can drive vtune from 0.05 to 3.00 V at ff, and below about 0.4 V the top varactor segment sees more than 3.3 V across its oxide. vtune rails whenever the loop is out of lock.
+     - After 1.4 us of 2 ns up pulses from vt_hi and 1.3 us of dn pulses from vt_lo the cpf bench reads vtune at 3.00 and 0.05 V at ff, still moving, and below about 0.4 V the top varactor segment sees more than 3.3 V across its oxide. vtune rails whenever the loop is out of lock.
      - serious
-     - The oscillator's top tap came down from 3.20 to 2.79 V and carries two segments, and the vco bench reads the oxide with vtune at 0.05 and 3.0 V, the ends that cpf can reach.
+     - The oscillator's top tap came down from 3.20 to 2.79 V and carries two segments, and the vco bench reads the oxide with vtune at 0.05 and 3.0 V, where the cpf bench's pulse trains end at ff.
      - Row var_oxide: gate to channel 3.105, 2.911 and 3.273 V at tt, ss and ff (vco bench at 59c348c, schematic).
    * - R4-5
      - The README's gain figure (within 15% from 0.7 to 2.4 V) came from decks outside the repository, while the vco bench read spreads of 32 to 64% at ff with 2.5 ns vtune steps.
@@ -181,7 +181,7 @@ A fourth review read the netlists, benches and documents after the loop first lo
    * - R4-7
      - The settling run preset vtune to the lock voltage of its own table, so the phase-domain oscillator started on frequency and lock_ppm read near zero even with the pump dead.
      - serious
-     - The settling run now starts from the chip's own preset, bgr's vt_mid into cpf, so the loop must pull in whatever frequency separates vt_mid from the lock point, and it closes with a 200 ps phase step. At tt the present band plan puts vt_mid within 0.02 MHz of the lock point, so the tt run mostly removes the phase step; ss pulls in 11.7 MHz. A planted dead pump (``tests/faults/dead_pump.patch``, the integral pump's tail gate on VSS) shows lock_ppm failing at tt all the same. The model's lock time and step comparison are still to come with the model.
+     - The settling run now starts from the chip's own preset, bgr's vt_mid into cpf, so the loop must pull in whatever frequency separates vt_mid from the lock point, and it closes with a 200 ps phase step. In the run's own f(vtune) table vt_mid lies 10 to 12 MHz from the lock point at every corner, so every run pulls in frequency; that staircase table reads low against points started from their own operating point, so the oscillator itself starts further from the word. A planted dead pump (``tests/faults/dead_pump.patch``, the integral pump's tail gate on VSS) shows lock_ppm failing at tt all the same. The model's lock time and step comparison are still to come with the model.
      - Bench ``loop`` (row lock_typical at tt, row lock at every corner): 2.159, 5.152 and 5.972 ppm at tt, ss and ff in the clean-clone CI run at 382ee86 (schematic). ``make loop-dead-pump`` on a copy of c3fd8c9 read 31.08 ppm at tt, with a mean phase error of 267.5 ps over the lock window (schematic).
    * - R4-8
      - The divider's clock-absent detector, its kick capacitor, switched rest offsets, the 10 kOhm hold on its pump gate and the mirrored CML rail were added for the operating point, and no bench checks that the detector stays released on a weak running clock.
@@ -203,3 +203,8 @@ A fourth review read the netlists, benches and documents after the loop first lo
      - moderate
      - A switched extension on each bank bit makes the bank steps about 30% larger and the fixed tank capacitor falls to 0.81 pF.
      - Rows range_low_margin and range_high_margin: 2.9533 to 3.4588 GHz at tt, 2.8228 to 3.3862 GHz at ss, 3.0244 to 3.5115 GHz at ff (vco bench at 59c348c, schematic). At the crossings the vco bench does not reach an operating point (pending ``figure/crossings``).
+   * - R4-12
+     - The README gave the settling run's table distance, 10 to 12 MHz, as the oscillator's; the datasheet called the cpf bench's pulse-train ends the vtune range.
+     - style
+     - Both now name their run.
+     - None; documents only.

@@ -5,7 +5,7 @@ module sfs_pump_model #(
   // pfd and cpf benches at tt on the schematic, from the subfracsyn datasheet (Block figures)
   parameter real RESET_NS      = 0.2415,  // pfd reset width
   parameter real IU_UA         = 4.91,    // Icp of 196.4 uA at code 24, over 40
-  parameter real V_MIN         = 0.09,    // vtune range
+  parameter real V_MIN         = 0.09,    // vtune where the cpf bench's 2 ns trains end, still moving
   parameter real V_MAX         = 2.96,
   // bgr bench at tt on the schematic (signoff sim bgr --corner tt at ae3d28a)
   parameter real VT_LO         = 0.901,

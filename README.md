@@ -14,11 +14,11 @@ ref_in ──► pfd ──up/dn──► cpf ──vtune──► vco ◄──
 
 ## Results
 
-The whole top reaches its DC operating point from a plain op at tt, ss and ff. In the settling run from the chip's own preset the loop pulls in 10 to 12 MHz and locks within 10 ppm at tt, ss and ff. The ten reference cycles on transistors count right at every corner, and every oscillator and divider row holds at every corner. The static phase error misses its 15 ps at every corner. The control logic passes its own bench around real-number block models. Every figure in this table comes from the schematic unless it says model, and nothing is drawn yet. `signoff/pending` lists every row that is not met.
+The whole top reaches its DC operating point from a plain op at tt, ss and ff. In the settling run from the chip's own preset the loop pulls in the 10 to 12 MHz that separate vt_mid from the lock point in the run's own f(vtune) table, and locks within 10 ppm at tt, ss and ff. The ten reference cycles on transistors count right at every corner, and every oscillator and divider row holds at every corner. The static phase error misses its 15 ps at every corner. The control logic passes its own bench around real-number block models. Every figure in this table comes from the schematic unless it says model, and nothing is drawn yet. `signoff/pending` lists every row that is not met.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lock on transistors from bgr's vt_mid | 2.159 ppm at tt, 5.152 ppm at ss and 5.972 ppm at ff over the last 1 us, after pulling in 11.8, 12.3 and 10.5 MHz; the 1 us windows that end in the last 1.5 us span 0.7 to 22.2, 0.2 to 14.2 and 0.2 to 17.5 ppm (pending figure/lock_wander) | 10 ppm | clean-clone CI run at 382ee86, bench `loop`, settling run (transistor bgr, pfd and cpf, phase-domain oscillator and divider fitted in the same run; tt band 3, lock point 1.307 V, 47.6 MHz/V) |
+| Lock on transistors from bgr's vt_mid | 2.159 ppm at tt, 5.152 ppm at ss and 5.972 ppm at ff over the last 1 us, after pulling in 11.8, 12.3 and 10.5 MHz by the run's own f(vtune) table; the 1 us windows that end in the last 1.5 us span 0.7 to 22.2, 0.2 to 14.2 and 0.2 to 17.5 ppm (pending figure/lock_wander) | 10 ppm | clean-clone CI run at 382ee86, bench `loop`, settling run (transistor bgr, pfd and cpf, phase-domain oscillator and divider fitted in the same run; tt band 3, lock point 1.307 V and 47.6 MHz/V in that fitted table, a seven-point staircase that reads low against points started from their own operating point) |
 | Ten cycles on transistors | counts equal to the moduli at tt, ss and ff (count_error 0); correction ratio 0.8127, 0.5863 and 1.183; duty 46.09, 48.66 and 47.55%; worst npn13G2 Vce 1.307, 1.197 and 1.353 V; 52.61 mW at tt | 0.5 to 2, 40 to 60%, 1.4 V, 90 mW | clean-clone CI run at 382ee86, bench `loop`, ten-cycle run of the whole top started in lock |
 | Whole-top power at the operating point | 50.24 mW tt, 46.60 mW ss, 55.96 mW ff | 35 to 90 mW | clean-clone CI run at 382ee86, bench `op` |
 | Static phase error, 10 mismatch samples | -17.2 to -49.6 ps at tt, -7.6 to -59.5 ps at ss, -12.7 to -39.9 ps at ff, every sample read | 15 ps | clean-clone CI run at 382ee86, bench `pump` |
@@ -51,7 +51,7 @@ The whole top reaches its operating point by dynamic gmin at every corner (op be
 
 ### Settling run
 
-The settling run joins transistor bgr, pfd and cpf with a phase-domain oscillator and divider, one element whose f(vtune) table is measured on the transistor oscillator in the same bench run, and the modulator co-simulated in Icarus. It starts from a plain op with cpf's preset on bgr's own vt_mid, closes the loop at the first suitable reference edge after 0.5 us with a 200 ps phase error, runs for the time at which model/loop.py has the pull-in and the step within 2.5 ppm (at most 8 us after closing), and reads lock from the element's phase over the last 1 us. With the present band plan vt_mid lies 10 to 12 MHz from the lock point at every corner, so every run pulls in frequency. Its largest step is 50 ps, because a divider edge that comes before the reference edge has nothing to shorten the step ahead of it. At 100 ps such edges scattered by 13.3 ps rms and the last window read 11.37 ppm at ss and 10.6 ppm at ff, although vtune sat within 0.25 MHz of the lock point. At 50 ps they scatter by 3.4 ps rms, and the runs read 2.159, 5.152 and 5.972 ppm at tt, ss and ff (clean-clone CI run at 382ee86). The loop still settles with the filter zero's 1 us time constant and the output phase wanders by 5 to 8 ps over a quarter microsecond at ss and ff, so the 1 us windows that end in the last 1.5 us of the runs span 0.7 to 22.2 ppm at tt, 0.2 to 14.2 ppm at ss and 0.2 to 17.5 ppm at ff (work copies of the bench at 382ee86, pending figure/lock_wander). The settling run keeps icp at its reset code 24. Trimmed to the code that sfs_ctrl would set from the table (19 at tt, 16 at ss) it read 11.02 and 8.18 ppm at the 100 ps step, so the trim does not decide the figure. With the integral pump's tail cut (`make loop-dead-pump`, on a copy of c3fd8c9) the tt settling run read 31.08 ppm: the proportional path still pulled in 11.85 MHz, but the mean phase error over the lock window was 267.5 ps. These figures come from the schematic.
+The settling run joins transistor bgr, pfd and cpf with a phase-domain oscillator and divider, one element whose f(vtune) table is measured on the transistor oscillator in the same bench run, and the modulator co-simulated in Icarus. It starts from a plain op with cpf's preset on bgr's own vt_mid, closes the loop at the first suitable reference edge after 0.5 us with a 200 ps phase error, runs for the time at which model/loop.py has the pull-in and the step within 2.5 ppm (at most 8 us after closing), and reads lock from the element's phase over the last 1 us. In the run's own f(vtune) table vt_mid lies 10 to 12 MHz from the lock point at every corner, so every run pulls in frequency. That table is a seven-point vtune staircase, which reads low against points started from their own operating point (doc/failures.md, Unsettled tuning points in the oscillator bench), so the oscillator itself starts further from the word than the run's table says. Its largest step is 50 ps, because a divider edge that comes before the reference edge has nothing to shorten the step ahead of it. At 100 ps such edges scattered by 13.3 ps rms and the last window read 11.37 ppm at ss and 10.6 ppm at ff, although vtune sat within 0.25 MHz of the lock point. At 50 ps they scatter by 3.4 ps rms, and the runs read 2.159, 5.152 and 5.972 ppm at tt, ss and ff (clean-clone CI run at 382ee86). The loop still settles with the filter zero's 1 us time constant and the output phase wanders by 5 to 8 ps over a quarter microsecond at ss and ff, so the 1 us windows that end in the last 1.5 us of the runs span 0.7 to 22.2 ppm at tt, 0.2 to 14.2 ppm at ss and 0.2 to 17.5 ppm at ff (work copies of the bench at 382ee86, pending figure/lock_wander). The settling run keeps icp at its reset code 24. Trimmed to the code that sfs_ctrl would set from the table (19 at tt, 16 at ss) it read 11.02 and 8.18 ppm at the 100 ps step, so the trim does not decide the figure. With the integral pump's tail cut (`make loop-dead-pump`, on a copy of c3fd8c9) the tt settling run read 31.08 ppm: the proportional path still pulled in 11.85 MHz by the run's table, but the mean phase error over the lock window was 267.5 ps. These figures come from the schematic.
 
 The loop bench runs one ngspice at a time: step 1 (band survey and two f(vtune) tables), the ten cycles and the settling run. In the CI run at 382ee86 it took 34.7 minutes at tt (step 1 3.9, ten cycles 11.6, settling run 19.1), 33.4 at ss and 42.0 at ff (5.4, 14.7 and 22.0). signoff starts it after the vco bench and the 30 pump samples, which follow the order of the rows in the limits file, so it began 14 minutes into the run.
 

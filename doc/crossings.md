@@ -30,7 +30,7 @@ All blocks first ran at commit ab09aa5. By 7c6e03f the divider, the oscillator a
 | cpf | Icp at code 24 | ab09aa5 | 196.4 / 213.6 / 178.7 uA | 206.6 uA | 180.9 uA | **215.1 uA** | **177.5 uA** |
 | cpf | Icp over Iu at code 24 (40 by design) | ab09aa5 | | **37.5** | 40.0 | 39.0 | 39.2 |
 | cpf | unit-current reference, start to 1% | ab09aa5 | 0.185 / 0.297 / 0.329 us | 0.153 us | **0.681 us** | 0.329 us | 0.377 us |
-| cpf | vtune range | ab09aa5 | 0.09 to 2.96 / 0.14 to 2.90 / 0.05 to 3.00 V | 0.03 to 2.90 V | 0.04 to 2.91 V | 0.03 to 2.96 V | 0.03 to 2.95 V |
+| cpf | vtune after 1.4 us of 2 ns up pulses from vt_hi, and after 1.3 us of dn pulses from vt_lo | ab09aa5 | 0.09 to 2.96 / 0.14 to 2.90 / 0.05 to 3.00 V | 0.03 to 2.90 V | 0.04 to 2.91 V | 0.03 to 2.96 V | 0.03 to 2.95 V |
 | cpf | worst preset error | ab09aa5 | | 3.5 mV | 2.5 mV | 2.8 mV | 2.8 mV |
 | div | moduli 16 to 31 and 23/28, biased from bgr | 7c6e03f | all right | **held at rest** | all right | all right | all right |
 | div | reference cycles to leave rest | 7c6e03f | 34 / 54 / 16 | | 62 | 33 | 35 |

@@ -63,7 +63,7 @@ Each block's own testbench, on the schematic. Runs named `signoff sim BENCH` wer
 | cpf | Icp at code 24 | 196.4 uA | 213.6 uA | 178.7 uA | signoff sim cpf |
 | cpf | Icp Rsc, one isolated pulse | 2.046 V | 2.072 V | 2.070 V | as above, with Cs at 0.71 pF; not rerun with 0.42 pF |
 | cpf | unit-current reference, start to 1% | 0.185 us | 0.297 us | 0.329 us | as above |
-| cpf | vtune range | 0.09 to 2.96 V | 0.14 to 2.90 V | 0.05 to 3.00 V | as above |
+| cpf | vtune after 1.4 us of 2 ns up pulses from vt_hi, and after 1.3 us of dn pulses from vt_lo (still moving when the trains end) | 0.09 to 2.96 V | 0.14 to 2.90 V | 0.05 to 3.00 V | as above |
 | cpf | power (VDDA, bench window) | 4.12 mW | 4.12 mW | 4.11 mW | as above |
 | vco | range over all bands | 2.9533 to 3.4588 GHz | 2.8228 to 3.3862 GHz | 3.0244 to 3.5115 GHz | CI run at 382ee86, with bgr, divider and obuf |
 | vco | local gain from vt_lo to vt_hi, least and largest; spread from the band's mean | 48.2 to 65.8 MHz/V, 8.6% | 51.4 to 71.1 MHz/V, 12.4% | 44.8 to 63.7 MHz/V, 7.6% | CI run at 382ee86, each point from its own operating point |
