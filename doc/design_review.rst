@@ -192,7 +192,7 @@ A fourth review read the netlists, benches and documents after the loop first lo
      - The clean-clone CI took 87 minutes (536 CPU-minutes), 333 of them in the pump bench's 30 samples, and the vco bench started four ngspice runs of its own at each corner.
      - serious
      - Every bench runs one ngspice at a time, the loop bench too (step 1, then the ten cycles, then the settling run). The pump bench holds its preset 1.5 us at a 1 ns largest step before three offsets of 8 cycles, about 35 s a sample on a quiet core, and the vco bench runs 54 one-point decks a corner.
-     - The clean-clone CI run at 382ee86 took 57 minutes on 8 cores; the loop bench started 14 minutes in, after the vco bench and the pump samples, and took 34.7, 33.4 and 42.0 minutes at tt, ss and ff. The README records the whole run's minutes. The 45-minute aim is not met (pending ``figure/ci_minutes``).
+     - The clean-clone CI run at 5d6f777 took 40 minutes on 8 cores; the limits file lists the loop bench's rows first, so it started with signoff and took 33.4, 31.9 and 38.8 minutes at tt, ss and ff. The README records the whole run's minutes. The 30-minute aim is not met (pending ``figure/ci_minutes``).
    * - R4-10
      - The pfd and div benches read as generator output (a 40-line PWL with time going back, about 170 unrolled measures), xschem/div.sch carried 441 notes of templated phrases, and README and datasheet gave two pfd reset widths at tt.
      - style

@@ -53,7 +53,7 @@ The whole top reaches its operating point by dynamic gmin at every corner (op be
 
 The settling run joins transistor bgr, pfd and cpf with a phase-domain oscillator and divider, one element whose f(vtune) table is measured on the transistor oscillator in the same bench run, and the modulator co-simulated in Icarus. It starts from a plain op with cpf's preset on bgr's own vt_mid, closes the loop at the first suitable reference edge after 0.5 us with a 200 ps phase error, runs for the time at which model/loop.py has the pull-in and the step within 2.5 ppm (at most 8 us after closing), and reads lock from the element's phase over the last 1 us. In the run's own f(vtune) table vt_mid lies 10 to 12 MHz from the lock point at every corner, so every run pulls in frequency. That table is a seven-point vtune staircase, which reads low against points started from their own operating point (doc/failures.md, Unsettled tuning points in the oscillator bench), so the oscillator itself starts further from the word than the run's table says. Its largest step is 50 ps, because a divider edge that comes before the reference edge has nothing to shorten the step ahead of it. At 100 ps such edges scattered by 13.3 ps rms and the last window read 11.37 ppm at ss and 10.6 ppm at ff, although vtune sat within 0.25 MHz of the lock point. At 50 ps they scatter by 3.4 ps rms, and the runs read 2.159, 5.152 and 5.972 ppm at tt, ss and ff (clean-clone CI run at 382ee86). The loop still settles with the filter zero's 1 us time constant and the output phase wanders by 5 to 8 ps over a quarter microsecond at ss and ff, so the 1 us windows that end in the last 1.5 us of the runs span 0.7 to 22.2 ppm at tt, 0.2 to 14.2 ppm at ss and 0.2 to 17.5 ppm at ff (work copies of the bench at 382ee86, pending figure/lock_wander). The settling run keeps icp at its reset code 24. Trimmed to the code that sfs_ctrl would set from the table (19 at tt, 16 at ss) it read 11.02 and 8.18 ppm at the 100 ps step, so the trim does not decide the figure. With the integral pump's tail cut (`make loop-dead-pump`, on a copy of c3fd8c9) the tt settling run read 31.08 ppm: the proportional path still pulled in 11.85 MHz by the run's table, but the mean phase error over the lock window was 267.5 ps. These figures come from the schematic.
 
-The loop bench runs one ngspice at a time: step 1 (band survey and two f(vtune) tables), the ten cycles and the settling run. In the CI run at 382ee86 it took 34.7 minutes at tt (step 1 3.9, ten cycles 11.6, settling run 19.1), 33.4 at ss and 42.0 at ff (5.4, 14.7 and 22.0). signoff starts it after the vco bench and the 30 pump samples, which follow the order of the rows in the limits file, so it began 14 minutes into the run.
+The loop bench runs one ngspice at a time: step 1 (band survey and two f(vtune) tables), the ten cycles and the settling run. In the clean-clone CI run at 5d6f777 it took 33.4 minutes at tt (step 1 3.9, ten cycles 10.3, settling run 19.2), 31.9 at ss and 38.8 at ff (5.4, 12.8 and 20.6). signoff starts the benches in the order of the rows in the limits file, which lists the loop bench's rows first, so the loop bench starts at once and the vco bench and the 30 pump samples run beside it.
 
 ## Running it
 
@@ -64,7 +64,7 @@ make setup main     # the whole loop at typical on the default word (fcw 1677722
 make setup test     # unit tests, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` builds the netlists, lints and synthesises sfs_ctrl, runs the unit tests and then `signoff run` on each configuration in `signoff/`. The last whole run, on a clean clone of 382ee86 with an empty HOME and `shared/` beside it, took 3414 s (57 minutes) on 8 cores and ended SIGNOFF OPEN (exit 0): every failing item is on `signoff/pending`. The loop bench at ff, which started 14 minutes in and took 42.0 minutes, set its length. The machine also ran two ngspice jobs of the start-up deck for part of that time. The aim is 45 minutes (`signoff/pending`, figure/ci_minutes).
+`.ci/run` builds the netlists, lints and synthesises sfs_ctrl, runs the unit tests and then `signoff run` on each configuration in `signoff/`. The last whole run, on a clean clone of 5d6f777 with an empty HOME and `shared/` beside it, took 2394 s (40 minutes) on 8 cores and ended SIGNOFF OPEN (exit 0), 27 of 40 rows met: every failing item is on `signoff/pending`. The loop bench at ff, which started with signoff and took 38.8 minutes, set its length. Every figure in the results table came out the same as in the run at 382ee86. The aim is 30 minutes (`signoff/pending`, figure/ci_minutes).
 
 `make setup` installs make, python3-venv and pip from Debian, and numpy, scipy, matplotlib and pytest from PyPI into `build/venv`. `.ci/run` calls `make setup test`.
 
