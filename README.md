@@ -64,7 +64,7 @@ make setup main     # the whole loop at typical on the default word (fcw 1677722
 make setup test     # unit tests, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` builds the netlists, lints and synthesises sfs_ctrl, runs the unit tests and then `signoff run` on each configuration in `signoff/`. The last whole run, on a clean clone of 5d6f777 with an empty HOME and `shared/` beside it, took 2394 s (40 minutes) on 8 cores and ended SIGNOFF OPEN (exit 0), 27 of 40 rows met: every failing item is on `signoff/pending`. The loop bench at ff, which started with signoff and took 38.8 minutes, set its length. Every figure in the results table came out the same as in the run at 382ee86. The aim is 30 minutes (`signoff/pending`, figure/ci_minutes).
+`.ci/run` builds the netlists, lints and synthesises sfs_ctrl, runs the unit tests and then `signoff run` on each configuration in `signoff/`. The last whole run, on a clean clone of 5d6f777 with an empty HOME and `shared/` beside it, took 2394 s (40 minutes) on 8 cores and ended SIGNOFF OPEN (exit 0), 27 of 40 rows met: every failing item is on `signoff/pending`. The loop bench at ff, which started with signoff and took 38.8 minutes, set its length. Every worst, least and greatest figure in signoff's table of that run equals the run at 382ee86's; the middle corner's figures were not compared, because the run's build folder was emptied by a later signoff run before they were read. The aim is 30 minutes (`signoff/pending`, figure/ci_minutes).
 
 `make setup` installs make, python3-venv and pip from Debian, and numpy, scipy, matplotlib and pytest from PyPI into `build/venv`. `.ci/run` calls `make setup test`.
 
